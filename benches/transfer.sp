@@ -1,0 +1,89 @@
+rhizodelta first-integrator transfer time for steps to +0.6 V and -0.6 V
+.include $ROOT/spice/cbsc_int1.spice
+.include $ROOT/spice/cbsc_int2.spice
+
+.param period=195.3125n reset_cycles=2 cycles=5
+.param tstop={(reset_cycles+cycles)*period+2n}
+
+* supply through 1 ohm, references through 10 ohm with 1 nF
+vsup supply 0 {vdd}
+rsup supply VDD 1
+vrefp refp 0 {vcm+vref/2}
+rrefp refp VREFP 10
+crefp VREFP 0 1n
+vrefn refn 0 {vcm-vref/2}
+rrefn refn VREFN 10
+crefn VREFN 0 1n
+
+* input steps (differential volts per cycle) through 100 ohm, 10 pF
+vinp inp_src 0 pwl(0 {vcm+(0.4)/2} 585.9375n {vcm+(0.4)/2} 586.4375n {vcm+(0.4)/2} 781.2500n {vcm+(0.4)/2} 781.7500n {vcm+(-0.8)/2} 976.5625n {vcm+(-0.8)/2} 977.0625n {vcm+(-0.8)/2} 1171.8750n {vcm+(-0.8)/2} 1172.3750n {vcm+(-0.8)/2})
+rinp inp_src INP 100
+cinp INP 0 10p
+vinn inn_src 0 pwl(0 {vcm-(0.4)/2} 585.9375n {vcm-(0.4)/2} 586.4375n {vcm-(0.4)/2} 781.2500n {vcm-(0.4)/2} 781.7500n {vcm-(-0.8)/2} 976.5625n {vcm-(-0.8)/2} 977.0625n {vcm-(-0.8)/2} 1171.8750n {vcm-(-0.8)/2} 1172.3750n {vcm-(-0.8)/2})
+rinn inn_src INN 100
+cinn INN 0 10p
+
+* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
+rclk clk_src CLK 50
+vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
+rrst rst_src RST_N 50
+vbit bit_src 0 pwl(0 {0} 585.9375n {0} 586.4375n {0} 781.2500n {0} 781.7500n {vdd} 976.5625n {vdd} 977.0625n {vdd} 1171.8750n {vdd} 1172.3750n {vdd})
+rbit bit_src V 50
+vbitb bitb_src 0 pwl(0 {vdd} 585.9375n {vdd} 586.4375n {vdd} 781.2500n {vdd} 781.7500n {0} 976.5625n {0} 977.0625n {0} 1171.8750n {0} 1172.3750n {0})
+rbitb bitb_src VB 50
+
+* first stage with its clocks and bias, loaded by the second stage
+xclk VDD 0 CLK PH1 PH1B PH1D PH2 PH2B PH2D QCLK clkgen
+xbias VDD 0 CLK VREFP VREFN VCMI VBP VBPC VBN VBNC VBNREF IDET1 IDET2 bias_gen
+xint1 VDD 0 INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
++ VBP VBPC VBN VBNC VBNREF IDET1 Y1P Y1N S1 S1B cbsc_int1
+xint2 VDD 0 Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1B PH1D PH2 PH2D V VB RST_N
++ VBP VBPC VBN VBNC VBNREF IDET2 Y2P Y2N S2 S2B cbsc_int2
+cquant1 Y2P 0 10f
+cquant2 Y2N 0 10f
+
+.save v(PH2) v(xint1.P) v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
+.tran 0.1n {tstop}
+
+.control
+set num_threads=1
+run
+let period = 195.3125e-9
+let first = 2
+let vdd_now = v(supply)[0]
+let half = vdd_now / 2
+echo "cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1" > samples.csv
+let k = 0
+while k < 5
+  let start = (first + k) * period
+  let t0 = start + period / 2
+  let t1 = start + period
+  let tph = -1
+  let tp = -1
+  let te1r = -1
+  let te1f = -1
+  let te2f = -1
+  let tx1 = -1
+  let tx2 = -1
+  let y1k = -1000
+  meas tran tph when v(ph2)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran tp when v(xint1.p)=$&half fall=1 from=$&t0 to=$&t1
+  meas tran te1r when v(xint1.e1)=$&half rise=1 from=$&t0 to=$&t1
+  meas tran te1f when v(xint1.e1)=$&half fall=1 from=$&t0 to=$&t1
+  meas tran te2f when v(xint1.e2)=$&half fall=1 from=$&t0 to=$&t1
+  meas tran tx1 when v(xint1.vgp,xint1.vgn)=0 rise=1 from=$&te1r to=$&t1
+  meas tran tx2 when v(xint1.vgp,xint1.vgn)=0 fall=1 from=$&tx1 to=$&t1
+  let tend = t1 - 2e-9
+  meas tran y1k find v(y1p,y1n) at=$&tend
+  let tt = (te2f - tph) * 1e9
+  let pw = (tp - tph) * 1e9
+  let e1w = (te1f - te1r) * 1e9
+  let e2w = (te2f - te1f) * 1e9
+  let d1 = (te1f - tx1) * 1e9
+  let d2 = (te2f - tx2) * 1e9
+  echo "$&k,$&tt,$&pw,$&e1w,$&e2w,$&d1,$&d2,$&y1k" >> samples.csv
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+rhizodelta first-integrator undershoot at nine output levels from -0.6 V to +0.6 V
+.include $ROOT/spice/cbsc_int1.spice
+.include $ROOT/spice/cbsc_int2.spice
+
+.param period=195.3125n reset_cycles=2 cycles=10
+.param tstop={(reset_cycles+cycles)*period+2n}
+
+* supply through 1 ohm, references through 10 ohm with 1 nF
+vsup supply 0 {vdd}
+rsup supply VDD 1
+vrefp refp 0 {vcm+vref/2}
+rrefp refp VREFP 10
+crefp VREFP 0 1n
+vrefn refn 0 {vcm-vref/2}
+rrefn refn VREFN 10
+crefn VREFN 0 1n
+
+* input steps (differential volts per cycle) through 100 ohm, 10 pF
+vinp inp_src 0 pwl(0 {vcm+(-0.4)/2} 585.9375n {vcm+(-0.4)/2} 586.4375n {vcm+(-0.4)/2} 781.2500n {vcm+(-0.4)/2} 781.7500n {vcm+(-0.2)/2} 976.5625n {vcm+(-0.2)/2} 977.0625n {vcm+(-0.2)/2} 1171.8750n {vcm+(-0.2)/2} 1172.3750n {vcm+(-0.2)/2} 1367.1875n {vcm+(-0.2)/2} 1367.6875n {vcm+(-0.2)/2} 1562.5000n {vcm+(-0.2)/2} 1563.0000n {vcm+(-0.2)/2} 1757.8125n {vcm+(-0.2)/2} 1758.3125n {vcm+(-0.2)/2} 1953.1250n {vcm+(-0.2)/2} 1953.6250n {vcm+(-0.2)/2} 2148.4375n {vcm+(-0.2)/2} 2148.9375n {vcm+(-0.2)/2})
+rinp inp_src INP 100
+cinp INP 0 10p
+vinn inn_src 0 pwl(0 {vcm-(-0.4)/2} 585.9375n {vcm-(-0.4)/2} 586.4375n {vcm-(-0.4)/2} 781.2500n {vcm-(-0.4)/2} 781.7500n {vcm-(-0.2)/2} 976.5625n {vcm-(-0.2)/2} 977.0625n {vcm-(-0.2)/2} 1171.8750n {vcm-(-0.2)/2} 1172.3750n {vcm-(-0.2)/2} 1367.1875n {vcm-(-0.2)/2} 1367.6875n {vcm-(-0.2)/2} 1562.5000n {vcm-(-0.2)/2} 1563.0000n {vcm-(-0.2)/2} 1757.8125n {vcm-(-0.2)/2} 1758.3125n {vcm-(-0.2)/2} 1953.1250n {vcm-(-0.2)/2} 1953.6250n {vcm-(-0.2)/2} 2148.4375n {vcm-(-0.2)/2} 2148.9375n {vcm-(-0.2)/2})
+rinn inn_src INN 100
+cinn INN 0 10p
+
+* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges
+vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
+rclk clk_src CLK 50
+vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
+rrst rst_src RST_N 50
+vbit bit_src 0 pwl(0 {vdd} 585.9375n {vdd} 586.4375n {vdd} 781.2500n {vdd} 781.7500n {0} 976.5625n {0} 977.0625n {0} 1171.8750n {0} 1172.3750n {0} 1367.1875n {0} 1367.6875n {0} 1562.5000n {0} 1563.0000n {0} 1757.8125n {0} 1758.3125n {0} 1953.1250n {0} 1953.6250n {0} 2148.4375n {0} 2148.9375n {0})
+rbit bit_src V 50
+vbitb bitb_src 0 pwl(0 {0} 585.9375n {0} 586.4375n {0} 781.2500n {0} 781.7500n {vdd} 976.5625n {vdd} 977.0625n {vdd} 1171.8750n {vdd} 1172.3750n {vdd} 1367.1875n {vdd} 1367.6875n {vdd} 1562.5000n {vdd} 1563.0000n {vdd} 1757.8125n {vdd} 1758.3125n {vdd} 1953.1250n {vdd} 1953.6250n {vdd} 2148.4375n {vdd} 2148.9375n {vdd})
+rbitb bitb_src VB 50
+
+* first stage with its clocks and bias, loaded by the second stage
+xclk VDD 0 CLK PH1 PH1B PH1D PH2 PH2B PH2D QCLK clkgen
+xbias VDD 0 CLK VREFP VREFN VCMI VBP VBPC VBN VBNC VBNREF IDET1 IDET2 bias_gen
+xint1 VDD 0 INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
++ VBP VBPC VBN VBNC VBNREF IDET1 Y1P Y1N S1 S1B cbsc_int1
+xint2 VDD 0 Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1B PH1D PH2 PH2D V VB RST_N
++ VBP VBPC VBN VBNC VBNREF IDET2 Y2P Y2N S2 S2B cbsc_int2
+cquant1 Y2P 0 10f
+cquant2 Y2N 0 10f
+
+.save v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
+.tran 0.1n {tstop}
+
+.control
+set num_threads=1
+run
+let period = 195.3125e-9
+let first = 2
+let vdd_now = v(supply)[0]
+let half = vdd_now / 2
+echo "cycle,vg,y1,slope" > samples.csv
+let k = 0
+while k < 10
+  let start = (first + k) * period
+  let t0 = start + period / 2
+  let t1 = start + period
+  let tend = t1 - 2e-9
+  let vgk = -1000
+  let y1k = -1000
+  let te1f = -1
+  let te2f = -1
+  let slope = 0
+  meas tran vgk find v(xint1.vgp,xint1.vgn) at=$&tend
+  meas tran y1k find v(y1p,y1n) at=$&tend
+  meas tran te1f when v(xint1.e1)=$&half fall=1 from=$&t0 to=$&t1
+  meas tran te2f when v(xint1.e2)=$&half fall=1 from=$&t0 to=$&t1
+  let ta = te1f + 0.25 * (te2f - te1f)
+  let tb = te1f + 0.75 * (te2f - te1f)
+  meas tran ya find v(y1p) at=$&ta
+  meas tran yb find v(y1p) at=$&tb
+  let slope = (yb - ya) / (tb - ta) * 1e-6
+  echo "$&k,$&vgk,$&y1k,$&slope" >> samples.csv
+  let k = k + 1
+end
+echo "feedback_ratio = 0.784" > values.txt
+.endc
+.end

@@ -1,0 +1,33 @@
+* first cbsc integrator: int1_sc with its detector, ramps, preset, common-mode restore and sequencer
+* samples on PH1, transfers on PH2; S rises when the fine ramp ends
+
+.subckt cbsc_int1 VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
++ VBP VBPC VBN VBNC VBNREF IBIAS OUTP OUTN S SB
+xsc VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N VGP VGN OUTP OUTN BOTP BOTN int1_sc
+xdet VDD VSS VGP VGN EN DET IBIAS cbsc_det
+xseq VDD VSS PH2 RST_N DET P PB E1 E1B E2 E2B S SB EN cbsc_seq
+xramp VDD VSS OUTP OUTN EN E1 E1B E2 E2B VBP VBPC VBN VBNC VCMFB cbsc_ramp
+xpreset VDD VSS OUTP OUTN VREFP VREFN P PB cbsc_preset
+xcmr VDD VSS OUTP OUTN VBNREF VCMFB PH2B P RST_N cbsc_cmr
+
+* mim bottom plates, 3% of each capacitor (met3 over field with fringe)
+cbotp BOTP VSS 30f
+cbotn BOTN VSS 30f
+cfbotp OUTP VSS 120f
+cfbotn OUTN VSS 120f
+
+* estimated wiring
+cwvgp VGP VSS 25f
+cwvgn VGN VSS 25f
+cwoutp OUTP VSS 40f
+cwoutn OUTN VSS 40f
+cwdet DET VSS 5f
+cwe1 E1 VSS 8f
+cwe1b E1B VSS 8f
+cwe2 E2 VSS 8f
+cwe2b E2B VSS 8f
+cwp P VSS 5f
+cwpb PB VSS 5f
+cwen EN VSS 5f
+cwcmfb VCMFB VSS 10f
+.ends cbsc_int1

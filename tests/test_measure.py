@@ -1,0 +1,249 @@
+import math
+import os
+
+import pytest
+
+from tools import measure
+from tools.measure import MeasureError
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def sine(cycles, amplitude=0.5, frequency=20e3, clock=5.12e6):
+    return [amplitude * math.sin(2 * math.pi * frequency * n / clock) for n in range(cycles)]
+
+
+# bitstream mean and dc error
+
+def test_dc_error_known_answer():
+    bits = [1] * 16 + [1, 1, -1, 1] * 32
+    assert measure.bitstream_mean(bits, 16, 128) == pytest.approx(0.5)
+    assert measure.dc_error(bits, 0.25) == pytest.approx(0.25)
+
+
+def test_dc_error_ignores_settling_cycles():
+    bits = [-1] * 16 + [1, -1] * 64
+    assert measure.dc_error(bits, 0.0) == pytest.approx(0.0)
+    assert measure.dc_error(bits, 0.0, settle=0) == pytest.approx(16 / 128)
+
+
+def test_dc_error_catches_a_swapped_sign():
+    bits = measure.ideal_loop([0.25] * 144)
+    assert measure.dc_error(bits, 0.25) < 0.01
+    assert measure.dc_error([-b for b in bits], 0.25) == pytest.approx(0.5, abs=0.01)
+
+
+def test_too_few_bits_fail():
+    with pytest.raises(MeasureError):
+        measure.bitstream_mean([1] * 100, 16, 128)
+
+
+def test_levels_to_bits():
+    assert measure.bits_from_levels([0.0, 1.8, 0.05, 1.75], 1.8) == [-1, 1, -1, 1]
+    with pytest.raises(MeasureError):
+        measure.bits_from_levels([0.9], 1.8)
+    with pytest.raises(MeasureError):
+        measure.bits_from_levels([-1000.0], 1.8)
+
+
+# common mode spread picks max minus min in either order
+
+def test_common_mode_spread_both_orders():
+    rising = [0.90, 0.91, 0.93]
+    falling = list(reversed(rising))
+    negative = [0.90] * 3
+    assert measure.common_mode_spread(rising, negative, 3) == pytest.approx(0.015)
+    assert measure.common_mode_spread(falling, negative, 3) == pytest.approx(0.015)
+
+
+def test_common_mode_spread_differential_swing_is_not_common_mode():
+    positive = [0.9 + 0.2 * s for s in (-1, 1, -1, 1)]
+    negative = [0.9 - 0.2 * s for s in (-1, 1, -1, 1)]
+    assert measure.common_mode_spread(positive, negative, 4) == pytest.approx(0.0)
+
+
+def test_common_mode_spread_uses_last_samples():
+    positive = [2.0] + [0.9] * 64
+    assert measure.common_mode_spread(positive, [0.9] * 65, 64) == pytest.approx(0.0)
+    with pytest.raises(MeasureError):
+        measure.common_mode_spread([0.9] * 10, [0.9] * 10, 64)
+
+
+# power
+
+def test_delivered_power_sign_and_scale():
+    supply = (1.8, -300e-6)
+    reference = (1.3, -10e-6)
+    returned = (0.5, 10e-6)
+    assert measure.delivered_power([supply]) == pytest.approx(0.54e-3)
+    assert measure.delivered_power([supply, reference, returned]) == pytest.approx(0.54e-3 + 13e-6 - 5e-6)
+    with pytest.raises(MeasureError):
+        measure.delivered_power([])
+
+
+# sinc3 tracking error
+
+def test_sinc3_length_and_gain():
+    out = measure.sinc3([1.0] * 200)
+    assert len(out) == 200 - 93
+    assert out[0] == pytest.approx(1.0)
+
+
+def test_track_error_ideal_loop_needs_lag_one():
+    inputs = sine(16 + 256)
+    bits = measure.ideal_loop(inputs)
+    assert measure.track_error(bits, inputs, lag=1) < 0.002
+    assert measure.track_error(bits, inputs, lag=0) > 0.002
+
+
+def test_track_error_catches_inverted_bits():
+    inputs = sine(16 + 256)
+    bits = [-b for b in measure.ideal_loop(inputs)]
+    assert measure.track_error(bits, inputs, lag=1) > 0.1
+
+
+def test_track_error_catches_half_gain():
+    inputs = sine(16 + 256)
+    bits = measure.ideal_loop([u / 2 for u in inputs])
+    assert measure.track_error(bits, inputs, lag=1) > 0.05
+
+
+def test_track_error_unequal_lengths_fail():
+    with pytest.raises(MeasureError):
+        measure.track_error([1] * 200, [0.0] * 199)
+
+
+# bench files
+
+def write(folder, name, text):
+    with open(os.path.join(folder, name), "w") as handle:
+        handle.write(text)
+
+
+def dc_files(folder, levels, missing=None):
+    rows = ["cycle,bs,y1p,y1n,e1a,e1b"]
+    for index, level in enumerate(levels):
+        rows.append(f"{index},{level},1.0,0.8,2e-08,1.5e-08")
+    write(folder, "samples.csv", "\n".join(rows) + "\n")
+    values = {"vdd": 1.8, "settle": 16, "count": 128, "target": 0.25, "isup": -3e-4, "vsup": 1.8,
+              "irefp": -1e-5, "vrefp": 1.3, "irefn": 1e-5, "vrefn": 0.5, "v_changes_in_ph1": 0}
+    if missing:
+        del values[missing]
+    write(folder, "values.txt", "".join(f"{k} = {v}\n" for k, v in values.items()))
+
+
+def test_run_dc_known_answer(tmp_path):
+    levels = [1.8] * 16 + [1.8, 1.8, 1.8, 0.0, 1.8, 0.0, 1.8, 0.0] * 16
+    dc_files(tmp_path, levels)
+    figures = measure.run_dc(str(tmp_path))
+    assert figures["err_fs"] == pytest.approx(0.0)
+    assert figures["p_mw"] == pytest.approx(0.54 + 0.013 - 0.005)
+    assert figures["cm_err_mv"] == pytest.approx(0.0)
+    assert figures["e1_min_ns"] == pytest.approx(15.0)
+
+
+def test_run_dc_missing_value_fails(tmp_path):
+    dc_files(tmp_path, [1.8] * 144, missing="isup")
+    with pytest.raises(MeasureError):
+        measure.run_dc(str(tmp_path))
+
+
+def test_run_dc_garbled_row_fails(tmp_path):
+    dc_files(tmp_path, [1.8] * 144)
+    with open(os.path.join(tmp_path, "samples.csv"), "a") as handle:
+        handle.write("144,x,1.0,0.8,2e-8,2e-8\n")
+    with pytest.raises(MeasureError):
+        measure.run_dc(str(tmp_path))
+
+
+def test_run_dc_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.run_dc(str(tmp_path))
+
+
+def test_main_exits_nonzero_on_missing_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure", "dc"]) == 1
+    assert measure.main(["measure", "nothing"]) == 2
+
+
+# start-up settling
+
+def exponential(times, final, tau, start):
+    return [0.0 if t < start else final * (1 - math.exp(-(t - start) / tau)) for t in times]
+
+
+def test_settling_time_known_answer():
+    times = [n * 10e-9 for n in range(3000)]
+    values = exponential(times, 60e-6, 1e-6, 1e-6)
+    # 5% band is reached after tau * ln(20) = 3.0 us
+    assert measure.settling_time(times, values, 1e-6) == pytest.approx(3.0e-6, abs=0.02e-6)
+
+
+def test_settling_time_negative_current():
+    times = [n * 10e-9 for n in range(3000)]
+    values = [-v for v in exponential(times, 60e-6, 1e-6, 1e-6)]
+    assert measure.settling_time(times, values, 1e-6) == pytest.approx(3.0e-6, abs=0.02e-6)
+
+
+def test_settling_time_catches_a_late_glitch():
+    times = [n * 10e-9 for n in range(3000)]
+    values = exponential(times, 60e-6, 0.1e-6, 1e-6)
+    values[1500] = 30e-6
+    assert measure.settling_time(times, values, 1e-6) == pytest.approx(14e-6, abs=0.02e-6)
+
+
+def test_settling_time_never_settled_fails():
+    times = [n * 10e-9 for n in range(3000)]
+    values = [60e-6 * (1 + 0.2 * math.sin(n / 10)) for n in range(3000)]
+    with pytest.raises(MeasureError):
+        measure.settling_time(times, values, 1e-6)
+
+
+def test_worst_either_order():
+    assert measure.worst([2e-6, 5e-6]) == 5e-6
+    assert measure.worst([5e-6, 2e-6]) == 5e-6
+
+
+def test_crossing_time_interpolates():
+    assert measure.crossing_time([0, 1, 2], [0.0, 1.0, 2.0], 1.5) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        measure.crossing_time([0, 1], [0.0, 1.0], 2.0)
+
+
+def test_run_startup_reads_wrdata(tmp_path):
+    times = [n * 10e-9 for n in range(3000)]
+    supply = [min(1.8, 1.8 * t / 1e-6) for t in times]
+    source = exponential(times, 60e-6, 1e-6, 1e-6)
+    sink = [-v for v in exponential(times, 60e-6, 2e-6, 1e-6)]
+    lines = [" time v(supply) i(vprobep) i(vproben)"]
+    lines += [f" {t:.6e} {v:.6e} {a:.6e} {b:.6e}" for t, v, a, b in zip(times, supply, source, sink)]
+    write(tmp_path, "startup.txt", "\n".join(lines) + "\n")
+    figures = measure.run_startup(str(tmp_path))
+    # the slower sink sets the figure; the supply reaches 90% at 0.9 us
+    assert figures["t_us"] == pytest.approx(2 * math.log(20) + 0.1, abs=0.03)
+
+
+def test_run_startup_missing_column_fails(tmp_path):
+    write(tmp_path, "startup.txt", " time v(supply)\n 0 0\n 1e-9 1.8\n")
+    with pytest.raises(MeasureError):
+        measure.run_startup(str(tmp_path))
+
+
+# undershoot
+
+def test_undershoot_variation_known_answer():
+    levels, spread = measure.undershoot_variation([-0.002, -0.0025, -0.002], 0.5)
+    assert levels == pytest.approx([0.004, 0.005, 0.004])
+    assert spread == pytest.approx(0.001)
+
+
+def test_undershoot_variation_either_order():
+    _, up = measure.undershoot_variation([-0.001, -0.003], 0.8)
+    _, down = measure.undershoot_variation([-0.003, -0.001], 0.8)
+    assert up == pytest.approx(down) == pytest.approx(0.0025)
+
+
+def test_undershoot_variation_bad_ratio_fails():
+    with pytest.raises(MeasureError):
+        measure.undershoot_variation([0.0, 0.001], 0.0)

@@ -1,0 +1,317 @@
+"""Figures of the modulator benches, computed from the samples that the decks write.
+
+Run as `python3 -m tools.measure BENCH` from the project root; the deck's folder is $SIGNOFF_DIR
+(or the current folder). Every missing file, column or value is an error, never a zero.
+"""
+
+import csv
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path, columns):
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    table = {name: [] for name in columns}
+    for number, row in enumerate(rows, start=2):
+        for name in columns:
+            text = row.get(name)
+            if text is None:
+                raise MeasureError(f"{path}: no column {name}")
+            try:
+                value = float(text)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {name} = {text!r} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {name} is {value}")
+            table[name].append(value)
+    return table
+
+
+def read_values(path, names):
+    """name = number lines, as the decks echo them."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    values = {}
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            if not line.strip():
+                continue
+            name, sep, text = line.partition("=")
+            if not sep:
+                raise MeasureError(f"{path} line {number}: {line.strip()!r} is not name = number")
+            try:
+                values[name.strip()] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {text.strip()!r} is not a number") from None
+    for name in names:
+        if name not in values:
+            raise MeasureError(f"{path}: no value {name}")
+    return values
+
+
+# bitstream
+
+def bits_from_levels(levels, vdd):
+    """Logic levels of BS to +1 and -1; a level within 10% of VDD/2 is no bit."""
+    bits = []
+    for level in levels:
+        if not -0.1 * vdd <= level <= 1.1 * vdd:
+            raise MeasureError(f"bitstream level {level:.3f} V lies outside the supply")
+        if abs(level - vdd / 2) < 0.1 * vdd:
+            raise MeasureError(f"bitstream level {level:.3f} V is neither 0 nor 1")
+        bits.append(1 if level > vdd / 2 else -1)
+    return bits
+
+
+def bitstream_mean(bits, settle, count):
+    if settle < 0 or count <= 0:
+        raise MeasureError("settle must be >= 0 and count > 0")
+    if len(bits) < settle + count:
+        raise MeasureError(f"{len(bits)} bits, need {settle + count}")
+    window = bits[settle:settle + count]
+    return sum(window) / count
+
+
+def dc_error(bits, target, settle=16, count=128):
+    return abs(bitstream_mean(bits, settle, count) - target)
+
+
+# common mode at the end of each transfer
+
+def peak_to_peak(values):
+    if not values:
+        raise MeasureError("no values")
+    return max(values) - min(values)
+
+
+def common_mode_spread(positive, negative, last=64):
+    if len(positive) != len(negative):
+        raise MeasureError("outputs of unequal length")
+    if len(positive) < last:
+        raise MeasureError(f"{len(positive)} samples, need {last}")
+    common = [(p + n) / 2 for p, n in zip(positive[-last:], negative[-last:])]
+    return peak_to_peak(common)
+
+
+# power
+
+def delivered_power(sources):
+    """Sum of -V * I over (volts, amperes) pairs, with ngspice's sign for a source's current."""
+    if not sources:
+        raise MeasureError("no sources")
+    return sum(-volts * amperes for volts, amperes in sources)
+
+
+# tracking of a sine through a sinc3 moving filter
+
+def moving_average(values, length):
+    if length <= 0 or len(values) < length:
+        raise MeasureError(f"{len(values)} values for an average of {length}")
+    total = sum(values[:length])
+    out = [total / length]
+    for index in range(length, len(values)):
+        total += values[index] - values[index - length]
+        out.append(total / length)
+    return out
+
+
+def sinc3(values, length=32):
+    return moving_average(moving_average(moving_average(values, length), length), length)
+
+
+def track_error(bits, inputs, lag=1, settle=16, length=32):
+    """rms of sinc3(bits[n]) - sinc3(inputs[n - lag]), mean removed, over the cycles after settle.
+
+    bits are +1/-1 and inputs are in FS, one per cycle, with inputs[n] the input sampled in cycle n.
+    """
+    if len(bits) != len(inputs):
+        raise MeasureError("bits and inputs of unequal length")
+    if lag < 0:
+        raise MeasureError("lag must be >= 0")
+    start = settle + lag
+    paired_bits = bits[start:]
+    paired_inputs = inputs[start - lag:len(inputs) - lag]
+    filtered_bits = sinc3(paired_bits, length)
+    filtered_inputs = sinc3(paired_inputs, length)
+    difference = [b - u for b, u in zip(filtered_bits, filtered_inputs)]
+    mean = sum(difference) / len(difference)
+    return math.sqrt(sum((d - mean) ** 2 for d in difference) / len(difference))
+
+
+# ideal loop, for tests and for scale
+
+def ideal_loop(inputs, a1=0.25, a2=0.5, b2=0.125):
+    """Bits of the plan's loop: y1 += a1 (u - v), y2 += a2 y1[n-1] - b2 v[n-1], v = sgn y2."""
+    y1 = y2 = 0.0
+    v_previous = 1
+    bits = []
+    for u in inputs:
+        y1_previous = y1
+        y2 = y2 + a2 * y1_previous - b2 * v_previous
+        v = 1 if y2 >= 0 else -1
+        y1 = y1 + a1 * (u - v)
+        bits.append(v)
+        v_previous = v
+    return bits
+
+
+# settling of a bias current after a supply ramp
+
+def read_columns(path, names):
+    """Whitespace table with a header line, as wrdata writes it with wr_vecnames and wr_singlescale."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    header = lines[0]
+    for name in names:
+        if name not in header:
+            raise MeasureError(f"{path}: no column {name}")
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise MeasureError(f"{path} line {number}: {len(fields)} fields, header has {len(header)}")
+        for name in names:
+            try:
+                value = float(fields[header.index(name)])
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: {name} is not a number") from None
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {name} is {value}")
+            columns[name].append(value)
+    return columns
+
+
+def crossing_time(times, values, level):
+    """First time the values reach level from below."""
+    for index, value in enumerate(values):
+        if value >= level:
+            if index == 0:
+                return times[0]
+            t0, t1 = times[index - 1], times[index]
+            v0, v1 = values[index - 1], value
+            return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    raise MeasureError(f"never reaches {level}")
+
+
+def settling_time(times, values, start, tolerance=0.05, final_window=1e-6):
+    """Time after start from which the values stay within tolerance of their final mean."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("times and values must be of equal length, two or more")
+    tail = [v for t, v in zip(times, values) if t >= times[-1] - final_window]
+    final = sum(tail) / len(tail)
+    if final == 0:
+        raise MeasureError("final value is zero")
+    band = abs(final) * tolerance
+    last_outside = None
+    for t, v in zip(times, values):
+        if abs(v - final) > band:
+            last_outside = t
+    if last_outside is not None and last_outside >= times[-1] - final_window:
+        raise MeasureError("still outside the band at the end of the run")
+    if last_outside is None or last_outside < start:
+        return 0.0
+    return last_outside - start
+
+
+def worst(values):
+    if not values:
+        raise MeasureError("no values")
+    return max(values)
+
+
+# undershoot of the first integrator against its output level
+
+def undershoot_variation(virtual_ground, feedback_ratio):
+    """Output-referred undershoot (V) at each level from the differential virtual-ground error left at the
+    end of the transfer, and its max - min. feedback_ratio is Cf / (Cf + Cs + Cp)."""
+    if not 0 < feedback_ratio <= 1:
+        raise MeasureError("feedback ratio must lie in (0, 1]")
+    if len(virtual_ground) < 2:
+        raise MeasureError("need two levels or more")
+    undershoot = [-v / feedback_ratio for v in virtual_ground]
+    return undershoot, max(undershoot) - min(undershoot)
+
+
+# bench entry points
+
+def run_dc(folder):
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "bs", "y1p", "y1n", "e1a", "e1b"])
+    values = read_values(os.path.join(folder, "values.txt"),
+                         ["vdd", "settle", "count", "target", "isup", "vsup", "irefp", "vrefp", "irefn", "vrefn",
+                          "v_changes_in_ph1"])
+    bits = bits_from_levels(samples["bs"], values["vdd"])
+    settle, count = int(values["settle"]), int(values["count"])
+    error = dc_error(bits, values["target"], settle, count)
+    measured = slice(settle, settle + count)
+    cm = common_mode_spread(samples["y1p"][measured], samples["y1n"][measured], 64)
+    power = delivered_power([(values["vsup"], values["isup"]), (values["vrefp"], values["irefp"]),
+                             (values["vrefn"], values["irefn"])])
+    widths = samples["e1a"][measured] + samples["e1b"][measured]
+    return {
+        "err_fs": error,
+        "mean_fs": bitstream_mean(bits, settle, count),
+        "p_mw": power * 1e3,
+        "cm_err_mv": cm * 1e3,
+        "e1_min_ns": min(widths) * 1e9,
+        "v_changes_in_ph1": values["v_changes_in_ph1"],
+    }
+
+
+def run_agree(folder):
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "bs", "u", "y1p", "y1n"])
+    values = read_values(os.path.join(folder, "values.txt"), ["vdd", "settle", "fs"])
+    bits = bits_from_levels(samples["bs"], values["vdd"])
+    inputs = [u / values["fs"] for u in samples["u"]]
+    settle = int(values["settle"])
+    return {
+        "track_fs": track_error(bits, inputs, lag=1, settle=settle),
+        "track_lag0_fs": track_error(bits, inputs, lag=0, settle=settle),
+    }
+
+
+def run_startup(folder):
+    data = read_columns(os.path.join(folder, "startup.txt"), ["time", "v(supply)", "i(vprobep)", "i(vproben)"])
+    supply = data["v(supply)"]
+    start = crossing_time(data["time"], supply, 0.9 * max(supply))
+    source = settling_time(data["time"], data["i(vprobep)"], start)
+    sink = settling_time(data["time"], data["i(vproben)"], start)
+    return {
+        "t_us": worst([source, sink]) * 1e6,
+        "source_ua": abs(data["i(vprobep)"][-1]) * 1e6,
+        "sink_ua": abs(data["i(vproben)"][-1]) * 1e6,
+    }
+
+
+BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m tools.measure {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
