@@ -247,3 +247,109 @@ def test_undershoot_variation_either_order():
 def test_undershoot_variation_bad_ratio_fails():
     with pytest.raises(MeasureError):
         measure.undershoot_variation([0.0, 0.001], 0.0)
+
+
+# in-band noise: white detector noise shrinks with the osr, flicker does not
+
+def test_noise_white_detector_divides_by_osr():
+    total, flicker = measure.inband_noise(ktc_v2=1e-20, det_decision_v2=(100e-6) ** 2, det_band_v2=1e-30,
+                                          det_white_density=1e-15, osr=64, cs=1, cf=4, cp=0)
+    assert flicker == 0
+    assert total == pytest.approx(100e-6 * 5 / 8, rel=1e-3)
+
+
+def test_noise_flicker_counts_in_full():
+    # 60 uVrms of flicker in band, 100 uVrms white per decision, 20 uVrms of kT/C in band
+    density = 1e-9
+    band = density ** 2 * (40e3 - 78)
+    ktc = (20e-6) ** 2 * 64 / 4
+    total, flicker = measure.inband_noise(ktc_v2=ktc, det_decision_v2=(100e-6) ** 2,
+                                          det_band_v2=(60e-6) ** 2 + band, det_white_density=density,
+                                          osr=64, cs=1, cf=4, cp=0, )
+    assert flicker == pytest.approx((60e-6) ** 2, rel=1e-6)
+    # gain 5 on the detector: sqrt(20^2 + 25 (60^2 + 100^2 / 64)) uV
+    assert total == pytest.approx(math.sqrt(400 + 25 * (3600 + 10000 / 64)) * 1e-6, rel=1e-6)
+    assert total > 60e-6
+
+
+def test_noise_ktc_counts_both_sides_and_both_phases():
+    ktc = 5.5e-21 / 1e-12
+    total, _ = measure.inband_noise(ktc_v2=ktc, det_decision_v2=1e-30, det_band_v2=1e-30,
+                                    det_white_density=1e-20, osr=64, cs=1, cf=4, cp=0)
+    assert total == pytest.approx(math.sqrt(4 * ktc / 64), rel=1e-3)
+    assert total == pytest.approx(18.5e-6, rel=0.01)
+
+
+def test_noise_parasitic_raises_the_detector_share():
+    args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, det_band_v2=1e-30, det_white_density=1e-20, osr=64, cs=1, cf=4)
+    low, _ = measure.inband_noise(cp=0, **args)
+    high, _ = measure.inband_noise(cp=1, **args)
+    assert high / low == pytest.approx(6 / 5, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["ktc_v2", "det_decision_v2", "osr", "cs"])
+def test_noise_rejects_a_missing_figure(name):
+    args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, det_band_v2=1e-12, det_white_density=1e-9, osr=64, cs=1,
+                cf=4, cp=0)
+    args[name] = float("nan")
+    with pytest.raises(MeasureError):
+        measure.inband_noise(**args)
+    args[name] = 0.0
+    with pytest.raises(MeasureError):
+        measure.inband_noise(**args)
+
+
+# transfer and undershoot entry points
+
+def write_transfer(folder, rows):
+    with open(os.path.join(folder, "samples.csv"), "w") as handle:
+        handle.write("cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1\n")
+        for row in rows:
+            handle.write(",".join(str(x) for x in row) + "\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_transfer_takes_the_slowest_cycle(tmp_path, order):
+    rows = [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)][::order]
+    write_transfer(tmp_path, rows)
+    figures = measure.run_transfer(str(tmp_path))
+    assert figures["t_ns"] == 62.0
+    assert figures["e1_ns"] == 35.0
+    assert figures["delay2_ns"] == 1.8
+
+
+def test_transfer_rejects_a_failed_measure(tmp_path):
+    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3), (1, -1.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)])
+    with pytest.raises(MeasureError):
+        measure.run_transfer(str(tmp_path))
+
+
+def write_undershoot(folder, levels, ratio="0.784"):
+    with open(os.path.join(folder, "samples.csv"), "w") as handle:
+        handle.write("cycle,vg,y1,slope\n")
+        for k, (y1, vg) in enumerate(levels):
+            handle.write(f"{k},{vg},{y1},3.1\n")
+    with open(os.path.join(folder, "values.txt"), "w") as handle:
+        handle.write(f"feedback_ratio = {ratio}\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_undershoot_spread_of_known_levels(tmp_path, order):
+    # virtual-ground errors of -4.0 and -4.8 mV at a feedback ratio of 0.8 are 5 and 6 mV at the output
+    levels = [(-0.6, -4.0e-3), (0.0, -4.4e-3), (0.6, -4.8e-3)][::order]
+    write_undershoot(tmp_path, levels, "0.8")
+    figures = measure.run_undershoot(str(tmp_path))
+    assert figures["var_mv"] == pytest.approx(1.0)
+    assert figures["undershoot_mean_mv"] == pytest.approx(5.5)
+
+
+def test_undershoot_needs_the_whole_swing(tmp_path):
+    write_undershoot(tmp_path, [(0.0, -4.0e-3), (0.3, -4.1e-3), (0.6, -4.2e-3)])
+    with pytest.raises(MeasureError):
+        measure.run_undershoot(str(tmp_path))
+
+
+def test_undershoot_rejects_a_garbled_ratio(tmp_path):
+    write_undershoot(tmp_path, [(-0.6, -4.0e-3), (0.6, -4.2e-3)], "x")
+    with pytest.raises(MeasureError):
+        measure.run_undershoot(str(tmp_path))

@@ -245,6 +245,33 @@ def undershoot_variation(virtual_ground, feedback_ratio):
     return undershoot, max(undershoot) - min(undershoot)
 
 
+# in-band input-referred noise of the first stage
+
+def inband_noise(ktc_v2, det_decision_v2, det_band_v2, det_white_density, osr, cs, cf, cp,
+                 band=(78.0, 40e3)):
+    """Differential in-band noise at the input (Vrms).
+
+    ktc_v2 is the noise sampled on one side's Cs (V^2); sampling and transfer each leave it once
+    on each side. The detector's noise at its input is split: the white part per decision
+    (det_decision_v2) is sampled and spread over the Nyquist band, so 1/osr of it lands in band,
+    while its flicker part (what det_band_v2 holds beyond the white density over the band) lies in
+    band already and counts in full. A virtual-ground error refers to the input by (cs+cf+cp)/cs."""
+    for name, value in (("ktc_v2", ktc_v2), ("det_decision_v2", det_decision_v2),
+                        ("det_band_v2", det_band_v2), ("det_white_density", det_white_density),
+                        ("osr", osr), ("cs", cs), ("cf", cf)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value}")
+    if not (math.isfinite(cp) and cp >= 0):
+        raise MeasureError(f"cp must not be negative, not {cp}")
+    low, high = band
+    white_in_band = det_white_density ** 2 * (high - low)
+    flicker = max(det_band_v2 - white_in_band, 0.0)
+    sampled = 2 * 2 * ktc_v2 / osr
+    detector = det_decision_v2 / osr + flicker
+    gain = (cs + cf + cp) / cs
+    return math.sqrt(sampled + gain ** 2 * detector), flicker
+
+
 # bench entry points
 
 def run_dc(folder):
@@ -295,7 +322,42 @@ def run_startup(folder):
     }
 
 
-BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup}
+def run_transfer(folder):
+    samples = read_table(os.path.join(folder, "samples.csv"),
+                         ["cycle", "t_ns", "p_ns", "e1_ns", "e2_ns", "delay1_ns", "delay2_ns", "y1"])
+    times = samples["t_ns"]
+    for name in ("t_ns", "p_ns", "e1_ns", "e2_ns"):
+        if min(samples[name]) <= 0:
+            raise MeasureError(f"{name} has a missing or negative width")
+    slowest = times.index(worst(times))
+    return {
+        "t_ns": times[slowest],
+        "p_ns": samples["p_ns"][slowest],
+        "e1_ns": samples["e1_ns"][slowest],
+        "e2_ns": samples["e2_ns"][slowest],
+        "delay1_ns": worst(samples["delay1_ns"]),
+        "delay2_ns": worst(samples["delay2_ns"]),
+        "y1_max_v": max(samples["y1"]),
+        "y1_min_v": min(samples["y1"]),
+    }
+
+
+def run_undershoot(folder, swing=0.6, margin=0.05):
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "vg", "y1", "slope"])
+    values = read_values(os.path.join(folder, "values.txt"), ["feedback_ratio"])
+    levels = [(y, v) for y, v in zip(samples["y1"], samples["vg"]) if abs(y) <= swing + margin]
+    if not levels or min(y for y, _ in levels) > -swing + margin or max(y for y, _ in levels) < swing - margin:
+        raise MeasureError(f"the output levels do not span +/-{swing} V")
+    undershoot, spread = undershoot_variation([v for _, v in levels], values["feedback_ratio"])
+    return {
+        "var_mv": spread * 1e3,
+        "undershoot_mean_mv": sum(undershoot) / len(undershoot) * 1e3,
+        "levels": len(levels),
+    }
+
+
+BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup, "transfer": run_transfer,
+           "undershoot": run_undershoot}
 
 
 def main(argv):

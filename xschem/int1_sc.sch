@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {input sample, positive side (cs1p takes inn, so the stage does not invert)} 180 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,8 +13,8 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=INN}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PH1D}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=BOTP}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {lvt pair keeps the gate under 5k at 0.9 V, ss, 1.62 V} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M2 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt gate, under 5k from 0.45 to 1.35 V at ss, 1.62 V, -40 C} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -23,7 +23,7 @@ C {lab_pin.sym} 480 0 0 0 {name=l6 lab=PH1DB}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=BOTP}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VDD}
 T {2x the nmos for equal conductance} 460 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,8 +31,8 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=TOPP}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PH1}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VCMI}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
-T {top plate at 0.55 V, about 1 kohm} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {top plate near 0.55 V, under 5k at ss, -40 C} 760 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=TOPP}
 C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=PH2}
 C {lab_pin.sym} 1120 30 0 1 {name=l15 lab=VGP}
 C {lab_pin.sym} 1120 0 0 1 {name=l16 lab=VSS}
-T {small, it loads the virtual ground} 1060 50 0 0 0.2 0.2 {}
+T {same as the vcmi switch} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -50,7 +50,7 @@ C {lab_pin.sym} 1380 0 0 0 {name=l18 lab=DNP}
 C {lab_pin.sym} 1420 30 0 1 {name=l19 lab=VREFN}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=VSS}
 T {settles in the preset} 1360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=VREFP}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=DPPB}
 C {lab_pin.sym} 1720 30 0 1 {name=l23 lab=BOTP}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VDD}
-T {pmos passes 1.3 V} 1660 50 0 0 0.2 0.2 {}
+T {pmos passes 1.3 V, under 5k at ss, -40 C} 1660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -85,7 +85,7 @@ C {lab_pin.sym} 2900 -30 0 1 {name=l35 lab=VGP}
 C {lab_pin.sym} 2900 30 0 1 {name=l36 lab=OUTP}
 T {cf1, 16 units, a1 = 1/4} 2860 50 0 0 0.2 0.2 {}
 T {input sample, negative side} 180 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -93,7 +93,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l37 lab=INP}
 C {lab_pin.sym} 180 300 0 0 {name=l38 lab=PH1D}
 C {lab_pin.sym} 220 330 0 1 {name=l39 lab=BOTN}
 C {lab_pin.sym} 220 300 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M10 W=4 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M10 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 520 270 0 1 {name=l41 lab=INP}
 C {lab_pin.sym} 480 300 0 0 {name=l42 lab=PH1DB}
 C {lab_pin.sym} 520 330 0 1 {name=l43 lab=BOTN}
 C {lab_pin.sym} 520 300 0 1 {name=l44 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l45 lab=TOPN}
 C {lab_pin.sym} 780 300 0 0 {name=l46 lab=PH1}
 C {lab_pin.sym} 820 330 0 1 {name=l47 lab=VCMI}
 C {lab_pin.sym} 820 300 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l53 lab=BOTN}
 C {lab_pin.sym} 1380 300 0 0 {name=l54 lab=DNN}
 C {lab_pin.sym} 1420 330 0 1 {name=l55 lab=VREFN}
 C {lab_pin.sym} 1420 300 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=M14 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=M14 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {y1 sample, crossed so the stage does not invert} 180 -120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=M1 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -13,8 +13,8 @@ C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=Y1N}
 C {lab_pin.sym} 180 0 0 0 {name=l2 lab=PH2D}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=BOTAP}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
-T {lvt pair for y1 near mid supply} 160 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M2 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {lvt gate, under 5k over the y1 range at ss, 1.62 V, -40 C} 160 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=M2 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 520 -30 0 1 {name=l5 lab=Y1N}
 C {lab_pin.sym} 480 0 0 0 {name=l6 lab=PH2DB}
 C {lab_pin.sym} 520 30 0 1 {name=l7 lab=BOTAP}
 C {lab_pin.sym} 520 0 0 1 {name=l8 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -31,7 +31,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=TSAMP}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VCMI}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {opens on s1, the cbsc sampling instant} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 3200 -30 0 1 {name=l37 lab=VGP}
 C {lab_pin.sym} 3200 30 0 1 {name=l38 lab=OUTP}
 T {cf2, 4 units} 3160 50 0 0 0.2 0.2 {}
 T {negative side} 180 180 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 300 0 0 {name=M9 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -94,7 +94,7 @@ C {lab_pin.sym} 220 270 0 1 {name=l39 lab=Y1P}
 C {lab_pin.sym} 180 300 0 0 {name=l40 lab=PH2D}
 C {lab_pin.sym} 220 330 0 1 {name=l41 lab=BOTAN}
 C {lab_pin.sym} 220 300 0 1 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M10 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 300 0 0 {name=M10 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 520 270 0 1 {name=l43 lab=Y1P}
 C {lab_pin.sym} 480 300 0 0 {name=l44 lab=PH2DB}
 C {lab_pin.sym} 520 330 0 1 {name=l45 lab=BOTAN}
 C {lab_pin.sym} 520 300 0 1 {name=l46 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M11 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l47 lab=TOPN}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=TSAMP}
 C {lab_pin.sym} 820 330 0 1 {name=l49 lab=VCMI}
 C {lab_pin.sym} 820 300 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -160,7 +160,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 300 0 0 {name=C6 model=cap_mim_m3_1 W=11.
 C {lab_pin.sym} 3200 270 0 1 {name=l75 lab=VGN}
 C {lab_pin.sym} 3200 330 0 1 {name=l76 lab=OUTN}
 T {bottom plates joined in the other phase} 180 480 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M17 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 600 0 0 {name=M17 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,8 +168,8 @@ C {lab_pin.sym} 220 570 0 1 {name=l77 lab=BOTAP}
 C {lab_pin.sym} 180 600 0 0 {name=l78 lab=PH1D}
 C {lab_pin.sym} 220 630 0 1 {name=l79 lab=BOTAN}
 C {lab_pin.sym} 220 600 0 1 {name=l80 lab=VSS}
-T {cs2a transfer, both sides in series} 160 650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=M18 W=2 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+T {cs2a transfer, both sides in series, same gate as the sample} 160 650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=M18 W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -208,21 +208,22 @@ C {lab_pin.sym} 840 900 0 1 {name=l99 lab=PH2DB}
 C {sky130_stdcells/inv_1.sym} 1100 900 0 0 {name=x4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1060 900 0 0 {name=l100 lab=PH1D}
 C {lab_pin.sym} 1140 900 0 1 {name=l101 lab=PH1DB}
+T {dac polarity opposite to int1, because y1 arrives inverted through the crossed sample} 1340 820 0 0 0.2 0.2 {}
 C {sky130_stdcells/and2_1.sym} 1400 900 0 0 {name=x5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1340 880 0 0 {name=l102 lab=PH1D}
-C {lab_pin.sym} 1340 920 0 0 {name=l103 lab=V}
+C {lab_pin.sym} 1340 920 0 0 {name=l103 lab=VB}
 C {lab_pin.sym} 1460 900 0 1 {name=l104 lab=DNP}
 C {sky130_stdcells/nand2_1.sym} 1700 900 0 0 {name=x6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1640 880 0 0 {name=l105 lab=PH1D}
-C {lab_pin.sym} 1640 920 0 0 {name=l106 lab=VB}
+C {lab_pin.sym} 1640 920 0 0 {name=l106 lab=V}
 C {lab_pin.sym} 1760 900 0 1 {name=l107 lab=DPPB}
 C {sky130_stdcells/and2_1.sym} 2000 900 0 0 {name=x7 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1940 880 0 0 {name=l108 lab=PH1D}
-C {lab_pin.sym} 1940 920 0 0 {name=l109 lab=VB}
+C {lab_pin.sym} 1940 920 0 0 {name=l109 lab=V}
 C {lab_pin.sym} 2060 900 0 1 {name=l110 lab=DNN}
 C {sky130_stdcells/nand2_1.sym} 2300 900 0 0 {name=x8 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2240 880 0 0 {name=l111 lab=PH1D}
-C {lab_pin.sym} 2240 920 0 0 {name=l112 lab=V}
+C {lab_pin.sym} 2240 920 0 0 {name=l112 lab=VB}
 C {lab_pin.sym} 2360 900 0 1 {name=l113 lab=DPNB}
 C {sky130_stdcells/inv_1.sym} 2600 900 0 0 {name=x9 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2560 900 0 0 {name=l114 lab=RST_N}

@@ -1,0 +1,93 @@
+rhizodelta switch on-resistance over each switch's voltage range
+.include $ROOT/build/xschem/int1_sc.spice
+.include $ROOT/build/xschem/int2_sc.spice
+
+* each switch is measured inside its own copy of the cell: a 10 mV source across the closed
+* switch carries 10 mV / R, and every other path between its ends is a capacitor or an open switch
+
+.param step=0.01
+vsup VDD 0 {vdd}
+vrefp VREFP 0 {vcm+vref/2}
+vrefn VREFN 0 {vcm-vref/2}
+vsweep x 0 0
+
+* int1 input gate, input from 0.45 to 1.35 V
+bin1 in1 0 v={0.45+0.9*v(x)}
+vd1 in1 bot1 {step}
+xa VDD 0 0 in1 VREFP VREFN VCMI1 0 VDD 0 0 0 VDD VDD vg1 vgn1 out1 outn1 bot1 botn1 int1_sc
+vcmi1 VCMI1 0 0.55
+
+* int1 top plate, vcmi to the virtual ground through both top switches, 0.45 to 0.65 V
+btop1 cm2 0 v={0.45+0.2*v(x)}
+vd2 cm2 vg2 {step}
+xb VDD 0 0 0 VREFP VREFN cm2 VDD 0 VDD 0 0 VDD VDD vg2 vgn2 out2 outn2 bot2 botn2 int1_sc
+
+* int1 dac to vrefn (v high) and to vrefp (v low)
+vd3 bot3 VREFN {step}
+xc VDD 0 0 0 VREFP VREFN VCMI1 0 0 0 VDD VDD 0 VDD vg3 vgn3 out3 outn3 bot3 botn3 int1_sc
+vd4 bot4 VREFP {step}
+xd VDD 0 0 0 VREFP VREFN VCMI1 0 0 0 VDD 0 VDD VDD vg4 vgn4 out4 outn4 bot4 botn4 int1_sc
+
+* int2 y1 sample gate, 0.45 to 1.35 V
+bin5 in5 0 v={0.45+0.9*v(x)}
+vd5 in5 bota5 {step}
+xe VDD 0 0 in5 VREFP VREFN VCMI1 0 0 0 VDD VDD 0 VDD VDD vg5 vgn5 out5 outn5 bota5 botan5 botb5 botbn5 int2_sc
+
+* int2 top plate through both top switches, 0.45 to 0.65 V
+btop6 cm6 0 v={0.45+0.2*v(x)}
+vd6 cm6 vg6 {step}
+xf VDD 0 0 0 VREFP VREFN cm6 0 VDD 0 VDD 0 0 VDD VDD vg6 vgn6 out6 outn6 bota6 botan6 botb6 botbn6 int2_sc
+
+* int2 bottom join of cs2a, 0.45 to 1.35 V
+bin7 in7 0 v={0.45+0.9*v(x)}
+vj7 bota7 in7 0
+vd7 bota7 botan7 {step}
+xg VDD 0 0 0 VREFP VREFN VCMI1 0 0 VDD 0 0 0 VDD VDD vg7 vgn7 out7 outn7 bota7 botan7 botb7 botbn7 int2_sc
+
+.control
+set num_threads=1
+dc vsweep 0 1 0.02
+let r1 = 0.01/abs(i(vd1))/1000
+* the two top switches are equal and at the same voltage, so each is half the series
+let r2 = 0.005/abs(i(vd2))/1000
+let r3 = 0.01/abs(i(vd3))/1000
+let r4 = 0.01/abs(i(vd4))/1000
+let r5 = 0.01/abs(i(vd5))/1000
+let r6 = 0.005/abs(i(vd6))/1000
+let r7 = 0.01/abs(i(vd7))/1000
+let r_input = vecmax(r1)
+let r_top1 = vecmax(r2)
+let r_dac_low = vecmax(r3)
+let r_dac_high = vecmax(r4)
+let r_sample2 = vecmax(r5)
+let r_top2 = vecmax(r6)
+let r_join2 = vecmax(r7)
+let r_all = vecmax(r1)
+if vecmax(r2) > r_all
+  let r_all = vecmax(r2)
+end
+if vecmax(r3) > r_all
+  let r_all = vecmax(r3)
+end
+if vecmax(r4) > r_all
+  let r_all = vecmax(r4)
+end
+if vecmax(r5) > r_all
+  let r_all = vecmax(r5)
+end
+if vecmax(r6) > r_all
+  let r_all = vecmax(r6)
+end
+if vecmax(r7) > r_all
+  let r_all = vecmax(r7)
+end
+echo "r_input_kohm = $&r_input"
+echo "r_top1_kohm = $&r_top1"
+echo "r_dac_low_kohm = $&r_dac_low"
+echo "r_dac_high_kohm = $&r_dac_high"
+echo "r_sample2_kohm = $&r_sample2"
+echo "r_top2_kohm = $&r_top2"
+echo "r_join2_kohm = $&r_join2"
+echo "r_max_kohm = $&r_all"
+.endc
+.end
