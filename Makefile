@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check clean
+.PHONY: all netlists kit sim check test signoff blocks clean
 
 all: netlists kit
 
@@ -35,6 +35,31 @@ build/kit/ss_cold.spice:
 build/kit/ff_hot.spice:
 	@mkdir -p $(@D)
 	printf '.lib %s ff\n.include %s\n.temp 125\n.param vdd=1.98\n' $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+
+# whole modulator at typical: dc accuracy and power, then the sine run
+sim: netlists
+	signoff sim signoff/rhizodelta.toml dc --corner tt
+	signoff sim signoff/rhizodelta.toml agree --corner tt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/rhizodelta.toml
+
+check: netlists test signoff
+
+# block testbenches at one corner, outside ci (make blocks CORNER=ss_cold)
+CORNER ?= tt
+BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
+blocks: netlists kit
+	@mkdir -p build/blocks/$(CORNER)
+	@for bench in $(BLOCK_BENCHES); do \
+	  name=$$(basename $$bench .sp); \
+	  sed -e 's#build/#$(CURDIR)/build/#g' -e 's#kit/tt.spice#kit/$(CORNER).spice#' $$bench > build/blocks/$(CORNER)/$$name.sp; \
+	  (cd build/blocks/$(CORNER) && ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name failed"; \
+	  grep -E '^[a-z0-9_]+ += ' build/blocks/$(CORNER)/$$name.log | sed "s/^/$$name: /"; \
+	done
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ rhizodelta dc accuracy, power and common-mode restore at 0.25 FS
 .include $ROOT/spice/cbsc_int2.spice
 .include $ROOT/spice/rhizodelta.spice
 
-.param period=195.3125n reset_cycles=4 settle=16 count=128 target=0.25
+.param period=195.3125n reset_cycles=12 settle=16 count=128 target=0.25
 .param tstop={(reset_cycles+settle+count)*period+2n}
 
 * supply through 1 ohm
@@ -37,14 +37,14 @@ cbs BS 0 20f
 
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(xdut.V) v(xdut.PH1D) v(xdut.xint1.E1) v(xdut.xint2.E1)
 + i(vsup) i(vrefp) i(vrefn) v(supply) v(refp) v(refn)
-.tran 0.2n {tstop}
+.tran 0.5n {tstop}
 
 .control
 set num_threads=1
 run
 let period = 195.3125e-9
 let vdd_now = v(supply)[0]
-let first = 4
+let first = 12
 let cycles = 16 + 128
 let half = vdd_now / 2
 echo "cycle,bs,y1p,y1n,e1a,e1b" > samples.csv

@@ -33,7 +33,7 @@ vprobep PROBEP 0 {vcm}
 vproben PROBEN 0 {vcm}
 
 .save i(vprobep) i(vproben) v(supply)
-.tran 10n {tstop}
+.tran 2n {tstop}
 
 .control
 set num_threads=1

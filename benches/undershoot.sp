@@ -2,7 +2,7 @@ rhizodelta first-integrator undershoot at nine output levels from -0.6 V to +0.6
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 
-.param period=195.3125n reset_cycles=2 cycles=10
+.param period=195.3125n reset_cycles=8 cycles=10
 .param tstop={(reset_cycles+cycles)*period+2n}
 
 * supply through 1 ohm, references through 10 ohm with 1 nF
@@ -15,11 +15,11 @@ vrefn refn 0 {vcm-vref/2}
 rrefn refn VREFN 10
 crefn VREFN 0 1n
 
-* input steps (differential volts per cycle) through 100 ohm, 10 pF
-vinp inp_src 0 pwl(0 {vcm+(-0.4)/2} 585.9375n {vcm+(-0.4)/2} 586.4375n {vcm+(-0.4)/2} 781.2500n {vcm+(-0.4)/2} 781.7500n {vcm+(-0.2)/2} 976.5625n {vcm+(-0.2)/2} 977.0625n {vcm+(-0.2)/2} 1171.8750n {vcm+(-0.2)/2} 1172.3750n {vcm+(-0.2)/2} 1367.1875n {vcm+(-0.2)/2} 1367.6875n {vcm+(-0.2)/2} 1562.5000n {vcm+(-0.2)/2} 1563.0000n {vcm+(-0.2)/2} 1757.8125n {vcm+(-0.2)/2} 1758.3125n {vcm+(-0.2)/2} 1953.1250n {vcm+(-0.2)/2} 1953.6250n {vcm+(-0.2)/2} 2148.4375n {vcm+(-0.2)/2} 2148.9375n {vcm+(-0.2)/2})
+* input and bit per cycle: y1 steps to -0.4 and -0.6 V, then up by 0.15 V to +0.6 V (inputs through 100 ohm, 10 pF)
+vinp inp_src 0 pwl(0.0000n {vcm+(0.8)/2} 1562.5000n {vcm+(0.8)/2} 1563.0000n {vcm+(0.8)/2} 1757.8125n {vcm+(0.8)/2} 1758.3125n {vcm+(0.0)/2} 1953.1250n {vcm+(0.0)/2} 1953.6250n {vcm+(0.2)/2} 2148.4375n {vcm+(0.2)/2} 2148.9375n {vcm+(0.2)/2} 2343.7500n {vcm+(0.2)/2} 2344.2500n {vcm+(0.2)/2} 2539.0625n {vcm+(0.2)/2} 2539.5625n {vcm+(0.2)/2} 2734.3750n {vcm+(0.2)/2} 2734.8750n {vcm+(0.2)/2} 2929.6875n {vcm+(0.2)/2} 2930.1875n {vcm+(0.2)/2} 3125.0000n {vcm+(0.2)/2} 3125.5000n {vcm+(0.2)/2} 3320.3125n {vcm+(0.2)/2} 3320.8125n {vcm+(0.2)/2})
 rinp inp_src INP 100
 cinp INP 0 10p
-vinn inn_src 0 pwl(0 {vcm-(-0.4)/2} 585.9375n {vcm-(-0.4)/2} 586.4375n {vcm-(-0.4)/2} 781.2500n {vcm-(-0.4)/2} 781.7500n {vcm-(-0.2)/2} 976.5625n {vcm-(-0.2)/2} 977.0625n {vcm-(-0.2)/2} 1171.8750n {vcm-(-0.2)/2} 1172.3750n {vcm-(-0.2)/2} 1367.1875n {vcm-(-0.2)/2} 1367.6875n {vcm-(-0.2)/2} 1562.5000n {vcm-(-0.2)/2} 1563.0000n {vcm-(-0.2)/2} 1757.8125n {vcm-(-0.2)/2} 1758.3125n {vcm-(-0.2)/2} 1953.1250n {vcm-(-0.2)/2} 1953.6250n {vcm-(-0.2)/2} 2148.4375n {vcm-(-0.2)/2} 2148.9375n {vcm-(-0.2)/2})
+vinn inn_src 0 pwl(0.0000n {vcm-(0.8)/2} 1562.5000n {vcm-(0.8)/2} 1563.0000n {vcm-(0.8)/2} 1757.8125n {vcm-(0.8)/2} 1758.3125n {vcm-(0.0)/2} 1953.1250n {vcm-(0.0)/2} 1953.6250n {vcm-(0.2)/2} 2148.4375n {vcm-(0.2)/2} 2148.9375n {vcm-(0.2)/2} 2343.7500n {vcm-(0.2)/2} 2344.2500n {vcm-(0.2)/2} 2539.0625n {vcm-(0.2)/2} 2539.5625n {vcm-(0.2)/2} 2734.3750n {vcm-(0.2)/2} 2734.8750n {vcm-(0.2)/2} 2929.6875n {vcm-(0.2)/2} 2930.1875n {vcm-(0.2)/2} 3125.0000n {vcm-(0.2)/2} 3125.5000n {vcm-(0.2)/2} 3320.3125n {vcm-(0.2)/2} 3320.8125n {vcm-(0.2)/2})
 rinn inn_src INN 100
 cinn INN 0 10p
 
@@ -28,9 +28,9 @@ vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
 rrst rst_src RST_N 50
-vbit bit_src 0 pwl(0 {vdd} 585.9375n {vdd} 586.4375n {vdd} 781.2500n {vdd} 781.7500n {0} 976.5625n {0} 977.0625n {0} 1171.8750n {0} 1172.3750n {0} 1367.1875n {0} 1367.6875n {0} 1562.5000n {0} 1563.0000n {0} 1757.8125n {0} 1758.3125n {0} 1953.1250n {0} 1953.6250n {0} 2148.4375n {0} 2148.9375n {0})
+vbit bit_src 0 pwl(0.0000n {0} 1562.5000n {0} 1563.0000n {0} 1757.8125n {0} 1758.3125n {0} 1953.1250n {0} 1953.6250n {vdd} 2148.4375n {vdd} 2148.9375n {vdd} 2343.7500n {vdd} 2344.2500n {vdd} 2539.0625n {vdd} 2539.5625n {vdd} 2734.3750n {vdd} 2734.8750n {vdd} 2929.6875n {vdd} 2930.1875n {vdd} 3125.0000n {vdd} 3125.5000n {vdd} 3320.3125n {vdd} 3320.8125n {vdd})
 rbit bit_src V 50
-vbitb bitb_src 0 pwl(0 {0} 585.9375n {0} 586.4375n {0} 781.2500n {0} 781.7500n {vdd} 976.5625n {vdd} 977.0625n {vdd} 1171.8750n {vdd} 1172.3750n {vdd} 1367.1875n {vdd} 1367.6875n {vdd} 1562.5000n {vdd} 1563.0000n {vdd} 1757.8125n {vdd} 1758.3125n {vdd} 1953.1250n {vdd} 1953.6250n {vdd} 2148.4375n {vdd} 2148.9375n {vdd})
+vbitb bitb_src 0 pwl(0.0000n {vdd} 1562.5000n {vdd} 1563.0000n {vdd} 1757.8125n {vdd} 1758.3125n {vdd} 1953.1250n {vdd} 1953.6250n {0} 2148.4375n {0} 2148.9375n {0} 2343.7500n {0} 2344.2500n {0} 2539.0625n {0} 2539.5625n {0} 2734.3750n {0} 2734.8750n {0} 2929.6875n {0} 2930.1875n {0} 3125.0000n {0} 3125.5000n {0} 3320.3125n {0} 3320.8125n {0})
 rbitb bitb_src VB 50
 
 * first stage with its clocks and bias, loaded by the second stage
@@ -44,13 +44,15 @@ cquant1 Y2P 0 10f
 cquant2 Y2N 0 10f
 
 .save v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
-.tran 0.1n {tstop}
+.tran 0.2n {tstop}
 
 .control
 set num_threads=1
 run
+let vgd = v(xint1.vgp) - v(xint1.vgn)
+let y1d = v(y1p) - v(y1n)
 let period = 195.3125e-9
-let first = 2
+let first = 8
 let vdd_now = v(supply)[0]
 let half = vdd_now / 2
 echo "cycle,vg,y1,slope" > samples.csv
@@ -65,8 +67,8 @@ while k < 10
   let te1f = -1
   let te2f = -1
   let slope = 0
-  meas tran vgk find v(xint1.vgp,xint1.vgn) at=$&tend
-  meas tran y1k find v(y1p,y1n) at=$&tend
+  meas tran vgk find vgd at=$&tend
+  meas tran y1k find y1d at=$&tend
   meas tran te1f when v(xint1.e1)=$&half fall=1 from=$&t0 to=$&t1
   meas tran te2f when v(xint1.e2)=$&half fall=1 from=$&t0 to=$&t1
   let ta = te1f + 0.25 * (te2f - te1f)
@@ -77,6 +79,16 @@ while k < 10
   echo "$&k,$&vgk,$&y1k,$&slope" >> samples.csv
   let k = k + 1
 end
-echo "feedback_ratio = 0.784" > values.txt
+let tfrom = first * period
+let tto = (first + 10) * period
+meas tran vgpmin min v(xint1.vgp) from=$&tfrom to=$&tto
+meas tran vgnmin min v(xint1.vgn) from=$&tfrom to=$&tto
+let vgmin = vgpmin
+if vgnmin < vgmin
+  let vgmin = vgnmin
+end
+* cf / (cf + cs + cp), with the detector input (110 ff) and 35 ff of wiring and switch drains in cp
+echo "feedback_ratio = 0.777" > values.txt
+echo "vg_min = $&vgmin" >> values.txt
 .endc
 .end

@@ -120,10 +120,11 @@ def write(folder, name, text):
         handle.write(text)
 
 
-def dc_files(folder, levels, missing=None):
+def dc_files(folder, levels, missing=None, widths=None):
     rows = ["cycle,bs,y1p,y1n,e1a,e1b"]
     for index, level in enumerate(levels):
-        rows.append(f"{index},{level},1.0,0.8,2e-08,1.5e-08")
+        width = widths[index] if widths else 2e-08
+        rows.append(f"{index},{level},1.0,0.8,{width},1.5e-08")
     write(folder, "samples.csv", "\n".join(rows) + "\n")
     values = {"vdd": 1.8, "settle": 16, "count": 128, "target": 0.25, "isup": -3e-4, "vsup": 1.8,
               "irefp": -1e-5, "vrefp": 1.3, "irefn": 1e-5, "vrefn": 0.5, "v_changes_in_ph1": 0}
@@ -139,7 +140,18 @@ def test_run_dc_known_answer(tmp_path):
     assert figures["err_fs"] == pytest.approx(0.0)
     assert figures["p_mw"] == pytest.approx(0.54 + 0.013 - 0.005)
     assert figures["cm_err_mv"] == pytest.approx(0.0)
-    assert figures["e1_min_ns"] == pytest.approx(15.0)
+    assert figures["e1_min_ns"] == pytest.approx(20.0)
+    assert figures["e1_missed"] == 0
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_dc_counts_missed_coarse_ramps(tmp_path, order):
+    # the deck writes -1000 where no e1 pulse was found; settling cycles do not count
+    widths = [-1000] * 16 + ([3e-9, -1000, 8e-9, -1000] + [5e-9] * 124)[::order]
+    dc_files(tmp_path, [1.8, 0.0] * 72, widths=widths)
+    figures = measure.run_dc(str(tmp_path))
+    assert figures["e1_missed"] == 2
+    assert figures["e1_min_ns"] == pytest.approx(3.0)
 
 
 def test_run_dc_missing_value_fails(tmp_path):
@@ -318,6 +330,14 @@ def test_transfer_takes_the_slowest_cycle(tmp_path, order):
     assert figures["delay2_ns"] == 1.8
 
 
+def test_transfer_counts_a_missed_return_crossing(tmp_path):
+    # the fine ramp may stop at the detector's offset before the virtual ground returns through zero
+    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, -1, 0.3), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)])
+    figures = measure.run_transfer(str(tmp_path))
+    assert figures["delay2_ns"] == 1.8
+    assert figures["delay2_missed"] == 1
+
+
 def test_transfer_rejects_a_failed_measure(tmp_path):
     write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3), (1, -1.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)])
     with pytest.raises(MeasureError):
@@ -331,6 +351,7 @@ def write_undershoot(folder, levels, ratio="0.784"):
             handle.write(f"{k},{vg},{y1},3.1\n")
     with open(os.path.join(folder, "values.txt"), "w") as handle:
         handle.write(f"feedback_ratio = {ratio}\n")
+        handle.write("vg_min = 0.31\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])

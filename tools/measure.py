@@ -286,13 +286,15 @@ def run_dc(folder):
     cm = common_mode_spread(samples["y1p"][measured], samples["y1n"][measured], 64)
     power = delivered_power([(values["vsup"], values["isup"]), (values["vrefp"], values["irefp"]),
                              (values["vrefn"], values["irefn"])])
-    widths = samples["e1a"][measured] + samples["e1b"][measured]
+    first = samples["e1a"][measured]
+    ran = [w for w in first if w > 0]
     return {
         "err_fs": error,
         "mean_fs": bitstream_mean(bits, settle, count),
         "p_mw": power * 1e3,
         "cm_err_mv": cm * 1e3,
-        "e1_min_ns": min(widths) * 1e9,
+        "e1_missed": len(first) - len(ran),
+        "e1_min_ns": min(ran) * 1e9 if ran else 0.0,
         "v_changes_in_ph1": values["v_changes_in_ph1"],
     }
 
@@ -335,8 +337,9 @@ def run_transfer(folder):
         "p_ns": samples["p_ns"][slowest],
         "e1_ns": samples["e1_ns"][slowest],
         "e2_ns": samples["e2_ns"][slowest],
-        "delay1_ns": worst(samples["delay1_ns"]),
-        "delay2_ns": worst(samples["delay2_ns"]),
+        "delay1_ns": worst([d for d in samples["delay1_ns"] if d > 0]),
+        "delay2_ns": worst([d for d in samples["delay2_ns"] if d > 0]),
+        "delay2_missed": sum(1 for d in samples["delay2_ns"] if d <= 0),
         "y1_max_v": max(samples["y1"]),
         "y1_min_v": min(samples["y1"]),
     }
@@ -344,7 +347,7 @@ def run_transfer(folder):
 
 def run_undershoot(folder, swing=0.6, margin=0.05):
     samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "vg", "y1", "slope"])
-    values = read_values(os.path.join(folder, "values.txt"), ["feedback_ratio"])
+    values = read_values(os.path.join(folder, "values.txt"), ["feedback_ratio", "vg_min"])
     levels = [(y, v) for y, v in zip(samples["y1"], samples["vg"]) if abs(y) <= swing + margin]
     if not levels or min(y for y, _ in levels) > -swing + margin or max(y for y, _ in levels) < swing - margin:
         raise MeasureError(f"the output levels do not span +/-{swing} V")
@@ -353,11 +356,35 @@ def run_undershoot(folder, swing=0.6, margin=0.05):
         "var_mv": spread * 1e3,
         "undershoot_mean_mv": sum(undershoot) / len(undershoot) * 1e3,
         "levels": len(levels),
+        "vg_min_v": values["vg_min"],
+    }
+
+
+# first-stage capacitors and the virtual-ground load besides the detector's input (wiring and switch drains)
+CS1 = 1.0e-12
+CF1 = 4.0e-12
+VG_EXTRA = 35e-15
+OSR = 64
+
+
+def run_noise(folder):
+    values = read_values(os.path.join(folder, "values.txt"),
+                         ["ktc_v2", "det_band_v2", "det_white_density", "det_decision_v2", "cin_det"])
+    cp = values["cin_det"] + VG_EXTRA
+    total, flicker = inband_noise(values["ktc_v2"], values["det_decision_v2"], values["det_band_v2"],
+                                  values["det_white_density"], OSR, CS1, CF1, cp)
+    gain = (CS1 + CF1 + cp) / CS1
+    return {
+        "vn_inband_uv": total * 1e6,
+        "ktc_inband_uv": math.sqrt(4 * values["ktc_v2"] / OSR) * 1e6,
+        "det_flicker_inband_uv": gain * math.sqrt(flicker) * 1e6,
+        "det_decision_uv": math.sqrt(values["det_decision_v2"]) * 1e6,
+        "cp_ff": cp * 1e15,
     }
 
 
 BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup, "transfer": run_transfer,
-           "undershoot": run_undershoot}
+           "undershoot": run_undershoot, "noise": run_noise}
 
 
 def main(argv):

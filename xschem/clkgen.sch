@@ -26,17 +26,17 @@ C {lab_pin.sym} 660 180 0 0 {name=l5 sig_type=std_logic lab=clkb}
 C {lab_pin.sym} 660 220 0 0 {name=l6 sig_type=std_logic lab=PH2D}
 C {lab_pin.sym} 780 200 0 0 {name=l7 sig_type=std_logic lab=ph1_set}
 T {phase 1 gate, released by ph2d} 760 220 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 980 200 0 0 {name=xph1g1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 980 200 0 0 {name=xph1g1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 940 200 0 0 {name=l8 sig_type=std_logic lab=ph1_set}
 C {lab_pin.sym} 1020 200 0 0 {name=l9 sig_type=std_logic lab=ph1_d1}
 T {non-overlap delay} 1020 220 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1240 200 0 0 {name=xph1g2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1240 200 0 0 {name=xph1g2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1200 200 0 0 {name=l10 sig_type=std_logic lab=ph1_d1}
 C {lab_pin.sym} 1280 200 0 0 {name=l11 sig_type=std_logic lab=ph1_d2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1500 200 0 0 {name=xph1g3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1500 200 0 0 {name=xph1g3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 200 0 0 {name=l12 sig_type=std_logic lab=ph1_d2}
 C {lab_pin.sym} 1540 200 0 0 {name=l13 sig_type=std_logic lab=ph1_d3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 420 0 0 {name=xph1g4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 420 0 0 {name=xph1g4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 420 0 0 {name=l14 sig_type=std_logic lab=ph1_d3}
 C {lab_pin.sym} 240 420 0 0 {name=l15 sig_type=std_logic lab=ph1_d4}
 C {sky130_stdcells/inv_2.sym} 460 420 0 0 {name=xph1p VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -51,7 +51,7 @@ C {sky130_stdcells/clkinv_4.sym} 980 420 0 0 {name=xph1b VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 940 420 0 0 {name=l20 sig_type=std_logic lab=ph1_d4}
 C {lab_pin.sym} 1020 420 0 0 {name=l21 sig_type=std_logic lab=PH1B}
 T {complement, one stage early} 1020 440 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1240 420 0 0 {name=xph1dg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1240 420 0 0 {name=xph1dg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1200 420 0 0 {name=l22 sig_type=std_logic lab=ph1_d4}
 C {lab_pin.sym} 1280 420 0 0 {name=l23 sig_type=std_logic lab=ph1d_d1}
 T {bottom-plate delay} 1280 440 0 0 0.2 0.2 {}
@@ -70,17 +70,17 @@ C {lab_pin.sym} 660 620 0 0 {name=l30 sig_type=std_logic lab=clkt}
 C {lab_pin.sym} 660 660 0 0 {name=l31 sig_type=std_logic lab=PH1D}
 C {lab_pin.sym} 780 640 0 0 {name=l32 sig_type=std_logic lab=ph2_set}
 T {phase 2 gate, released by ph1d} 760 660 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 980 640 0 0 {name=xph2g1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 980 640 0 0 {name=xph2g1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 940 640 0 0 {name=l33 sig_type=std_logic lab=ph2_set}
 C {lab_pin.sym} 1020 640 0 0 {name=l34 sig_type=std_logic lab=ph2_d1}
 T {non-overlap delay} 1020 660 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1240 640 0 0 {name=xph2g2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1240 640 0 0 {name=xph2g2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1200 640 0 0 {name=l35 sig_type=std_logic lab=ph2_d1}
 C {lab_pin.sym} 1280 640 0 0 {name=l36 sig_type=std_logic lab=ph2_d2}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1500 640 0 0 {name=xph2g3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1500 640 0 0 {name=xph2g3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1460 640 0 0 {name=l37 sig_type=std_logic lab=ph2_d2}
 C {lab_pin.sym} 1540 640 0 0 {name=l38 sig_type=std_logic lab=ph2_d3}
-C {sky130_stdcells/dlygate4sd3_1.sym} 200 860 0 0 {name=xph2g4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 200 860 0 0 {name=xph2g4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 860 0 0 {name=l39 sig_type=std_logic lab=ph2_d3}
 C {lab_pin.sym} 240 860 0 0 {name=l40 sig_type=std_logic lab=ph2_d4}
 C {sky130_stdcells/inv_2.sym} 460 860 0 0 {name=xph2p VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
@@ -95,7 +95,7 @@ C {sky130_stdcells/clkinv_4.sym} 980 860 0 0 {name=xph2b VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 940 860 0 0 {name=l45 sig_type=std_logic lab=ph2_d4}
 C {lab_pin.sym} 1020 860 0 0 {name=l46 sig_type=std_logic lab=PH2B}
 T {complement, one stage early} 1020 880 0 0 0.2 0.2 {}
-C {sky130_stdcells/dlygate4sd3_1.sym} 1240 860 0 0 {name=xph2dg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/clkdlybuf4s50_1.sym} 1240 860 0 0 {name=xph2dg1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1200 860 0 0 {name=l47 sig_type=std_logic lab=ph2_d4}
 C {lab_pin.sym} 1280 860 0 0 {name=l48 sig_type=std_logic lab=ph2d_d1}
 T {bottom-plate delay} 1280 880 0 0 0.2 0.2 {}

@@ -41,7 +41,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=PH2}
 C {lab_pin.sym} 1120 30 0 1 {name=l15 lab=VGP}
 C {lab_pin.sym} 1120 0 0 1 {name=l16 lab=VSS}
 T {same as the vcmi switch} 1060 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -49,8 +49,8 @@ C {lab_pin.sym} 1420 -30 0 1 {name=l17 lab=BOTP}
 C {lab_pin.sym} 1380 0 0 0 {name=l18 lab=DNP}
 C {lab_pin.sym} 1420 30 0 1 {name=l19 lab=VREFN}
 C {lab_pin.sym} 1420 0 0 1 {name=l20 lab=VSS}
-T {settles in the preset} 1360 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M6 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {0.9 ns with cs1, the bottom plate settles inside the preset} 1360 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=M6 W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -58,7 +58,7 @@ C {lab_pin.sym} 1720 -30 0 1 {name=l21 lab=VREFP}
 C {lab_pin.sym} 1680 0 0 0 {name=l22 lab=DPPB}
 C {lab_pin.sym} 1720 30 0 1 {name=l23 lab=BOTP}
 C {lab_pin.sym} 1720 0 0 1 {name=l24 lab=VDD}
-T {pmos passes 1.3 V, under 5k at ss, -40 C} 1660 50 0 0 0.2 0.2 {}
+T {pmos passes 1.3 V, sized with the nmos for equal settling} 1660 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 0 0 0 {name=M7 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -117,7 +117,7 @@ C {lab_pin.sym} 1120 270 0 1 {name=l49 lab=TOPN}
 C {lab_pin.sym} 1080 300 0 0 {name=l50 lab=PH2}
 C {lab_pin.sym} 1120 330 0 1 {name=l51 lab=VGN}
 C {lab_pin.sym} 1120 300 0 1 {name=l52 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 1420 270 0 1 {name=l53 lab=BOTN}
 C {lab_pin.sym} 1380 300 0 0 {name=l54 lab=DNN}
 C {lab_pin.sym} 1420 330 0 1 {name=l55 lab=VREFN}
 C {lab_pin.sym} 1420 300 0 1 {name=l56 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=M14 W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 300 0 0 {name=M14 W=12 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
