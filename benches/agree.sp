@@ -3,7 +3,7 @@ rhizodelta sine conversion at -6 dBFS, 20 kHz, for the tracking figure and the m
 .include $ROOT/spice/cbsc_int2.spice
 .include $ROOT/spice/rhizodelta.spice
 
-.param period=195.3125n reset_cycles=12 settle=16 count=256 amplitude=0.5 fin=20k
+.param period=195.3125n reset_cycles=8 settle=16 count=256 amplitude=0.5 fin=20k
 .param tstop={(reset_cycles+settle+count)*period+2n}
 
 * supply through 1 ohm
@@ -36,6 +36,8 @@ xdut VDD 0 INP INN VREFP VREFN CLK RST_N BS rhizodelta
 cbs BS 0 20f
 
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(INP) v(INN) v(supply) v(refp) v(refn)
+* klu factors this matrix about a fifth faster than sparse 1.3
+.options klu
 .tran 0.5n {tstop}
 
 .control
@@ -44,7 +46,7 @@ run
 let ud = v(inp) - v(inn)
 let period = 195.3125e-9
 let vdd_now = v(supply)[0]
-let first = 12
+let first = 8
 let cycles = 16 + 256
 echo "cycle,bs,u,y1p,y1n" > samples.csv
 let k = 0

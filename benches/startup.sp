@@ -33,6 +33,8 @@ vprobep PROBEP 0 {vcm}
 vproben PROBEN 0 {vcm}
 
 .save i(vprobep) i(vproben) v(supply)
+* klu factors this matrix about a fifth faster than sparse 1.3
+.options klu
 .tran 2n {tstop}
 
 .control

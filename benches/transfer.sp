@@ -44,6 +44,8 @@ cquant1 Y2P 0 10f
 cquant2 Y2N 0 10f
 
 .save v(PH2) v(xint1.P) v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
+* klu factors this matrix about a fifth faster than sparse 1.3
+.options klu
 .tran 0.2n {tstop}
 
 .control
@@ -55,7 +57,7 @@ let period = 195.3125e-9
 let first = 8
 let vdd_now = v(supply)[0]
 let half = vdd_now / 2
-echo "cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1" > samples.csv
+echo "cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1,done" > samples.csv
 let k = 0
 while k < 5
   let start = (first + k) * period
@@ -84,10 +86,22 @@ while k < 5
   let e2w = (te2f - te1f) * 1e9
   let d1 = (te1f - tx1) * 1e9
   let d2 = (te2f - tx2) * 1e9
+  let done = 1
+
+* a fine ramp still running at the phase edge has taken the whole phase
+  if te2f < 0
+    let tt = (t1 - tph) * 1e9
+    let e2w = -1
+    let d2 = -1
+    let done = 0
+  end
+  if tx1 < 0
+    let d1 = -1
+  end
   if tx2 < 0
     let d2 = -1
   end
-  echo "$&k,$&tt,$&pw,$&e1w,$&e2w,$&d1,$&d2,$&y1k" >> samples.csv
+  echo "$&k,$&tt,$&pw,$&e1w,$&e2w,$&d1,$&d2,$&y1k,$&done" >> samples.csv
   let k = k + 1
 end
 .endc

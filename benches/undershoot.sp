@@ -44,6 +44,8 @@ cquant1 Y2P 0 10f
 cquant2 Y2N 0 10f
 
 .save v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
+* klu factors this matrix about a fifth faster than sparse 1.3
+.options klu
 .tran 0.2n {tstop}
 
 .control

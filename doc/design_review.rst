@@ -41,12 +41,12 @@ The plan was reviewed before design work by working concrete cases through it at
      - The bottom-plate step throws the virtual ground past the crossing before the preset lands, so E1 is skipped and the stage samples a rail.
      - serious
      - The sequencer arms its crossing latch only when P ends, and the bottom plates switch inside P. Because the preset now starts from the references (R2-1), E1 is short where the output ends near the preset level, so the check is that E1 runs in every phase of a 0.25 FS input rather than a 5 ns width.
-     - dc bench prints e1_missed (phases of the first stage with no E1 pulse) and e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners.
+     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases with no E1 pulse) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners.
    * - DR-7
      - With the quantizer clocked at the end of the second stage's ramp, V changes while Cs2b is still on the virtual ground.
      - serious
      - The quantizer clock is NOR(PH1, PH1D), so it latches after PH1D falls.
-     - dc bench counts changes of V inside PH1 (dc.v_changes_in_ph1, a goal of zero).
+     - row bit_steady_in_ph1: dc.v_changes_in_ph1, the cycles in which V changes inside PH1, must be zero at every corner.
    * - DR-8
      - Pairing bit n with the input of cycle n gives 0.006 FS on a perfect modulator.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At ss, 1.62 V, -40 C the top-plate, virtual-ground and input switches open to hundreds of kohm.
      - serious
      - Top plates at VCMI 0.55 V with NMOS switches, low-threshold transmission gates for the input and the y1 sample, sized at ss_cold.
-     - switches bench at every corner: worst on-resistance over each switch's range, 3.5 kohm at ss_cold (goal of 5 kohm).
+     - row switch_resistance: the switches bench gives the worst on-resistance over each switch's range at every corner, 3.5 kohm at ss_cold against 5 kohm. The planted fault in tests/faults/ drives the input gate's PMOS with the wrong phase, which this row must catch.
    * - DR-10
      - Rail presets centre the output common mode on VDD/2, so a restore aiming at 0.9 V must skew the sink.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Presetting the outputs to the rails drives a virtual ground up to 0.38 V below VSS at 1.98 V and +0.44 V of y1, where the off switches leak.
      - serious
      - cbsc_preset pulls OUTP to VREFN and OUTN to VREFP (0.5 and 1.3 V), so the preset step seen by the virtual ground is at most the output swing.
-     - undershoot bench at every corner prints vg_min_v, the lowest virtual-ground voltage over the run (goal of at least -0.1 V).
+     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner.
    * - R2-2
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious

@@ -236,6 +236,19 @@ def test_run_startup_reads_wrdata(tmp_path):
     assert figures["t_us"] == pytest.approx(2 * math.log(20) + 0.1, abs=0.03)
 
 
+def test_run_startup_never_settled_reports_the_rest_of_the_run(tmp_path):
+    # a current that decays through the whole run has taken at least until its end
+    times = [n * 10e-9 for n in range(3000)]
+    supply = [min(1.8, 1.8 * t / 1e-6) for t in times]
+    decay = [60e-6 * (1 - t / 31e-6) for t in times]
+    lines = [" time v(supply) i(vprobep) i(vproben)"]
+    lines += [f" {t:.6e} {v:.6e} {a:.6e} {-a:.6e}" for t, v, a in zip(times, supply, decay)]
+    write(tmp_path, "startup.txt", "\n".join(lines) + "\n")
+    figures = measure.run_startup(str(tmp_path))
+    assert figures["settled"] == 0
+    assert figures["t_us"] == pytest.approx(times[-1] * 1e6 - 0.9, abs=0.02)
+
+
 def test_run_startup_missing_column_fails(tmp_path):
     write(tmp_path, "startup.txt", " time v(supply)\n 0 0\n 1e-9 1.8\n")
     with pytest.raises(MeasureError):
@@ -315,14 +328,14 @@ def test_noise_rejects_a_missing_figure(name):
 
 def write_transfer(folder, rows):
     with open(os.path.join(folder, "samples.csv"), "w") as handle:
-        handle.write("cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1\n")
+        handle.write("cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1,done\n")
         for row in rows:
             handle.write(",".join(str(x) for x in row) + "\n")
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_transfer_takes_the_slowest_cycle(tmp_path, order):
-    rows = [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)][::order]
+    rows = [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3, 1), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6, 1)][::order]
     write_transfer(tmp_path, rows)
     figures = measure.run_transfer(str(tmp_path))
     assert figures["t_ns"] == 62.0
@@ -332,14 +345,21 @@ def test_transfer_takes_the_slowest_cycle(tmp_path, order):
 
 def test_transfer_counts_a_missed_return_crossing(tmp_path):
     # the fine ramp may stop at the detector's offset before the virtual ground returns through zero
-    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, -1, 0.3), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)])
+    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, -1, 0.3, 1), (1, 62.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6, 1)])
     figures = measure.run_transfer(str(tmp_path))
     assert figures["delay2_ns"] == 1.8
     assert figures["delay2_missed"] == 1
 
 
+def test_transfer_counts_an_incomplete_phase(tmp_path):
+    write_transfer(tmp_path, [(0, 93.5, 5.4, 1.1, -1, 2.0, -1, -0.73, 0), (1, 28.9, 5.5, 18.1, 4.5, 2.2, 4.1, 0.1, 1)])
+    figures = measure.run_transfer(str(tmp_path))
+    assert figures["t_ns"] == 93.5
+    assert figures["incomplete"] == 1
+
+
 def test_transfer_rejects_a_failed_measure(tmp_path):
-    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3), (1, -1.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6)])
+    write_transfer(tmp_path, [(0, 40.0, 3.5, 20.0, 10.0, 1.0, 1.1, 0.3, 1), (1, -1.0, 3.6, 35.0, 14.0, 1.5, 1.8, 0.6, 1)])
     with pytest.raises(MeasureError):
         measure.run_transfer(str(tmp_path))
 

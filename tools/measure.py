@@ -315,10 +315,20 @@ def run_startup(folder):
     data = read_columns(os.path.join(folder, "startup.txt"), ["time", "v(supply)", "i(vprobep)", "i(vproben)"])
     supply = data["v(supply)"]
     start = crossing_time(data["time"], supply, 0.9 * max(supply))
-    source = settling_time(data["time"], data["i(vprobep)"], start)
-    sink = settling_time(data["time"], data["i(vproben)"], start)
+    times = data["time"]
+    settled = 1
+    try:
+        source = settling_time(times, data["i(vprobep)"], start)
+        sink = settling_time(times, data["i(vproben)"], start)
+    except MeasureError as error:
+        if "still outside" not in str(error):
+            raise
+        # a current that never settles has taken at least the rest of the run, which the deck makes 25 us
+        source = sink = times[-1] - start
+        settled = 0
     return {
         "t_us": worst([source, sink]) * 1e6,
+        "settled": settled,
         "source_ua": abs(data["i(vprobep)"][-1]) * 1e6,
         "sink_ua": abs(data["i(vproben)"][-1]) * 1e6,
     }
@@ -326,20 +336,25 @@ def run_startup(folder):
 
 def run_transfer(folder):
     samples = read_table(os.path.join(folder, "samples.csv"),
-                         ["cycle", "t_ns", "p_ns", "e1_ns", "e2_ns", "delay1_ns", "delay2_ns", "y1"])
+                         ["cycle", "t_ns", "p_ns", "e1_ns", "e2_ns", "delay1_ns", "delay2_ns", "y1", "done"])
     times = samples["t_ns"]
-    for name in ("t_ns", "p_ns", "e1_ns", "e2_ns"):
+    for name in ("t_ns", "p_ns"):
         if min(samples[name]) <= 0:
             raise MeasureError(f"{name} has a missing or negative width")
     slowest = times.index(worst(times))
+    delay1 = [d for d in samples["delay1_ns"] if d > 0]
+    delay2 = [d for d in samples["delay2_ns"] if d > 0]
+    if not delay1:
+        raise MeasureError("no coarse-ramp loop delay was measured")
     return {
         "t_ns": times[slowest],
         "p_ns": samples["p_ns"][slowest],
         "e1_ns": samples["e1_ns"][slowest],
         "e2_ns": samples["e2_ns"][slowest],
-        "delay1_ns": worst([d for d in samples["delay1_ns"] if d > 0]),
-        "delay2_ns": worst([d for d in samples["delay2_ns"] if d > 0]),
-        "delay2_missed": sum(1 for d in samples["delay2_ns"] if d <= 0),
+        "delay1_ns": worst(delay1),
+        "delay2_ns": worst(delay2) if delay2 else -1.0,
+        "delay2_missed": len(samples["delay2_ns"]) - len(delay2),
+        "incomplete": sum(1 for d in samples["done"] if d < 0.5),
         "y1_max_v": max(samples["y1"]),
         "y1_min_v": min(samples["y1"]),
     }

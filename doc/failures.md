@@ -57,3 +57,31 @@ Every whole-modulator testbench starts from a DC operating point with the clock 
 ## Model bins that stop ngspice
 
 A start-up pfet drawn W=0.42 L=20 fails the BSIM parameter checks at ss (negative Pclm) and stops the run, so it is W=0.5 L=8. The pfet_01v8_lvt has no model at L=0.15 and its switches use L=0.35.
+
+## Preset too weak for the stage load
+
+In the first whole-modulator runs the preset left OUTN at 0.96 V instead of 1.3 V after 3.3 ns, because the PMOS (W=6) sees body effect with its source at VREFP and the output carries about 1.9 pF (the stage load, Cf1 in series with Cs1 and the second stage's y1 sample). Targets near the preset level then started from the wrong side and the fine ramp had to cover the difference. The preset switches are now NMOS W=4 and PMOS W=32, which settle to 15 mV of VREFP at ss_cold inside P.
+
+## Virtual grounds dragged by the disabled detector
+
+With the detector's tail switched off between transfers, the common source of its 200 um input pair floated and decayed, and the pair's gate capacitance pulled both virtual grounds and, through Cf, both outputs down by about 0.5 mV/ns. The second stage's virtual grounds reached 0.95 V common mode at the next crossing, above the input range of the PMOS pair, so its detector never tripped and E1 drove y2 to the rail. The tail now runs in every phase and EN only forces the output low. The extra current is about 80 uA per detector, inside the detector budget.
+
+## Missed crossings at a 2 ns time step
+
+At `.tran 2n` (which caps the internal step at 2 ns) with reltol 3e-3, and also at 1 ns with the default tolerances, some detector crossings fell inside one time step and the sequencer states were computed inconsistently, so E1 ran to the phase edge in 2 to 5 of 40 cycles. At 0.5 ns no such cycle occurred in 32 cycles, and the whole-modulator benches use 0.5 ns. A looser charge tolerance (chgtol 1e-16) at 2 ns was slower than 0.5 ns.
+
+## DAC bottom plates settling into the coarse ramp
+
+The first-stage DAC switches (NMOS W=1, PMOS W=3) gave the 1 pF bottom plates a 3.5 ns time constant, so the bottom plates were still moving when the coarse ramp ran and pushed the virtual grounds faster than the output (1.14 times the output slope instead of 0.77). With the 2 ns loop delay of a detector that is still recovering from the preset, the coarse ramp overshot by 200 mV and the fine ramp then took 30 to 58 ns. The DAC switches are now W=4 and W=12, and the coarse ramp has 8 units (40 uA) instead of 12, so the fine ramp lasts 4 to 10 ns at tt.
+
+## Whole-modulator run time
+
+The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns step and about 7 to 8 s per cycle with the 0.5 ns step that the crossings need, against the 2.3 s per cycle that a 6 CPU-minute dc run allows. About 70% of the 930 MOSFETs are in the sky130_fd_sc_hd cells of the two sequencers (202 each) and the clock generator (194). Loosening reltol to 3e-3 halved the time but corrupted sequencer states. The benches run with their real lengths and generous time-outs, and the budget is recorded as missed.
+
+## Transfer time near the preset level
+
+At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near -0.6 to -0.8 V) is crossed while the detector is still recovering from the preset's overdrive, so the coarse ramp overshoots and the fine ramp does not finish inside the phase (transfer bench, ss_cold). This is the first recorded attempt at the transfer row. A detector with faster overdrive recovery, or a longer preset before the coarse ramp starts, are the next steps.
+
+## Undershoot variation
+
+The undershoot bench at tt gives 7.5 mV of variation over ±0.6 V, against the 1 mV row. The fine ramp's slope over its first nanoseconds changes with the output level (3.1 to 4.6 mV/ns on OUTP), because the fine sources' cascode drains park at their dump potentials near the rails and charge-share into the output when E2 starts, and short fine ramps never reach their steady slope. This is the first recorded attempt at the undershoot row. Parking the dump nodes near the output common mode is the next step.

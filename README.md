@@ -1,0 +1,62 @@
+# rhizodelta
+
+rhizodelta is a second-order, single-bit, fully differential Boser-Wooley delta-sigma modulator for SKY130, for the motor-current and vibration-sense channels of automotive and industrial chips. Both integrators are comparator-based switched-capacitor (CBSC) stages: a threshold detector and a coarse and a fine current ramp take the place of the OTA. It is clocked at 5.12 MHz by the host, converts a 40 kHz band at an OSR of 64, and runs from 1.62 to 1.98 V over -40 to 125 C with a ±0.8 V differential reference (VREFP 1.3 V, VREFN 0.5 V).
+
+This release is the first cut on transistors. Every block is drawn as a schematic in the PDK's devices and the whole modulator converts at typical. The corners, the layout of the first integrator, the real-number model and the sinc3 decimator are not finished, and the rows that wait on them are listed in signoff/pending.
+
+## Block diagram
+
+```
+CLK --> clkgen --PH1, PH2, PH1D, PH2D, QCLK--+----------------------+------------------+
+                                             |                      |                  |
+INP/INN --> int1_sc --VG1--> cbsc core 1 --Y1--> int2_sc --VG2--> cbsc core 2 --Y2--> sa_quant --V--> buf --> BS
+VREFP/VREFN ----^                 S1 opens int2's top plate  ^                           |
+                 \_______________ V (DAC) ___________________\___________________________/
+bias_gen --> VCMI, clock-referenced ramp biases, detector currents
+
+cbsc core = cbsc_det + cbsc_seq + cbsc_ramp + cbsc_preset + cbsc_cmr
+```
+
+The first integrator samples the input on PH1 and transfers on PH2. The second samples y1 until the first stage's fine ramp ends (S1) and transfers on PH1. The quantizer latches after PH1D falls, so its bit stays constant through both DAC phases that use it. The loop is
+
+y1[n] = y1[n-1] + (u[n] - v[n]) / 4, y2[n] = y2[n-1] + y1[n-1] / 2 - v[n-1] / 8, v[n] = sgn y2[n]
+
+so a bit follows the input sampled one cycle earlier.
+
+Each transfer starts with a preset pulse P (3.3 ns at tt) that pulls OUTP to VREFN and OUTN to VREFP. The sequencer then runs the coarse ramp (8 units of 5 uA) until the detector sees the virtual grounds cross, reverses with the fine ramp (one unit) until they cross back, and raises S. If the detector has already crossed when P ends, the stage holds its preset output. bias_gen regulates a switched-capacitor resistor against the reference, so the ramp unit current is 5.1 uA at every corner.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | differential input, 0.9 V common mode |
+| VREFP, VREFN | input | 1.3 V and 0.5 V reference |
+| CLK | input | 5.12 MHz clock |
+| RST_N | input | low shorts both integrating capacitors and holds the sequencers idle |
+| BS | output | bitstream, high for +1 |
+
+## Results
+
+RESULTS_TABLE
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| xschem/ | the ten leaf cells: cbsc_det, cbsc_ramp, cbsc_preset, cbsc_cmr, cbsc_seq, int1_sc, int2_sc, sa_quant, clkgen, bias_gen |
+| spice/ | the two CBSC stages and the top level, with estimated wire loads and MIM bottom-plate parasitics |
+| benches/ | the sign-off benches (dc, agree, transfer, undershoot, noise, startup, switches) and block testbenches under benches/blocks/ |
+| tools/measure.py | the figures the benches print, from the samples the decks write |
+| tests/ | unit tests of the measurements, and the planted fault under tests/faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design failures met so far |
+
+## Quick start
+
+The project needs ngspice, xschem, the sky130A PDK under $PDK_ROOT, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off tool. On a fresh machine:
+
+    make sim      # netlists every schematic and runs the whole modulator at typical, printing its figures
+    make check    # unit tests, then the whole signoff run signoff/rhizodelta.toml
+
+`make blocks CORNER=ss_cold` runs the block testbenches at one corner. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
