@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. The status column says what the covering run showed at the time of writing; the README's results table names the runs.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The fine ramp lasts (I1/I2) times the coarse loop delay, so at a 1/16 ratio and 2.5 ns at ss_cold the transfer takes 83 ns against the 80 ns row.
      - serious
      - Fine current 1/12 of coarse (12 coarse units, 1 fine unit in cbsc_ramp), loop delay budget 2.0 ns at ss_cold.
-     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays for steps to +0.6 V and -0.6 V. The row is judged on the schematic until the first stage is drawn.
+     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays. Still open: a target near the preset level (-0.73 V) does not finish inside the phase (90 ns against 80), listed as pending.
    * - DR-2
      - A constant-gm bias makes the ramp slopes 3 to 6 times steeper at ff_hot than at ss_cold, so undershoot and offset fail there.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At 2.5 to 4 s of CPU per cycle the sine run cannot finish inside a 30 minute CI.
      - serious
      - The CPU time per cycle of the whole modulator was measured on short slices at tt before the bench lengths were set, and each bench sets minutes.
-     - Slice timings and the CI wall time are recorded in the README.
+     - A 20-cycle slice at tt (0.5 ns step, KLU) takes 6.9 s of CPU per cycle, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15, and the whole run takes longer than 30 minutes on 8 cores (README). Still open: about 70% of the 930 MOSFETs are the kit cells of the sequencers and the clock generator.
    * - DR-4
      - The ideal loop gives 68.8 to 70.2 dB across tone bins and phases, leaving 46 to 71 uVrms for noise and distortion.
      - moderate
@@ -41,12 +41,12 @@ The plan was reviewed before design work by working concrete cases through it at
      - The bottom-plate step throws the virtual ground past the crossing before the preset lands, so E1 is skipped and the stage samples a rail.
      - serious
      - The sequencer arms its crossing latch only when P ends, and the bottom plates switch inside P. Because the preset now starts from the references (R2-1), E1 is short where the output ends near the preset level, so the check is that E1 runs in every phase of a 0.25 FS input rather than a 5 ns width.
-     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases with no E1 pulse) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners.
+     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases with no E1 pulse) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners. Still open: zero at tt and ss_cold, two phases at ff_hot, listed as pending.
    * - DR-7
      - With the quantizer clocked at the end of the second stage's ramp, V changes while Cs2b is still on the virtual ground.
      - serious
      - The quantizer clock is NOR(PH1, PH1D), so it latches after PH1D falls.
-     - row bit_steady_in_ph1: dc.v_changes_in_ph1, the cycles in which V changes inside PH1, must be zero at every corner.
+     - row bit_steady_in_ph1: dc.v_changes_in_ph1, the cycles in which V changes inside PH1, must be zero at every corner. Zero at tt, ss_cold and ff_hot.
    * - DR-8
      - Pairing bit n with the input of cycle n gives 0.006 FS on a perfect modulator.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Rail presets centre the output common mode on VDD/2, so a restore aiming at 0.9 V must skew the sink.
      - moderate
      - The preset now goes to VREFN and VREFP, whose centre is the 0.9 V reference common mode, and cbsc_cmr compares the held outputs with the preset levels through equal capacitors, so the restore and the preset aim at the same level at every supply.
-     - dc bench at every corner prints cm_err_mv (cycle-to-cycle spread over the last 64 cycles).
+     - dc bench at every corner prints cm_err_mv (spread over the last 64 cycles): 22 mV at tt, 45 mV at ss_cold, 154 mV at ff_hot, so the cm_restore row is pending.
    * - DR-11
      - The restore updates only at a preset, so after a reset its output could start near 0 V with the sink off.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Presetting the outputs to the rails drives a virtual ground up to 0.38 V below VSS at 1.98 V and +0.44 V of y1, where the off switches leak.
      - serious
      - cbsc_preset pulls OUTP to VREFN and OUTN to VREFP (0.5 and 1.3 V), so the preset step seen by the virtual ground is at most the output swing.
-     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner.
+     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner. 0.067 V at tt and 0.103 V at ff_hot. At ss_cold the undershoot run gives no figure, because transfers near the preset level do not finish there, and the row is pending.
    * - R2-2
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious

@@ -38,7 +38,34 @@ Each transfer starts with a preset pulse P (3.3 ns at tt) that pulls OUTP to VRE
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one whole `signoff run signoff/rhizodelta.toml` on a clean clone of commit 04c1221 (the CI run), on the schematics with estimated wire loads. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
+| dc_accuracy_mismatch | at most 0.05 FS | 0, 0.016, 0.016, 0.016, 0.031, 0.016, 0.016, 0 | | | met |
+| power (p_mw) | at most 1.1 mW | 0.55 | (0.35) | (0.89) | met at tt, the only corner of the row |
+| sine_typical (track_fs) | at most 0.002 FS | TRACK_TT | | | TRACK_STATUS |
+| cm_restore (cm_err_mv) | at most 50 mV | 21.8 | 44.7 | 154 | pending |
+| bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.91, 4.14 | 2.39, 8.03 | 1.31, 3.87 | met |
+| noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 699 | 629 | 916 | pending |
+| undershoot_var (var_mv) | at most 1 mV | 8.3 | no figure | 22.7 | pending |
+| transfer_time (t_ns) | at most 80 ns | | 90.2 | | pending |
+| model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
+| dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
+
+The project's own rows hold the design-review checks that no locked row covers.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| switch_resistance (r_max_kohm) | at most 5 kohm | 1.03 | 3.48 | 0.78 | met |
+| coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 2 | pending |
+| bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.067 | no figure | 0.103 | pending |
+
+The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
+
+A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. The CI run took CI_WALL on 8 cores, over its 30 minute budget.
 
 ## Repository
 

@@ -85,3 +85,7 @@ At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near
 ## Undershoot variation
 
 The undershoot bench at tt gives 7.5 mV of variation over ±0.6 V, against the 1 mV row. The fine ramp's slope over its first nanoseconds changes with the output level (3.1 to 4.6 mV/ns on OUTP), because the fine sources' cascode drains park at their dump potentials near the rails and charge-share into the output when E2 starts, and short fine ramps never reach their steady slope. This is the first recorded attempt at the undershoot row. Parking the dump nodes near the output common mode is the next step.
+
+## Corner results of the first whole run
+
+The first whole sign-off run on the schematics found three more misses. At ff_hot the output common mode spreads by 154 mV over the last 64 cycles of the dc run (22 mV at tt, 45 mV at ss_cold), and two first-stage phases ran no coarse ramp. At ss_cold the transfers of the undershoot run that end near the preset level do not finish inside the phase, so that run prints no undershoot or virtual-ground figure. Their causes are not found yet, and the rows stand in signoff/pending.
