@@ -15,7 +15,7 @@ The plan was reviewed before design work by working concrete cases through it at
    * - DR-1
      - The fine ramp lasts (I1/I2) times the coarse loop delay, so at a 1/16 ratio and 2.5 ns at ss_cold the transfer takes 83 ns against the 80 ns row.
      - serious
-     - Fine current 1/12 of coarse (12 coarse units, 1 fine unit in cbsc_ramp), loop delay budget 2.0 ns at ss_cold.
+     - Fine current 1/8 of coarse (8 coarse units, 1 fine unit in cbsc_ramp), so the fine ramp lasts about 8 loop delays; loop delay budget 2.0 ns at ss_cold.
      - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays. Still open: a target near the preset level (-0.73 V) does not finish inside the phase (90 ns against 80), listed as pending.
    * - DR-2
      - A constant-gm bias makes the ramp slopes 3 to 6 times steeper at ff_hot than at ss_cold, so undershoot and offset fail there.

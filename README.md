@@ -38,14 +38,14 @@ Each transfer starts with a preset pulse P (3.3 ns at tt) that pulls OUTP to VRE
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/rhizodelta.toml` on a clean clone of commit 04c1221 (the CI run), on the schematics with estimated wire loads. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from the whole `signoff run signoff/rhizodelta.toml` on a clean clone of commit 04c1221 (the CI run), on the schematics with estimated wire loads. That run was cut off by a machine shutdown while its sine runs were still going, so the sine_typical figure (0.00177 FS) comes from `signoff sim signoff/rhizodelta.toml agree --corner tt` on commit d04d520, whose circuits and benches are those of 04c1221. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
 | dc_accuracy_mismatch | at most 0.05 FS | 0, 0.016, 0.016, 0.016, 0.031, 0.016, 0.016, 0 | | | met |
 | power (p_mw) | at most 1.1 mW | 0.55 | (0.35) | (0.89) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | TRACK_TT | | | TRACK_STATUS |
+| sine_typical (track_fs) | at most 0.002 FS | 0.0018 | | | met |
 | cm_restore (cm_err_mv) | at most 50 mV | 21.8 | 44.7 | 154 | pending |
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.91, 4.14 | 2.39, 8.03 | 1.31, 3.87 | met |
 | noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 699 | 629 | 916 | pending |
@@ -65,7 +65,7 @@ The project's own rows hold the design-review checks that no locked row covers.
 
 The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
 
-A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. The CI run took CI_WALL on 8 cores, over its 30 minute budget.
+A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the sine run at tt (280 cycles) took 23.8 CPU-minutes, 5.1 s per cycle. With 14 dc and sine runs of 18 to 32 CPU-minutes each, the whole run takes longer than its 30 minute budget on 8 cores; the wall time of the interrupted run is not recorded.
 
 ## Repository
 

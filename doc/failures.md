@@ -32,7 +32,7 @@ With 0.2 ns glitches on DET at ss_cold, the crossing latch built of nand2_1 cell
 
 ## Ramp current with folded devices
 
-Coarse sources drawn as one device with nf=12 gave 55.5 uA (PMOS) and 64 uA (NMOS) against a single-unit reference, because a folded device does not match the unit's edge and diffusion geometry. The coarse sources are now twelve copies of the exact unit, giving 59.7 uA.
+Coarse sources drawn as one device with nf=12 gave 55.5 uA (PMOS) and 64 uA (NMOS) against a single-unit reference, because a folded device does not match the unit's edge and diffusion geometry. The coarse sources were made twelve copies of the exact unit, giving 59.7 uA; since the DAC fix below they are eight copies.
 
 ## Slow steering
 
