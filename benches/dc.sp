@@ -4,7 +4,8 @@ rhizodelta dc accuracy, power and common-mode restore at 0.25 FS
 .include $ROOT/spice/rhizodelta.spice
 
 .param period=195.3125n reset_cycles=12 settle=16 count=128 target=0.25
-.param tstop={(reset_cycles+settle+count)*period+2n}
+* one cycle more than counted, so the second stage's last transfer is inside the run
+.param tstop={(reset_cycles+settle+count+1)*period+2n}
 
 * supply through 1 ohm
 vsup supply 0 {vdd}
@@ -49,7 +50,7 @@ let vdd_now = v(supply)[0]
 let first = 12
 let cycles = 16 + 128
 let half = vdd_now / 2
-echo "cycle,bs,y1p,y1n,e1a,e1b" > samples.csv
+echo "cycle,bs,y1p,y1n,e1a,e1a_end,e1b" > samples.csv
 let k = 0
 let changes = 0
 while k < cycles
@@ -66,10 +67,15 @@ while k < cycles
   meas tran y1nk find v(xdut.y1n) at=$&tend
   let tfrom = start + period / 2
   let tto = start + period
-  meas tran e1ak trig v(xdut.xint1.e1) val=$&half rise=1 targ v(xdut.xint1.e1) val=$&half fall=1 from=$&tfrom to=$&tto
+  * E1 high time from its integral, which is zero in a phase with no coarse ramp
+  meas tran e1aint integ v(xdut.xint1.e1) from=$&tfrom to=$&tto
+  let e1ak = e1aint / vdd_now
+  * E1 still high where y1 is read means the coarse ramp ran to the phase edge
+  meas tran e1endk find v(xdut.xint1.e1) at=$&tend
   let tfrom = start + period
   let tto = start + 1.5 * period
-  meas tran e1bk trig v(xdut.xint2.e1) val=$&half rise=1 targ v(xdut.xint2.e1) val=$&half fall=1 from=$&tfrom to=$&tto
+  meas tran e1bint integ v(xdut.xint2.e1) from=$&tfrom to=$&tto
+  let e1bk = e1bint / vdd_now
   let tearly = start + 5e-9
   let tlate = start + period / 2 - 1e-9
   meas tran vearly find v(xdut.v) at=$&tearly
@@ -77,7 +83,7 @@ while k < cycles
   if abs(vearly - vlate) > half
     let changes = changes + 1
   end
-  echo "$&k,$&bsk,$&y1pk,$&y1nk,$&e1ak,$&e1bk" >> samples.csv
+  echo "$&k,$&bsk,$&y1pk,$&y1nk,$&e1ak,$&e1endk,$&e1bk" >> samples.csv
   let k = k + 1
 end
 let tfrom = (first + 16) * period

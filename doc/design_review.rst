@@ -41,7 +41,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The bottom-plate step throws the virtual ground past the crossing before the preset lands, so E1 is skipped and the stage samples a rail.
      - serious
      - The sequencer arms its crossing latch only when P ends, and the bottom plates switch inside P. Because the preset now starts from the references (R2-1), E1 is short where the output ends near the preset level, so the check is that E1 runs in every phase of a 0.25 FS input rather than a 5 ns width.
-     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases with no E1 pulse) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners. Still open: zero at tt and ss_cold, two phases at ff_hot, listed as pending.
+     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases whose coarse ramp did not run, or ran on to the phase edge) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners. Still open: zero at tt and ss_cold, two phases at ff_hot, listed as pending.
    * - DR-7
      - With the quantizer clocked at the end of the second stage's ramp, V changes while Cs2b is still on the virtual ground.
      - serious

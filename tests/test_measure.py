@@ -120,11 +120,12 @@ def write(folder, name, text):
         handle.write(text)
 
 
-def dc_files(folder, levels, missing=None, widths=None):
-    rows = ["cycle,bs,y1p,y1n,e1a,e1b"]
+def dc_files(folder, levels, missing=None, widths=None, ends=None):
+    rows = ["cycle,bs,y1p,y1n,e1a,e1a_end,e1b"]
     for index, level in enumerate(levels):
         width = widths[index] if widths else 2e-08
-        rows.append(f"{index},{level},1.0,0.8,{width},1.5e-08")
+        end = ends[index] if ends else 0.0
+        rows.append(f"{index},{level},1.0,0.8,{width},{end},1.5e-08")
     write(folder, "samples.csv", "\n".join(rows) + "\n")
     values = {"vdd": 1.8, "settle": 16, "count": 128, "target": 0.25, "isup": -3e-4, "vsup": 1.8,
               "irefp": -1e-5, "vrefp": 1.3, "irefn": 1e-5, "vrefn": 0.5, "v_changes_in_ph1": 0}
@@ -146,12 +147,23 @@ def test_run_dc_known_answer(tmp_path):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_run_dc_counts_missed_coarse_ramps(tmp_path, order):
-    # the deck writes -1000 where no e1 pulse was found; settling cycles do not count
-    widths = [-1000] * 16 + ([3e-9, -1000, 8e-9, -1000] + [5e-9] * 124)[::order]
+    # the deck writes E1's high time: zero where no coarse ramp ran, a sliver for a glitch;
+    # settling cycles do not count
+    widths = [0.0] * 16 + ([3e-9, 0.0, 8e-9, 0.05e-9] + [5e-9] * 124)[::order]
     dc_files(tmp_path, [1.8, 0.0] * 72, widths=widths)
     figures = measure.run_dc(str(tmp_path))
     assert figures["e1_missed"] == 2
     assert figures["e1_min_ns"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_dc_counts_coarse_ramps_that_never_end(tmp_path, order):
+    # E1 still high where y1 is read: the ramp ran to the phase edge; a settling cycle does not count
+    ends = [1.8] + [0.0] * 15 + ([1.8, 0.0, 0.0, 1.79] + [0.0] * 124)[::order]
+    widths = [2e-8] * 144
+    dc_files(tmp_path, [1.8, 0.0] * 72, widths=widths, ends=ends)
+    figures = measure.run_dc(str(tmp_path))
+    assert figures["e1_missed"] == 2
 
 
 def test_run_dc_missing_value_fails(tmp_path):

@@ -274,8 +274,14 @@ def inband_noise(ktc_v2, det_decision_v2, det_band_v2, det_white_density, osr, c
 
 # bench entry points
 
+# The dc deck gives each phase's E1 high time from its integral, and E1's level where y1 is read.
+# A coarse ramp counts as run when E1 was high for at least 0.2 ns, about one gate delay (less is a
+# glitch that moves no charge), and had ended by then.
+E1_MIN_WIDTH = 0.2e-9
+
+
 def run_dc(folder):
-    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "bs", "y1p", "y1n", "e1a", "e1b"])
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "bs", "y1p", "y1n", "e1a", "e1a_end", "e1b"])
     values = read_values(os.path.join(folder, "values.txt"),
                          ["vdd", "settle", "count", "target", "isup", "vsup", "irefp", "vrefp", "irefn", "vrefn",
                           "v_changes_in_ph1"])
@@ -287,7 +293,9 @@ def run_dc(folder):
     power = delivered_power([(values["vsup"], values["isup"]), (values["vrefp"], values["irefp"]),
                              (values["vrefn"], values["irefn"])])
     first = samples["e1a"][measured]
-    ran = [w for w in first if w > 0]
+    high_at_end = samples["e1a_end"][measured]
+    # a phase counts as missed when no coarse ramp ran, or when it never found the crossing
+    ran = [w for w, end in zip(first, high_at_end) if w >= E1_MIN_WIDTH and end < values["vdd"] / 2]
     return {
         "err_fs": error,
         "mean_fs": bitstream_mean(bits, settle, count),

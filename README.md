@@ -38,7 +38,7 @@ Each transfer starts with a preset pulse P (3.3 ns at tt) that pulls OUTP to VRE
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/rhizodelta.toml` on a clean clone of commit 04c1221 (the CI run), on the schematics with estimated wire loads. That run was cut off by a machine shutdown while its sine runs were still going, so the sine_typical figure (0.00177 FS) comes from `signoff sim signoff/rhizodelta.toml agree --corner tt` on commit d04d520, whose circuits and benches are those of 04c1221. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from the whole `signoff run signoff/rhizodelta.toml` that `.ci/run` makes on a clean clone of the commit that carries this table, on the schematics with estimated wire loads. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The project's own rows hold the design-review checks that no locked row covers.
 
 The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
 
-A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the sine run at tt (280 cycles) took 23.8 CPU-minutes, 5.1 s per cycle. With 14 dc and sine runs of 18 to 32 CPU-minutes each, the whole run takes longer than its 30 minute budget on 8 cores; the wall time of the interrupted run is not recorded.
+A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the dc run at tt (157 cycles) took 13.3 CPU-minutes and the sine run at tt (280 cycles) 23.8, about 5.1 s per cycle. The whole CI run of commit 75ed28c, whose dc runs were one cycle shorter than this release's, took 41 minutes of wall time and 222 CPU-minutes on 8 cores, over its 30 minute budget.
 
 ## Repository
 

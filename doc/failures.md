@@ -89,3 +89,7 @@ The undershoot bench at tt gives 7.5 mV of variation over ±0.6 V, against the 1
 ## Corner results of the first whole run
 
 The first whole sign-off run on the schematics found three more misses. At ff_hot the output common mode spreads by 154 mV over the last 64 cycles of the dc run (22 mV at tt, 45 mV at ss_cold), and two first-stage phases ran no coarse ramp. At ss_cold the transfers of the undershoot run that end near the preset level do not finish inside the phase, so that run prints no undershoot or virtual-ground figure. Their causes are not found yet, and the rows stand in signoff/pending.
+
+## E1 widths from trigger measures
+
+The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and had ended before y1 is read.
