@@ -45,7 +45,7 @@ The figures below come from the whole `signoff run signoff/rhizodelta.toml` that
 | dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
 | dc_accuracy_mismatch | at most 0.05 FS | 0, 0.016, 0.016, 0.016, 0.031, 0.016, 0.016, 0 | | | met |
 | power (p_mw) | at most 1.1 mW | 0.55 | (0.35) | (0.89) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | 0.0018 | | | met |
+| sine_typical (track_fs) | at most 0.002 FS | 0.0018 | (0.0073) | (0.022) | met at tt, the only corner of the row |
 | cm_restore (cm_err_mv) | at most 50 mV | 21.8 | 44.7 | 154 | pending |
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.91, 4.14 | 2.39, 8.03 | 1.31, 3.87 | met |
 | noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 699 | 629 | 916 | pending |
@@ -65,7 +65,7 @@ The project's own rows hold the design-review checks that no locked row covers.
 
 The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
 
-A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the dc run at tt (157 cycles) took 13.3 CPU-minutes and the sine run at tt (280 cycles) 23.8, about 5.1 s per cycle. The whole CI run of commit 75ed28c, whose dc runs were one cycle shorter than this release's, took 41 minutes of wall time and 222 CPU-minutes on 8 cores, over its 30 minute budget.
+A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the dc run at tt (157 cycles) took 13.3 CPU-minutes and the sine run at tt (280 cycles) 23.8, about 5.1 s per cycle. The CI run on a clean clone of commit a182233, whose circuits and benches this release carries unchanged, took 51 minutes of wall time and 287 CPU-minutes on 8 cores, over its 30 minute budget.
 
 ## Repository
 

@@ -88,7 +88,7 @@ The undershoot bench at tt gives 7.5 mV of variation over ±0.6 V, against the 1
 
 ## Corner results of the first whole run
 
-The first whole sign-off run on the schematics found three more misses. At ff_hot the output common mode spreads by 154 mV over the last 64 cycles of the dc run (22 mV at tt, 45 mV at ss_cold), and two first-stage phases ran no coarse ramp. At ss_cold the transfers of the undershoot run that end near the preset level do not finish inside the phase, so that run prints no undershoot or virtual-ground figure. Their causes are not found yet, and the rows stand in signoff/pending.
+The first whole sign-off run on the schematics found three more misses. At ff_hot the output common mode spreads by 154 mV over the last 64 cycles of the dc run (22 mV at tt, 45 mV at ss_cold), and in two first-stage phases the coarse ramp ran on to the phase edge and drove y1 to the rails (1.96 V and 0.01 V on its two sides), because the detector never reported the crossing. At ss_cold the transfers of the undershoot run that end near the preset level do not finish inside the phase, so that run prints no undershoot or virtual-ground figure. Their causes are not found yet, and the rows stand in signoff/pending. The same run's sine runs track the input to 0.0073 FS at ss_cold and 0.022 FS at ff_hot, against 0.0018 FS at tt; the sine row is judged at tt only, and whether the missed crossings cause the ff_hot figure is not checked yet.
 
 ## E1 widths from trigger measures
 
