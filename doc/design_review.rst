@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names, except those given with a block testbench, which come from `make blocks` on the schematics at the corner named.
 
 .. list-table::
    :header-rows: 1

@@ -166,6 +166,16 @@ def test_run_dc_counts_coarse_ramps_that_never_end(tmp_path, order):
     assert figures["e1_missed"] == 2
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_run_dc_counts_coarse_ramps_reset_at_the_phase_edge(tmp_path, order):
+    # E1 low where y1 is read but high for 90 ns: the ramp ran on until the phase's end reset it
+    widths = [2e-8] * 16 + ([9e-8, 2e-8, 7.9e-8, 9.1e-8] + [2e-8] * 124)[::order]
+    dc_files(tmp_path, [1.8, 0.0] * 72, widths=widths)
+    figures = measure.run_dc(str(tmp_path))
+    assert figures["e1_missed"] == 2
+    assert figures["e1_min_ns"] == pytest.approx(20.0)
+
+
 def test_run_dc_missing_value_fails(tmp_path):
     dc_files(tmp_path, [1.8] * 144, missing="isup")
     with pytest.raises(MeasureError):

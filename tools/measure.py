@@ -276,8 +276,10 @@ def inband_noise(ktc_v2, det_decision_v2, det_band_v2, det_white_density, osr, c
 
 # The dc deck gives each phase's E1 high time from its integral, and E1's level where y1 is read.
 # A coarse ramp counts as run when E1 was high for at least 0.2 ns, about one gate delay (less is a
-# glitch that moves no charge), and had ended by then.
+# glitch that moves no charge), and had ended by then. A coarse ramp longer than the 80 ns transfer-time
+# limit ran on to the phase edge, even where the phase's end reset E1 before y1 is read.
 E1_MIN_WIDTH = 0.2e-9
+E1_MAX_WIDTH = 80e-9
 
 
 def run_dc(folder):
@@ -295,7 +297,8 @@ def run_dc(folder):
     first = samples["e1a"][measured]
     high_at_end = samples["e1a_end"][measured]
     # a phase counts as missed when no coarse ramp ran, or when it never found the crossing
-    ran = [w for w, end in zip(first, high_at_end) if w >= E1_MIN_WIDTH and end < values["vdd"] / 2]
+    ran = [w for w, end in zip(first, high_at_end)
+           if E1_MIN_WIDTH <= w <= E1_MAX_WIDTH and end < values["vdd"] / 2]
     return {
         "err_fs": error,
         "mean_fs": bitstream_mean(bits, settle, count),

@@ -65,7 +65,7 @@ The project's own rows hold the design-review checks that no locked row covers.
 
 The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
 
-A 20-cycle slice of the whole modulator at tt (0.5 ns step, KLU) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, the dc run at tt (157 cycles) took 13.3 CPU-minutes and the sine run at tt (280 cycles) 23.8, about 5.1 s per cycle. The CI run on a clean clone of commit a182233, whose circuits and benches this release carries unchanged, took 51 minutes of wall time and 287 CPU-minutes on 8 cores, over its 30 minute budget.
+A 20-cycle slice of the whole modulator schematic at tt (a shortened copy of the dc deck, 0.5 ns step, KLU, not committed) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, `signoff sim signoff/rhizodelta.toml dc --corner tt --samples 0` (157 cycles, schematic) took 13.3 CPU-minutes and the same command for agree (280 cycles) 23.8, about 5.1 s per cycle. The CI run on a clean clone of commit a182233, whose circuits and benches this release carries unchanged, took 51 minutes of wall time and 287 CPU-minutes on 8 cores, over its 30 minute budget.
 
 ## Repository
 

@@ -92,4 +92,4 @@ The first whole sign-off run on the schematics found three more misses. At ff_ho
 
 ## E1 widths from trigger measures
 
-The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and had ended before y1 is read.
+The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and at most 80 ns (the transfer-time limit), and had ended before y1 is read.
