@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check test signoff blocks clean
+.PHONY: all netlists kit sim check test signoff blocks crossings clean
 
 all: netlists kit
 
@@ -22,19 +22,31 @@ build/xschem/%.spice: xschem/%.sch
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $@
 	@test -s $@
 
-kit: build/kit/tt.spice build/kit/ss_cold.spice build/kit/ff_hot.spice
+# corners as name:process:vdd:temp:res:cap; the first three are the sign-off corners, the rest the crossings
+CORNER_TABLE := tt:tt:1.8:27:nom:nom ss_cold:ss:1.62:-40:high:high ff_hot:ff:1.98:125:low:low \
+  ss_hot:ss:1.62:125:high:high ff_low_hot:ff:1.62:125:low:low ff_cold:ff:1.98:-40:low:low \
+  sf_cold:sf:1.62:-40:nom:nom fs_cold:fs:1.62:-40:nom:nom \
+  ss_cold_rc_low:ss:1.62:-40:low:low ff_hot_rc_high:ff:1.98:125:high:high
+CROSSINGS := $(filter-out $(CORNERS),$(foreach row,$(CORNER_TABLE),$(word 1,$(subst :, ,$(row)))))
+corner_field = $(word $(2),$(subst :, ,$(filter $(1):%,$(CORNER_TABLE))))
+rescap_name = $(if $(filter nom,$(1)),typical,$(1))
 
-build/kit/tt.spice:
-	@mkdir -p $(@D)
-	printf '.lib %s tt\n.include %s\n.temp 27\n.param vdd=1.8\n' $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+kit: $(CORNERS:%=build/kit/%.spice)
 
-build/kit/ss_cold.spice:
+# the same model files, in the same order, as the sign-off headers
+build/kit/%.spice:
 	@mkdir -p $(@D)
-	printf '.lib %s ss\n.include %s\n.temp -40\n.param vdd=1.62\n' $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
-
-build/kit/ff_hot.spice:
-	@mkdir -p $(@D)
-	printf '.lib %s ff\n.include %s\n.temp 125\n.param vdd=1.98\n' $(KIT)/libs.tech/combined/sky130.lib.spice $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice > $@
+	@test -n "$(call corner_field,$*,2)" || { echo "unknown corner $*"; exit 1; }
+	@{ printf '.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1\n.param process_mc_factor=1\n.param mismatch_factor=1\n'; \
+	  for f in parameters_fet_$(call corner_field,$*,2) parameters_res_$(call corner_field,$*,5) parameters_cap_$(call corner_field,$*,6) \
+	           models_global models_fet models_bjt models_diodes models_resistors models_capacitors; do \
+	    printf '.include %s\n' $(KIT)/libs.tech/combined/continuous/$$f.spice; done; \
+	  printf '.include %s\n' $(KIT)/libs.tech/combined/corners/$(call corner_field,$*,2).spice \
+	    $(KIT)/libs.tech/combined/corners/$(call corner_field,$*,2)/specialized_cells.spice \
+	    $(KIT)/libs.tech/combined/rescap/res_$(call rescap_name,$(call corner_field,$*,5))__cap_$(call rescap_name,$(call corner_field,$*,6)).spice \
+	    $(KIT)/libs.tech/combined/rescap/res_$(call rescap_name,$(call corner_field,$*,5))__cap_$(call rescap_name,$(call corner_field,$*,6))__lin.spice \
+	    $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice; \
+	  printf '.temp %s\n.param vdd=%s\n.param vcm=0.9\n.param vref=0.8\n' $(call corner_field,$*,4) $(call corner_field,$*,3); } > $@
 
 # whole modulator at typical: dc accuracy and power, then the sine run
 sim: netlists
@@ -52,14 +64,23 @@ check: netlists test signoff
 # block testbenches at one corner, outside ci (make blocks CORNER=ss_cold)
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
-blocks: netlists kit
-	@mkdir -p build/blocks/$(CORNER)
+blocks: blocks-$(CORNER)
+	@cat build/blocks/$(CORNER)/results.txt
+
+blocks-%: netlists build/kit/%.spice
+	@mkdir -p build/blocks/$*
+	@rm -f build/blocks/$*/results.txt
 	@for bench in $(BLOCK_BENCHES); do \
 	  name=$$(basename $$bench .sp); \
-	  sed -e 's#build/#$(CURDIR)/build/#g' -e 's#kit/tt.spice#kit/$(CORNER).spice#' $$bench > build/blocks/$(CORNER)/$$name.sp; \
-	  (cd build/blocks/$(CORNER) && ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name failed"; \
-	  grep -E '^[a-z0-9_]+ += ' build/blocks/$(CORNER)/$$name.log | sed "s/^/$$name: /"; \
+	  sed -e 's#build/#$(CURDIR)/build/#g' -e 's#kit/tt.spice#kit/$*.spice#' $$bench > build/blocks/$*/$$name.sp; \
+	  (cd build/blocks/$* && ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name: failed" >> build/blocks/$*/results.txt; \
+	  grep -E '^[a-z0-9_]+ += ' build/blocks/$*/$$name.log | sed "s/^/$$name: /" >> build/blocks/$*/results.txt; \
 	done
+
+# every block testbench once at each crossing of the corners, outside ci (make -j4 crossings)
+crossings: $(CROSSINGS:%=blocks-%)
+	$(PYTHON) -m tools.crossings $(CROSSINGS:%=build/blocks/%/results.txt) > build/blocks/crossings.md
+	@cat build/blocks/crossings.md
 
 clean:
 	rm -rf build

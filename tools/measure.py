@@ -409,8 +409,98 @@ def run_noise(folder):
     }
 
 
+# overload and recovery of the whole modulator
+
+def stage_faults(widths, coarse_at_end, fine_at_end, vdd):
+    """Per phase: (held, at_edge). A phase is held at the preset when its coarse ramp was high for less
+    than E1_MIN_WIDTH, and its ramps reached the phase edge when either was still high at its end or the
+    coarse ramp lasted longer than E1_MAX_WIDTH."""
+    if not len(widths) == len(coarse_at_end) == len(fine_at_end):
+        raise MeasureError("ramp columns of unequal length")
+    faults = []
+    for width, coarse, fine in zip(widths, coarse_at_end, fine_at_end):
+        if width < 0:
+            raise MeasureError(f"negative coarse-ramp width {width}")
+        held = width < E1_MIN_WIDTH
+        at_edge = coarse > vdd / 2 or fine > vdd / 2 or width > E1_MAX_WIDTH
+        faults.append((held, at_edge))
+    return faults
+
+
+def recovery_cycles(normal, step):
+    """Cycles from step until the first cycle from which every later cycle is normal; the run's remaining
+    length where the last cycle is not."""
+    if not 0 <= step < len(normal):
+        raise MeasureError(f"step at cycle {step} lies outside {len(normal)} cycles")
+    if not normal[-1]:
+        return len(normal) - step
+    first = len(normal)
+    while first > step and normal[first - 1]:
+        first -= 1
+    return first - step
+
+
+OVERLOAD_SWING = 0.6
+RECOVERY_ALLOWANCE = 32
+ERROR_WINDOW = 64
+
+
+def run_overload(folder):
+    samples = read_table(os.path.join(folder, "samples.csv"),
+                         ["cycle", "bs", "y1", "y2", "e1a", "e1a_end", "e2a_end", "e1b", "e1b_end", "e2b_end"])
+    values = read_values(os.path.join(folder, "values.txt"), ["vdd", "overload", "after", "level"])
+    vdd = values["vdd"]
+    step, after = int(values["overload"]), int(values["after"])
+    if len(samples["bs"]) != step + after:
+        raise MeasureError(f"{len(samples['bs'])} cycles, need {step + after}")
+    if after < RECOVERY_ALLOWANCE + ERROR_WINDOW:
+        raise MeasureError(f"{after} cycles after the step, need {RECOVERY_ALLOWANCE + ERROR_WINDOW}")
+    bits = bits_from_levels(samples["bs"], vdd)
+    first = stage_faults(samples["e1a"], samples["e1a_end"], samples["e2a_end"], vdd)
+    second = stage_faults(samples["e1b"], samples["e1b_end"], samples["e2b_end"], vdd)
+    normal = [not (held_a or edge_a or held_b or edge_b) and abs(y1) <= OVERLOAD_SWING and abs(y2) <= OVERLOAD_SWING
+              for (held_a, edge_a), (held_b, edge_b), y1, y2
+              in zip(first, second, samples["y1"], samples["y2"])]
+    window = bits[step + RECOVERY_ALLOWANCE:step + RECOVERY_ALLOWANCE + ERROR_WINDOW]
+    return {
+        "recovery_cycles": recovery_cycles(normal, step),
+        "err_fs": abs(sum(window) / len(window) - values["level"]),
+        "held_transfers": sum(held for held, _ in first + second),
+        "held_in_overload": sum(held for held, _ in first[:step] + second[:step]),
+        "ramps_at_edge": sum(edge for _, edge in first + second),
+        "y1_min_v": min(samples["y1"]),
+        "y2_min_v": min(samples["y2"]),
+    }
+
+
+# dc accuracy after power-up with no reset
+
+POWERUP_START_LIMIT = 0.05
+
+
+def run_powerup(folder):
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "bs", "e1a"])
+    values = read_values(os.path.join(folder, "values.txt"),
+                         ["vdd", "settle", "count", "target", "vcmfb_start", "vcmfb2_start"])
+    # the run must start from a common-mode restore output at 0 V, or it tests nothing of the power-up
+    for name in ("vcmfb_start", "vcmfb2_start"):
+        if abs(values[name]) > POWERUP_START_LIMIT:
+            raise MeasureError(f"{name} = {values[name]:.3f} V, the run did not start from 0 V")
+    bits = bits_from_levels(samples["bs"], values["vdd"])
+    settle, count = int(values["settle"]), int(values["count"])
+    ramps = [k for k, width in enumerate(samples["e1a"]) if width >= E1_MIN_WIDTH]
+    if not ramps:
+        raise MeasureError("no coarse ramp ran in the whole run")
+    return {
+        "err_fs": dc_error(bits, values["target"], settle, count),
+        "mean_fs": bitstream_mean(bits, settle, count),
+        "first_ramp_cycle": ramps[0],
+    }
+
+
 BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup, "transfer": run_transfer,
-           "undershoot": run_undershoot, "noise": run_noise}
+           "undershoot": run_undershoot, "noise": run_noise,
+           "overload": run_overload, "powerup": run_powerup}
 
 
 def main(argv):
