@@ -419,7 +419,8 @@ def stage_faults(widths, coarse_at_end, fine_at_end, vdd):
         raise MeasureError("ramp columns of unequal length")
     faults = []
     for width, coarse, fine in zip(widths, coarse_at_end, fine_at_end):
-        if width < 0:
+        # an integral of a ramp that stayed low can come out a few fs below zero
+        if width < -E1_MIN_WIDTH:
             raise MeasureError(f"negative coarse-ramp width {width}")
         held = width < E1_MIN_WIDTH
         at_edge = coarse > vdd / 2 or fine > vdd / 2 or width > E1_MAX_WIDTH
