@@ -104,7 +104,11 @@ def test_powerup_known_answer(tmp_path):
     write_powerup(tmp_path, bits, widths)
     figures = measure.run_powerup(str(tmp_path))
     assert figures["err_fs"] == pytest.approx(0.25)
-    assert figures["first_ramp_cycle"] == 9
+    assert figures["e1_missed"] == 0
+    widths[100] = 0.0
+    widths[120] = 90e-9
+    write_powerup(tmp_path, bits, widths)
+    assert measure.run_powerup(str(tmp_path))["e1_missed"] == 2
 
 
 def test_powerup_that_did_not_start_at_zero_fails(tmp_path):
@@ -112,6 +116,6 @@ def test_powerup_that_did_not_start_at_zero_fails(tmp_path):
     write_powerup(tmp_path, bits, [20e-9] * 184, start=0.6)
     with pytest.raises(MeasureError):
         measure.run_powerup(str(tmp_path))
-    write_powerup(tmp_path, bits, [0.0] * 184)
+    write_powerup(tmp_path, bits[:150], [20e-9] * 150)
     with pytest.raises(MeasureError):
         measure.run_powerup(str(tmp_path))

@@ -489,13 +489,13 @@ def run_powerup(folder):
             raise MeasureError(f"{name} = {values[name]:.3f} V, the run did not start from 0 V")
     bits = bits_from_levels(samples["bs"], values["vdd"])
     settle, count = int(values["settle"]), int(values["count"])
-    ramps = [k for k, width in enumerate(samples["e1a"]) if width >= E1_MIN_WIDTH]
-    if not ramps:
-        raise MeasureError("no coarse ramp ran in the whole run")
+    measured = samples["e1a"][settle:settle + count]
+    if len(measured) < count:
+        raise MeasureError(f"{len(samples['e1a'])} cycles, need {settle + count}")
     return {
         "err_fs": dc_error(bits, values["target"], settle, count),
         "mean_fs": bitstream_mean(bits, settle, count),
-        "first_ramp_cycle": ramps[0],
+        "e1_missed": sum(1 for width in measured if not E1_MIN_WIDTH <= width <= E1_MAX_WIDTH),
     }
 
 
