@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check test signoff blocks clean
+.PHONY: all netlists kit sim check test signoff blocks layout clean
 
 all: netlists kit
 
@@ -60,6 +60,17 @@ blocks: netlists kit
 	  (cd build/blocks/$(CORNER) && ngspice -b $$name.sp > $$name.log 2>&1) || echo "$$name failed"; \
 	  grep -E '^[a-z0-9_]+ += ' build/blocks/$(CORNER)/$$name.log | sed "s/^/$$name: /"; \
 	done
+
+# layout of the first integrator, drawn by one Magic script; LAYOUT_TOP=int1_sc draws a leaf alone
+LAYOUT_TOP ?= cbsc_int1
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/$(LAYOUT_TOP).gds
+
+build/layout/%.gds: layout/cbsc_int1.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) LAYOUT_TOP=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
+	  || { grep -E 'short|drc|failed|Error' $(@D)/$*.log | head -40; exit 1; }
 
 clean:
 	rm -rf build

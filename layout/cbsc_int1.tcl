@@ -1,0 +1,677 @@
+drc off
+snap internal
+units microns
+tech unlock *
+
+set pdk $env(PDK_ROOT)/sky130A
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "cbsc_int1"}]
+file mkdir $out/probe
+
+# device sizes, as the schematics have them: model, width of one unit, length, units
+set size {
+    int1.input_n   {nfet_01v8_lvt 4 0.15 1}
+    int1.input_p   {pfet_01v8_lvt 8 0.35 1}
+    int1.top       {nfet_01v8 2 0.15 1}
+    int1.dac_n     {nfet_01v8 4 0.15 1}
+    int1.dac_p     {pfet_01v8 6 0.15 2}
+    int1.reset     {nfet_01v8 0.5 0.15 1}
+    int1.cap       11.03
+}
+
+proc size {key} { return [dict get $::size $key] }
+
+# geometry
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# every metal rectangle is booked to the current net, and one that comes closer to
+# another net's than the metal's spacing is reported as a short
+set net ""
+set shorts 0
+array set spacing {li 0.17 m1 0.14 m2 0.14 m3 0.3 m4 0.4 m5 1.6}
+
+proc on {name} { set ::net $name }
+
+proc book {layer x1 y1 x2 y2} {
+    set gap $::spacing($layer)
+    set bins {}
+    for {set i [expr {int(floor(($x1 - $gap) / 5.0))}]} {$i <= int(floor(($x2 + $gap) / 5.0))} {incr i} {
+        for {set j [expr {int(floor(($y1 - $gap) / 5.0))}]} {$j <= int(floor(($y2 + $gap) / 5.0))} {incr j} {
+            lappend bins $layer,$i,$j
+        }
+    }
+    foreach bin $bins {
+        if {![info exists ::shapes($bin)]} { continue }
+        foreach shape $::shapes($bin) {
+            lassign $shape other a b c d
+            if {$other eq $::net} { continue }
+            if {$x1 < $c + $gap - 0.001 && $a < $x2 + $gap - 0.001 && $y1 < $d + $gap - 0.001 && $b < $y2 + $gap - 0.001} {
+                puts "short: $layer $::net against $other near [grid $x1] [grid $y1]"
+                incr ::shorts
+                break
+            }
+        }
+    }
+    foreach bin $bins { lappend ::shapes($bin) [list $::net $x1 $y1 $x2 $y2] }
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set x1 [grid $x1]
+    set y1 [grid $y1]
+    set x2 [grid $x2]
+    set y2 [grid $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    if {$::net ne "" && [info exists ::spacing($layer)]} { book $layer $x1 $y1 $x2 $y2 }
+}
+
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+proc square {x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+}
+
+# vias, drawn here because the kit's via procedures want internal units; the metal pads of
+# mcon and via1 are stretched vertically, so that pads side by side keep their spacing
+proc via {kind x y} {
+    switch $kind {
+        mcon {
+            square $x $y 0.085
+            paint mcon
+            rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+        }
+        v1 {
+            square $x $y 0.13
+            paint via1
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        }
+        v2 {
+            square $x $y 0.14
+            paint via2
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+            rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+        }
+        v3 {
+            square $x $y 0.16
+            paint via3
+            rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+            rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        }
+        v4 {
+            square $x $y 0.59
+            paint via4
+            rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+            rect m5 [expr {$x - 0.71}] [expr {$y - 0.71}] [expr {$x + 0.71}] [expr {$y + 0.71}]
+        }
+    }
+}
+
+# a via stack between two metals, with pads that meet the minimum area on the metals between
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via v$level $x $y
+        if {$level > $from} {
+            rect m$level [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
+}
+
+proc pin_label {name layer x y {port 1}} {
+    square $x $y 0.07
+    label $name FreeSans 0.1 0 0 0 c $layer
+    if {$port} { port make }
+}
+
+# generated devices
+
+# a saved .mag as layer -> list of rectangles in microns
+proc mag_rects {file} {
+    set rects [dict create]
+    set layer ""
+    set chan [open $file]
+    while {[gets $chan line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $chan
+    return $rects
+}
+
+# generate a device once, and read back its drawn geometry from a flat copy, so that
+# the generated cell itself is never tied to a file
+proc device {kind args} {
+    set key [list $kind {*}$args]
+    if {[info exists ::devices($key)]} { return $::devices($key) }
+    set parent [cellname list self]
+    # the generators measure boxes in internal units
+    units internal
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+    units microns
+    load $name
+    flatten probe
+    load probe
+    save $::out/probe/$name
+    load $parent
+    cellname delete probe
+    set ::devices($key) [list $name [mag_rects $::out/probe/$name.mag]]
+    return $::devices($key)
+}
+
+proc bounds {rects} {
+    set box [lindex $rects 0]
+    foreach r $rects {
+        set box [list [expr {min([lindex $box 0], [lindex $r 0])}] [expr {min([lindex $box 1], [lindex $r 1])}] \
+            [expr {max([lindex $box 2], [lindex $r 2])}] [expr {max([lindex $box 3], [lindex $r 3])}]]
+    }
+    return $box
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# a MOSFET centred at x y, with its gate contacts on the top or bottom side; the dict holds
+# absolute places: each of d and s a list of {x bottom top} metal1 strips, g the gate pads
+proc fet {model w l nf x y {side bottom}} {
+    set polarity [string index $model 0]
+    set args [list w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}]]
+    lassign [device $model {*}$args] cell rects
+    place $cell $x $y
+    set contacts [lsort -real -index 0 [lmap r [dict get $rects ${polarity}diffc] {
+        list [expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0}] \
+            [expr {$y + [lindex $r 1] - 0.06}] [expr {$y + [lindex $r 3] + 0.06}]
+    }]]
+    set drains {}
+    set sources {}
+    set index 0
+    foreach contact $contacts {
+        if {$index % 2 == 0} { lappend drains $contact } else { lappend sources $contact }
+        incr index
+    }
+    set gates [lsort -real [lmap r [dict get $rects polycont] { expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
+    set r [lindex [dict get $rects polycont] 0]
+    set gate_y [expr {$y + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    set xs [lmap c $contacts { lindex $c 0 }]
+    return [dict create d $drains s $sources g $gates gy $gate_y \
+        left [lindex $xs 0] right [lindex $xs end] x $x y $y w $w]
+}
+
+# a drain or source strip brought to via1 near the end that faces the way out
+proc contact_via {contact way} {
+    lassign $contact x bottom top
+    set y [expr {$way eq "up" ? $top - 0.18 : $bottom + 0.18}]
+    via v1 $x $y
+    return [list $x $y]
+}
+
+# the gate pads of a device joined and run out sideways to a via1
+proc gate_via {dev toward {reach 0.62}} {
+    set y [dict get $dev gy]
+    set gates [dict get $dev g]
+    if {$toward eq "right"} {
+        set x [expr {[dict get $dev right] + $reach}]
+        hwire m1 $y [expr {[lindex $gates 0] - 0.145}] [expr {$x + 0.13}] 0.23
+    } else {
+        set x [expr {[dict get $dev left] - $reach}]
+        hwire m1 $y [expr {$x - 0.13}] [expr {[lindex $gates end] + 0.145}] 0.23
+    }
+    via v1 $x $y
+    return [list $x $y]
+}
+
+# a metal2 strap across every drain or source strip of a device, at height y
+proc strap {dev term y} {
+    set xs {}
+    foreach contact [dict get $dev $term] {
+        via v1 [lindex $contact 0] $y
+        lappend xs [lindex $contact 0]
+    }
+    hwire m2 $y [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] 0.36
+    return $xs
+}
+
+# substrate and well taps: a strip of contacts with local interconnect and metal1 over it
+proc tap {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
+}
+
+# kit standard cells, with pin access points from the cell's own labels
+
+proc cell_pins {cell} {
+    if {[info exists ::pins($cell)]} { return $::pins($cell) }
+    set pins [dict create]
+    set chan [open $::pdk/libs.ref/sky130_fd_sc_hd/mag/$cell.mag]
+    while {[gets $chan line] >= 0} {
+        if {[regexp {^flabel locali s (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> a b c d pin]} {
+            dict lappend pins $pin [list [expr {($a + $c) * 0.0025}] [expr {($b + $d) * 0.0025}]]
+        }
+        if {[regexp {FIXED_BBOX 0 0 (\d+) (\d+)} $line -> wide high]} {
+            dict set pins _width [expr {$wide * 0.005}]
+        }
+    }
+    close $chan
+    set ::pins($cell) $pins
+    return $pins
+}
+
+# a row of kit cells from x, with its ground rail centred on y; name -> {cell x y}
+proc cell_row {x y cells} {
+    set placed [dict create]
+    foreach {name cell} $cells {
+        set cell sky130_fd_sc_hd__$cell
+        place $cell $x $y
+        identify $name
+        dict set placed $name [list $cell $x $y]
+        set x [expr {$x + [dict get [cell_pins $cell] _width]}]
+    }
+    dict set placed _end $x
+    return $placed
+}
+
+# a kit cell pin brought up to via1, with the via kept clear of the rails
+proc cell_pin {placed name pin} {
+    lassign [dict get $placed $name] cell x0 y0
+    set points [dict get [cell_pins $cell] $pin]
+    set choice [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point 1] > 0.7 && [lindex $point 1] < 2.0} { set choice $point }
+    }
+    lassign $choice px py
+    set x [expr {$x0 + $px}]
+    set y [expr {$y0 + $py}]
+    square $x $y 0.085
+    paint mcon
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    set vy $y
+    if {$py < 0.7} { set vy [expr {$y0 + 0.75}] }
+    if {$py > 2.0} { set vy [expr {$y0 + 1.97}] }
+    rect m1 [expr {$x - 0.13}] [expr {min($y, $vy) - 0.1}] [expr {$x + 0.13}] [expr {max($y, $vy) + 0.1}]
+    via v1 $x $vy
+    return [list $x $vy]
+}
+
+# routing channels: one metal3 track per net, metal2 stubs up or down from the pins,
+# metal4 trunks from afar; nets joined by | share a track on either side of the middle
+
+proc channel {name y0 pitch nets} {
+    set y [expr {$y0 + $pitch / 2.0}]
+    foreach slot $nets {
+        foreach net [split $slot |] {
+            set ::track($name,$net) $y
+        }
+        set y [expr {$y + $pitch}]
+    }
+    set ::span($name) [dict create]
+    return [expr {$y - $pitch / 2.0}]
+}
+
+proc track_y {name net} { return $::track($name,$net) }
+
+proc reach {name net x} {
+    if {[dict exists $::span($name) $net]} {
+        lassign [dict get $::span($name) $net] low high
+        dict set ::span($name) $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set ::span($name) $net [list $x $x]
+    }
+}
+
+# metal2 from a via1 at point to the net's track
+proc tie {name net point} {
+    on $net
+    lassign $point x y
+    set ty [track_y $name $net]
+    vwire m2 $x $y $ty 0.26
+    via v2 $x $ty
+    reach $name $net $x
+}
+
+# metal4 from x y to the net's track
+proc tie4 {name net x y {width 0.6}} {
+    on $net
+    set ty [track_y $name $net]
+    vwire m4 $x $y $ty $width
+    via v3 $x $ty
+    rect m3 [expr {$x - 0.3}] [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+    reach $name $net $x
+}
+
+# a port on metal2 from the net's track down to the cell's lower edge
+proc port_down {name net x {bottom 0}} {
+    on $net
+    set ty [track_y $name $net]
+    via v2 $x $ty
+    vwire m2 $x $bottom $ty 0.26
+    reach $name $net $x
+    pin_label $net m2 $x [expr {$bottom + 0.2}]
+}
+
+proc finish {name {width 0.4}} {
+    dict for {net range} $::span($name) {
+        on $net
+        lassign $range low high
+        hwire m3 [track_y $name $net] [expr {$low - 0.3}] [expr {$high + 0.3}] $width
+    }
+}
+
+# a row of single-finger devices whose terminals leave up and down: each entry is
+# name {model w l} x {near-contact net and way} {far-contact ...} {gate net and way};
+# toward is the side of the near contact and of the gate's run-out
+proc switch_row {y entries toward up down} {
+    set placed [dict create]
+    foreach {name spec x near far gate} $entries {
+        lassign $spec model w l
+        set dev [fet $model $w $l 1 $x [expr {$y + 1.65 + $w / 2.0}] bottom]
+        identify $name
+        lassign [dict get $dev d] left
+        lassign [dict get $dev s] right
+        if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
+        foreach contact $contacts route [list $near $far] {
+            lassign $route net way
+            on $net
+            tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
+        }
+        lassign $gate net way
+        on $net
+        tie [expr {$way eq "up" ? $up : $down}] $net [gate_via $dev $toward]
+        dict set placed $name $dev
+    }
+    return $placed
+}
+
+# int1_sc: capacitor array with a ring of dummies, switches and their kit cells
+
+proc draw_int1_sc {} {
+    cellname create int1_sc
+    load int1_sc
+    set ::net ""
+    array unset ::shapes
+    set cap [size int1.cap]
+    lassign [device cap_mim_m3_1 w $cap l $cap] unit rects
+    lassign [bounds [dict get $rects mimcap]] cap_left - cap_right
+    lassign [bounds [dict get $rects mimcapcontact]] plate_left - plate_right
+    lassign [bounds [dict get $rects via3]] contact_left
+    lassign [bounds [dict get $rects metal3]] plate3_left - plate3_right
+
+    # cs1 units p and n (a, b), cf1 units p and n (c, d), rows bottom to top; the border is dummy
+    set core {
+        {c d c d d c d c}
+        {c d c a a d c d}
+        {c d b b b b d c}
+        {d c d a a c d c}
+        {c d c d d c d c}
+    }
+    set rows [expr {[llength $core] + 2}]
+    set cols [expr {[llength [lindex $core 0]] + 2}]
+    set pitch_x 14.4
+    set pitch_y 13.0
+    set kinds {
+        a {TOPP BOTP left}
+        b {TOPN BOTN right}
+        c {VGP OUTP left}
+        d {VGN OUTN right}
+    }
+
+    # lower channel, with the ports
+    set lower_nets {VSS VDD INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N
+        PH1DB DNP DPPB DNN DPNB RST}
+    set row_y [expr {[channel lower 1.0 0.8 $lower_nets] + 0.6}]
+
+    # switch row: the p side mirrors the n side about the middle of the array
+    set x0 [expr {$pitch_x * 0 + 30.0}]
+    set middle [expr {$x0 + ($cols - 1) * $pitch_x / 2.0}]
+    set row_top [expr {$row_y + 10.5}]
+    set array_y [channel array [expr {$row_top + 0.6}] 0.8 {TOPP|TOPN BOTP|BOTN VGP|VGN OUTP|OUTN}]
+    set y0 [expr {$array_y + 7.0}]
+
+    set input_n [lrange [size int1.input_n] 0 2]
+    set input_p [lrange [size int1.input_p] 0 2]
+    set top_switch [lrange [size int1.top] 0 2]
+    set dac_n [lrange [size int1.dac_n] 0 2]
+    set dac_p [lrange [size int1.dac_p] 0 2]
+    set reset [lrange [size int1.reset] 0 2]
+
+    foreach side {p n} sign {-1 1} toward {right left} {
+        set in [expr {$side eq "p" ? "INN" : "INP"}]
+        set top [expr {$side eq "p" ? "TOPP" : "TOPN"}]
+        set bottom [expr {$side eq "p" ? "BOTP" : "BOTN"}]
+        set vg [expr {$side eq "p" ? "VGP" : "VGN"}]
+        set out [expr {$side eq "p" ? "OUTP" : "OUTN"}]
+        set dn [expr {$side eq "p" ? "DNP" : "DNN"}]
+        set dpb [expr {$side eq "p" ? "DPPB" : "DPNB"}]
+        set suffix [expr {$side eq "p" ? "" : "n"}]
+        set at [lmap offset {10 12.4 14.8 17.2 19.6 22} { expr {$middle + $sign * $offset} }]
+        switch_row $row_y [list \
+            input_n$suffix $input_n [lindex $at 0] [list $bottom up] [list $in down] {PH1D down} \
+            top_sample$suffix $top_switch [lindex $at 1] [list VCMI down] [list $top up] {PH1 down} \
+            top_transfer$suffix $top_switch [lindex $at 2] [list $vg up] [list $top up] {PH2 down} \
+            dac_n$suffix $dac_n [lindex $at 3] [list $bottom up] {VREFN down} [list $dn down] \
+            reset_vg$suffix $reset [lindex $at 4] [list $vg up] {VCMI down} {RST down} \
+            reset_out$suffix $reset [lindex $at 5] [list $out up] {VCMI down} {RST down} \
+        ] $toward array lower
+        set pat [lmap offset {26.5 29.5 32.5} { expr {$middle + $sign * $offset} }]
+        switch_row $row_y [list \
+            input_p$suffix $input_p [lindex $pat 0] [list $bottom up] [list $in down] {PH1DB down} \
+            dac_p$suffix $dac_p [lindex $pat 1] [list $bottom up] {VREFP down} [list $dpb down] \
+            dac_pb$suffix $dac_p [lindex $pat 2] [list $bottom up] {VREFP down} [list $dpb down] \
+        ] $toward array lower
+
+        # substrate tap under the nmos switches, n tap in the well of the pmos ones
+        set low [expr {min([lindex $at 0], [lindex $at end]) - 1.0}]
+        set high [expr {max([lindex $at 0], [lindex $at end]) + 1.0}]
+        on VSS
+        tap p $low $high [expr {$row_y + 0.3}]
+        set tx [expr {$middle + $sign * 10.9}]
+        via v1 $tx [expr {$row_y + 0.3}]
+        tie lower VSS [list $tx [expr {$row_y + 0.3}]]
+        set low [expr {min([lindex $pat 0], [lindex $pat end]) - 1.3}]
+        set high [expr {max([lindex $pat 0], [lindex $pat end]) + 1.3}]
+        on VDD
+        tap n $low $high [expr {$row_y + 0.3}]
+        set tx [expr {$middle + $sign * 33.5}]
+        via v1 $tx [expr {$row_y + 0.3}]
+        tie lower VDD [list $tx [expr {$row_y + 0.3}]]
+        on ""
+        rect nwell [expr {$low - 0.3}] [expr {$row_y - 0.3}] [expr {$high + 0.3}] [expr {$row_y + 1.65 + 8.0 + 0.4}]
+    }
+
+    # kit cells in the middle: delayed phase inverse, dac decoders, reset inverse
+    set cells [cell_row [expr {$middle - 6.44}] [expr {$row_y + 1.6}] {
+        tap_left tapvpwrvgnd_1 x1 inv_1 x2 and2_1 x3 nand2_1 x4 and2_1 x5 nand2_1 x6 inv_1
+        tap_right tapvpwrvgnd_1
+    }]
+    foreach {name pin net} {
+        x1 A PH1D x1 Y PH1DB
+        x2 A PH2D x2 B V x2 X DNP
+        x3 A PH2D x3 B VB x3 Y DPPB
+        x4 A PH2D x4 B VB x4 X DNN
+        x5 A PH2D x5 B V x5 Y DPNB
+        x6 A RST_N x6 Y RST
+    } {
+        on $net
+        tie lower $net [cell_pin $cells $name $pin]
+    }
+    lassign [dict get $cells tap_left] - cx cy
+    on VSS
+    via v1 [expr {$cx + 0.23}] $cy
+    tie lower VSS [list [expr {$cx + 0.23}] $cy]
+    lassign [dict get $cells tap_right] - cx cy
+    on VDD
+    via v1 [expr {$cx + 0.23}] [expr {$cy + 2.72}]
+    tie lower VDD [list [expr {$cx + 0.23}] [expr {$cy + 2.72}]]
+
+    # the array
+    set left_edge [expr {$x0 + min($cap_left, $plate_left - 1.2)}]
+    set right_edge [expr {$x0 + ($cols - 1) * $pitch_x + $plate3_right}]
+    set lane_top {-3.2 0 3.2}
+    set lane_bottom {-4.6 -1.6 1.6 4.6}
+
+    # metal4 trunks beside the array: the inner three take the bottom plates, the outer two the top plates
+    set trunk(left,VSS) [expr {$left_edge - 2.0}]
+    set trunk(left,OUTP) [expr {$left_edge - 3.2}]
+    set trunk(left,BOTP) [expr {$left_edge - 4.4}]
+    set trunk(left,VGP) [expr {$left_edge - 6.2}]
+    set trunk(left,TOPP) [expr {$left_edge - 8.8}]
+    set trunk(right,VSS) [expr {$right_edge + 2.0}]
+    set trunk(right,OUTN) [expr {$right_edge + 3.2}]
+    set trunk(right,BOTN) [expr {$right_edge + 4.4}]
+    set trunk(right,VGN) [expr {$right_edge + 6.2}]
+    set trunk(right,TOPN) [expr {$right_edge + 8.8}]
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $pitch_y}]
+        set top_lanes [dict create]
+        set bottom_lanes [dict create]
+        set used_top {}
+        set used_bottom {}
+        for {set col 0} {$col < $cols} {incr col} {
+            set x [expr {$x0 + $col * $pitch_x}]
+            place $unit $x $y
+            set kind dummy
+            if {$row > 0 && $row < $rows - 1 && $col > 0 && $col < $cols - 1} {
+                set kind [lindex $core [expr {$row - 1}] [expr {$col - 1}]]
+            }
+            if {$kind eq "dummy"} {
+                # both plates of a dummy go to VSS through its own bottom-plate contact
+                on VSS
+                rect m4 [expr {$x + $plate_right}] [expr {$y - 1.0}] [expr {$x + $contact_left}] [expr {$y + 1.0}]
+                set top_net ""
+                set bottom_net VSS
+                set side [expr {$col < $cols / 2 ? "left" : "right"}]
+            } else {
+                lassign [dict get $kinds $kind] top_net bottom_net side
+            }
+            if {$top_net ne ""} {
+                # the via sits beside the plate, since nothing may be stacked on the cap contact
+                set vx [expr {$x + $plate_left - 0.595}]
+                if {![dict exists $top_lanes $top_net]} {
+                    dict set top_lanes $top_net [list [lindex $lane_top [llength $used_top]] $vx $vx $side]
+                    lappend used_top $top_net
+                }
+                lassign [dict get $top_lanes $top_net] lane low high side
+                dict set top_lanes $top_net [list $lane [expr {min($low, $vx)}] [expr {max($high, $vx)}] $side]
+                on $top_net
+                via v4 $vx [expr {$y + $lane}]
+            }
+            set key $bottom_net,$side
+            if {![dict exists $bottom_lanes $key]} {
+                set index [lsearch $used_bottom $bottom_net]
+                if {$index < 0} {
+                    set index [llength $used_bottom]
+                    lappend used_bottom $bottom_net
+                }
+                dict set bottom_lanes $key [list [lindex $lane_bottom $index] $x $x $side]
+            }
+            lassign [dict get $bottom_lanes $key] lane low high side
+            dict set bottom_lanes $key [list $lane [expr {min($low, $x)}] [expr {max($high, $x)}] $side]
+            on $bottom_net
+            via v2 [expr {$x + $cap_right + 0.4}] [expr {$y + $lane}]
+        }
+
+        # lanes out to the trunks
+        dict for {net lane} $top_lanes {
+            on $net
+            lassign $lane offset low high side
+            set ly [expr {$y + $offset}]
+            set tx $trunk($side,$net)
+            if {$side eq "left"} {
+                hwire m5 $ly [expr {$tx - 0.8}] [expr {$high + 0.8}] 1.6
+            } else {
+                hwire m5 $ly [expr {$low - 0.8}] [expr {$tx + 0.8}] 1.6
+            }
+            via v4 $tx $ly
+        }
+        dict for {key lane} $bottom_lanes {
+            lassign [split $key ,] net
+            on $net
+            lassign $lane offset low high side
+            set ly [expr {$y + $offset}]
+            set tx $trunk($side,$net)
+            if {$side eq "left"} {
+                hwire m2 $ly $tx [expr {$high + $cap_right + 0.6}] 0.5
+            } else {
+                hwire m2 $ly [expr {$low + $cap_right + 0.2}] $tx 0.5
+            }
+            stack $tx $ly 2 4
+        }
+    }
+
+    # trunks down to the channels; the outputs, virtual grounds and bottom plates are ports
+    set array_top [expr {$y0 + ($rows - 1) * $pitch_y + 6.0}]
+    foreach key [array names trunk] {
+        lassign [split $key ,] side net
+        on $net
+        set tx $trunk($key)
+        set width [expr {$net in {VGP VGN TOPP TOPN} ? 1.6 : 0.6}]
+        switch $net {
+            VSS {
+                vwire m4 $tx [track_y lower VSS] $array_top $width
+                tie4 lower VSS $tx [track_y lower VSS]
+            }
+            TOPP - TOPN {
+                vwire m4 $tx [track_y array $net] $array_top $width
+                tie4 array $net $tx [track_y array $net]
+            }
+            default {
+                vwire m4 $tx 0 $array_top $width
+                tie4 array $net $tx [track_y array $net]
+                pin_label $net m4 $tx 0.2
+            }
+        }
+    }
+
+    # ports leave the lower channel on metal2, left of the switches
+    set x [expr {$left_edge + 1.0}]
+    foreach net {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N} {
+        port_down lower $net $x
+        set x [expr {$x + 0.8}]
+    }
+
+    finish lower
+    finish array
+    on ""
+    return [dict create]
+}
+
+# top
+
+# a Tcl error, a short or a rule error leaves no layout behind; the failed one is kept aside
+if {[catch {
+    draw_$top
+    load $top
+    select top cell
+    puts "shorts $top: $::shorts"
+    drc style drc(full)
+    drc catchup
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "drc $top: $errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] x $why, first at [lindex $boxes 0]"
+    }
+} message]} {
+    puts stderr "layout of $top failed: $::errorInfo"
+    exit 1
+}
+if {$::shorts > 0 || $errors > 0} {
+    gds write $out/$top.failed.gds
+    exit 1
+}
+gds write $out/$top.gds
+quit -noprompt
