@@ -17,6 +17,26 @@ set size {
     int1.dac_p     {pfet_01v8 6 0.15 2}
     int1.reset     {nfet_01v8 0.5 0.15 1}
     int1.cap       11.03
+    ramp.units     8
+    ramp.source_p  {pfet_01v8 4 1}
+    ramp.cascode_p {pfet_01v8 4 0.5}
+    ramp.coarse_p  {pfet_01v8 8 0.15}
+    ramp.fine_p    {pfet_01v8 1 0.15}
+    ramp.source_n  {nfet_01v8 2 1}
+    ramp.cascode_n {nfet_01v8 2 0.5}
+    ramp.coarse_n  {nfet_01v8 3 0.15}
+    ramp.fine_n    {nfet_01v8 0.5 0.15}
+    ramp.dump      {nfet_01v8 1 0.15}
+    ramp.fine_dump {nfet_01v8 0.42 0.15}
+    preset.n       {nfet_01v8 4 0.15}
+    preset.p       {pfet_01v8 8 0.15}
+    preset.p_units 4
+    cmr.sense_n    {nfet_01v8 0.5 0.15}
+    cmr.sense_p    {pfet_01v8 1 0.15}
+    cmr.sample     {nfet_01v8 0.5 0.15}
+    cmr.hold       {nfet_01v8 1 0.15}
+    cmr.sense_cap  3.4
+    cmr.hold_cap   22.21
 }
 
 proc size {key} { return [dict get $::size $key] }
@@ -151,18 +171,19 @@ proc mag_rects {file} {
 proc device {kind args} {
     set key [list $kind {*}$args]
     if {[info exists ::devices($key)]} { return $::devices($key) }
-    set parent [cellname list self]
+    set parent $::cell
+    select clear
     # the generators measure boxes in internal units
     units internal
     set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
     units microns
     load $name
-    flatten probe
-    load probe
-    save $::out/probe/$name
+    flatten probe_$name
+    load probe_$name
+    save $::out/probe/probe_$name
     load $parent
-    cellname delete probe
-    set ::devices($key) [list $name [mag_rects $::out/probe/$name.mag]]
+    cellname delete probe_$name
+    set ::devices($key) [list $name [mag_rects $::out/probe/probe_$name.mag]]
     return $::devices($key)
 }
 
@@ -173,6 +194,15 @@ proc bounds {rects} {
             [expr {max([lindex $box 2], [lindex $r 2])}] [expr {max([lindex $box 3], [lindex $r 3])}]]
     }
     return $box
+}
+
+# a new cell to draw in, with the short check started afresh
+proc start {name} {
+    cellname create $name
+    load $name
+    set ::cell $name
+    set ::net ""
+    array unset ::shapes
 }
 
 proc place {cell x y {orient 0}} {
@@ -214,7 +244,7 @@ proc contact_via {contact way} {
 }
 
 # the gate pads of a device joined and run out sideways to a via1
-proc gate_via {dev toward {reach 0.62}} {
+proc gate_via {dev toward {reach 0.8}} {
     set y [dict get $dev gy]
     set gates [dict get $dev g]
     if {$toward eq "right"} {
@@ -369,38 +399,167 @@ proc finish {name {width 0.4}} {
     }
 }
 
-# a row of single-finger devices whose terminals leave up and down: each entry is
-# name {model w l} x {near-contact net and way} {far-contact ...} {gate net and way};
-# toward is the side of the near contact and of the gate's run-out
-proc switch_row {y entries toward up down} {
-    set placed [dict create]
-    foreach {name spec x near far gate} $entries {
-        lassign $spec model w l
-        set dev [fet $model $w $l 1 $x [expr {$y + 1.65 + $w / 2.0}] bottom]
-        identify $name
-        lassign [dict get $dev d] left
-        lassign [dict get $dev s] right
-        if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
-        foreach contact $contacts route [list $near $far] {
-            lassign $route net way
-            on $net
-            tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
-        }
-        lassign $gate net way
+# one single-finger device of a row: near, far and gate are {net way}, and the near contact
+# and the gate's run-out face toward; a gate that leaves upward has its contact on top
+proc row_fet {name spec x y toward near far gate up down} {
+    lassign $spec model w l
+    lassign $gate gate_net gate_way
+    set dev [fet $model $w $l 1 $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}]]
+    identify $name
+    lassign [dict get $dev d] left
+    lassign [dict get $dev s] right
+    if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
+    foreach contact $contacts route [list $near $far] {
+        lassign $route net way
         on $net
-        tie [expr {$way eq "up" ? $up : $down}] $net [gate_via $dev $toward]
-        dict set placed $name $dev
+        tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
+    }
+    on $gate_net
+    tie [expr {$gate_way eq "up" ? $up : $down}] $gate_net [gate_via $dev $toward]
+    return $dev
+}
+
+# a row of switches on a common bottom line; entries are name spec x near far gate
+proc switch_row {y entries toward up down} {
+    foreach {name spec x near far gate} $entries {
+        row_fet $name $spec $x [expr {$y + 1.65 + [lindex $spec 1] / 2.0}] $toward $near $far $gate $up $down
+    }
+}
+
+# a leaf drawn as a stack, bottom to top, of
+#   chan NAME NETS
+#   row START PITCH TOWARD ENTRIES, entries being name spec near far gate ("-" leaves a place empty)
+#   tap p|n NET WAY
+#   cells START CELLS PINS RAILS, pins being name pin net way, rails the way to VDD and VSS
+# between x0 and x1; a row's up and down are the channels next to it. Returns the height and
+# the placed kit cells.
+proc build {x0 x1 items {y0 0.0}} {
+    set y $y0
+    set layout {}
+    foreach item $items {
+        set rest [lassign $item kind]
+        switch $kind {
+            chan {
+                lassign $rest name nets
+                set height [expr {[llength $nets] * 0.8 + 0.6}]
+                channel $name [expr {$y + 0.3}] 0.8 $nets
+            }
+            row {
+                set widest 0.42
+                foreach {name spec x near far gate} [row_entries $rest] {
+                    if {$name ne "-"} { set widest [expr {max($widest, [lindex $spec 1])}] }
+                }
+                set height [expr {$widest + 2.6}]
+            }
+            tap { set height 1.0 }
+            cells { set height 3.9 }
+        }
+        lappend layout [list $kind $y $height $rest]
+        set y [expr {$y + $height}]
+    }
+
+    set total $y
+    set placed [dict create]
+    set wells {}
+    for {set index 0} {$index < [llength $layout]} {incr index} {
+        lassign [lindex $layout $index] kind y height rest
+        set down ""
+        set up ""
+        for {set other [expr {$index - 1}]} {$other >= 0} {incr other -1} {
+            if {[lindex $layout $other 0] eq "chan"} { set down [lindex $layout $other 3 0]; break }
+        }
+        for {set other [expr {$index + 1}]} {$other < [llength $layout]} {incr other} {
+            if {[lindex $layout $other 0] eq "chan"} { set up [lindex $layout $other 3 0]; break }
+        }
+        set middle [expr {$y + $height / 2.0}]
+        switch $kind {
+            row {
+                lassign $rest start pitch toward
+                foreach {name spec x near far gate} [row_entries $rest] {
+                    if {$name eq "-"} { continue }
+                    row_fet $name $spec [expr {$x0 + $x}] $middle $toward $near $far $gate $up $down
+                    if {[string index [lindex $spec 0] 0] eq "p"} { lappend wells [list $y [expr {$y + $height}]] }
+                }
+            }
+            tap {
+                lassign $rest type net way
+                on $net
+                tap $type [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $middle
+                via v1 [expr {$x0 + 0.6}] $middle
+                tie [expr {$way eq "up" ? $up : $down}] $net [list [expr {$x0 + 0.6}] $middle]
+                if {$type eq "n"} { lappend wells [list $y [expr {$y + $height}]] }
+            }
+            cells {
+                lassign $rest start cells pins rails
+                set ground [expr {$middle - 1.36}]
+                set row [cell_row [expr {$x0 + $start}] $ground $cells]
+                set placed [dict merge $placed $row]
+                foreach {name pin net way} $pins {
+                    on $net
+                    tie [expr {$way eq "up" ? $up : $down}] $net [cell_pin $row $name $pin]
+                }
+                # rails reach their channel through the taps at the row's ends
+                set channel [expr {$rails eq "up" ? $up : $down}]
+                set left [expr {$x0 + $start + 0.23}]
+                set right [expr {[dict get $row _end] - 0.23}]
+                on VSS
+                via v1 $left $ground
+                tie $channel VSS [list $left $ground]
+                on VDD
+                via v1 $right [expr {$ground + 2.72}]
+                tie $channel VDD [list $right [expr {$ground + 2.72}]]
+            }
+        }
+    }
+
+    # one well over each run of pmos rows and n taps, channels between them included
+    on ""
+    set runs {}
+    foreach well [lsort -real -index 0 $wells] {
+        lassign $well low high
+        if {[llength $runs] && $low - [lindex $runs end 1] < 4.0} {
+            lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
+        } else {
+            lappend runs [list $low $high]
+        }
+    }
+    foreach run $runs {
+        lassign $run low high
+        rect nwell [expr {$x0 - 0.2}] $low [expr {$x1 + 0.2}] $high
+    }
+    return [dict create height $total cells $placed]
+}
+
+# a row's entries as name spec x near far gate: at an even pitch from start, or, where the
+# pitch is "at", with each place given after the spec
+proc row_entries {row} {
+    lassign $row start pitch toward entries
+    if {$pitch eq "at"} { return $entries }
+    set placed {}
+    set x $start
+    foreach {name spec near far gate} $entries {
+        lappend placed $name $spec $x $near $far $gate
+        set x [expr {$x + $pitch}]
     }
     return $placed
+}
+
+# metal4 from a channel's track up to the leaf's top edge, labelled there
+proc riser {name net x top} {
+    tie4 $name $net $x $top 0.4
+    pin_label $net m4 $x [expr {$top - 0.2}]
+}
+
+# metal4 between the tracks of one net in two channels
+proc link {first second net x} {
+    tie4 $first $net $x [track_y $second $net] 0.4
+    tie4 $second $net $x [track_y $second $net] 0.4
 }
 
 # int1_sc: capacitor array with a ring of dummies, switches and their kit cells
 
 proc draw_int1_sc {} {
-    cellname create int1_sc
-    load int1_sc
-    set ::net ""
-    array unset ::shapes
+    start int1_sc
     set cap [size int1.cap]
     lassign [device cap_mim_m3_1 w $cap l $cap] unit rects
     lassign [bounds [dict get $rects mimcap]] cap_left - cap_right
@@ -646,6 +805,215 @@ proc draw_int1_sc {} {
     finish array
     on ""
     return [dict create]
+}
+
+# cbsc_ramp: coarse and fine sources and sinks, each unit row common-centroid with the fine
+# unit in the middle and a dummy at each end
+
+proc draw_cbsc_ramp {} {
+    start cbsc_ramp
+
+    set units [size ramp.units]
+    set half [expr {$units / 2}]
+    set pitch 2.8
+    set width [expr {($units + 3) * $pitch + 14.0}]
+
+    set source_p {}
+    set cascode_p {}
+    set source_n {}
+    set cascode_n {}
+    set dummy_p [list - {} {} {} {}]
+    foreach position [concat dummy [lrepeat $half coarse] fine [lrepeat $half coarse] dummy] {
+        set index [llength $source_p]
+        switch $position {
+            dummy {
+                lappend source_p ramp_dummy_p$index [size ramp.source_p] {VDD up} {VDD up} {VDD up}
+                lappend source_n ramp_dummy_n$index [size ramp.source_n] {VSS down} {VSS down} {VSS down}
+                lappend cascode_p - {} {} {} {}
+                lappend cascode_n - {} {} {} {}
+            }
+            coarse {
+                lappend source_p source_p$index [size ramp.source_p] {cp_a down} {VDD up} {VBP up}
+                lappend cascode_p cascode_p$index [size ramp.cascode_p] {cp_a up} {cp_x down} {VBPC up}
+                lappend cascode_n cascode_n$index [size ramp.cascode_n] {cn_x up} {cn_a down} {VBNC up}
+                lappend source_n source_n$index [size ramp.source_n] {cn_a up} {VSS down} {VCMFB up}
+            }
+            fine {
+                lappend source_p fine_source_p [size ramp.source_p] {fp_a down} {VDD up} {VBP up}
+                lappend cascode_p fine_cascode_p [size ramp.cascode_p] {fp_a up} {fp_x down} {VBPC up}
+                lappend cascode_n fine_cascode_n [size ramp.cascode_n] {fn_x up} {fn_a down} {VBNC up}
+                lappend source_n fine_source_n [size ramp.source_n] {fn_a up} {VSS down} {VBN up}
+            }
+        }
+    }
+    # the switches sit where their stubs clear the cascode rows' ones: a fine switch shares its
+    # cascode's place, and each parking switch shares a contact's place with its switch
+    set switches_p [list \
+        coarse_p [size ramp.coarse_p] 1.5 {cp_x up} {OUTP down} {E1B down} \
+        coarse_dump_p [size ramp.coarse_p] 4.6 {cp_x up} {cp_d down} {E1 down} \
+        fine_p [size ramp.fine_p] 7.78 {fp_x up} {OUTN down} {E2B down} \
+        fine_dump_p [size ramp.fine_p] 10.68 {fp_x up} {fp_d down} {E2 down} \
+    ]
+    set switches_n [list \
+        park_cp [size ramp.dump] 4.16 {cp_d up} {VSS up} {EN up} \
+        park_fp [size ramp.fine_dump] 10.24 {fp_d up} {VSS up} {EN up} \
+        fine_n [size ramp.fine_n] 16.115 {OUTP up} {fn_x down} {E2 up} \
+        fine_dump_n [size ramp.fine_n] 18.32 {fn_d up} {fn_x down} {E2B up} \
+        coarse_n [size ramp.coarse_n] 21.22 {OUTN up} {cn_x down} {E1 up} \
+        coarse_dump_n [size ramp.coarse_n] 23.82 {cn_d up} {cn_x down} {E1B up} \
+        park_cn [size ramp.dump] 26.5 {cn_d up} {VDD up} {EN up} \
+        park_fn [size ramp.fine_dump] 29.0 {fn_d up} {VDD up} {EN up} \
+    ]
+
+    set stack [build 0 $width [list \
+        {chan bottom {VSS}} \
+        {tap p VSS down} \
+        [list row 1.5 $pitch right $source_n] \
+        {chan sink {cn_a fn_a VCMFB VBN}} \
+        [list row 1.5 $pitch right $cascode_n] \
+        {chan sink_cascode {cn_x fn_x VBNC}} \
+        [list row 0 at right $switches_n] \
+        {tap p VSS up} \
+        {chan middle {OUTP OUTN cp_d fp_d cn_d fn_d E1 E1B E2 E2B EN VSS VDD}} \
+        {tap n VDD down} \
+        [list row 0 at right $switches_p] \
+        {chan source_cascode {cp_x fp_x}} \
+        [list row 1.5 $pitch right $cascode_p] \
+        {chan source {cp_a fp_a VBPC}} \
+        [list row 1.5 $pitch right $source_p] \
+        {tap n VDD up} \
+        {chan top {VDD VBP}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    # supplies between channels, then the ports up to the top edge
+    set x [expr {($units + 2) * $pitch + 1.0}]
+    link middle bottom VSS $x
+    link middle top VDD [expr {$x + 0.8}]
+    set x [expr {$x + 2.0}]
+    set ports [dict create]
+    foreach {channel net} {
+        top VDD top VBP source VBPC middle OUTP middle OUTN middle E1 middle E1B middle E2
+        middle E2B middle EN sink_cascode VBNC sink VCMFB sink VBN bottom VSS
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {bottom sink sink_cascode middle source_cascode source top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_preset: outp to vrefn, outn to vrefp while p is high
+
+proc draw_cbsc_preset {} {
+    start cbsc_preset
+
+    set units {}
+    for {set unit 0} {$unit < [size preset.p_units]} {incr unit} {
+        lappend units preset_p$unit [size preset.p] {OUTN down} {VREFP down} {PB down}
+    }
+    set width 14.0
+    set stack [build 0 $width [list \
+        {chan low {VSS VREFN P}} \
+        {tap p VSS down} \
+        [list row 1.5 2.4 right [list preset_n [size preset.n] {OUTP up} {VREFN down} {P down}]] \
+        {chan middle {OUTP OUTN PB VREFP}} \
+        {tap n VDD up} \
+        [list row 1.5 2.4 right $units] \
+        {tap n VDD up} \
+        {chan top {VDD}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+    set ports [dict create]
+    set x 5.5
+    foreach {channel net} {top VDD middle OUTP middle OUTN middle PB middle VREFP low VSS low VREFN low P} {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {low middle top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# a MIM capacitor centred at x y; returns where its plates can be met on metal4: the top
+# plate's span and upper edge, and the bottom plate's contact strip and its upper end
+proc mim {name side x y} {
+    lassign [device cap_mim_m3_1 w $side l $side] cell rects
+    place $cell $x $y
+    identify $name
+    lassign [bounds [dict get $rects mimcapcontact]] left - right top
+    lassign [bounds [dict get $rects via3]] contact_left - contact_right contact_top
+    return [dict create top_left [expr {$x + $left}] top_right [expr {$x + $right}] top_y [expr {$y + $top + 0.005}] \
+        bottom_x [expr {$x + ($contact_left + $contact_right) / 2.0}] bottom_y [expr {$y + $contact_top + 0.08}] \
+        right [expr {$x + [lindex [bounds [dict get $rects metal3]] 2]}]]
+}
+
+# cbsc_cmr: switched-capacitor restore of the nmos ramp bias
+
+proc draw_cbsc_cmr {} {
+    start cbsc_cmr
+
+    # capacitors below the stack; their plates rise to the middle channel on metal4
+    set sense [size cmr.sense_cap]
+    set hold [size cmr.hold_cap]
+    set hold_cap [mim hold_cap $hold [expr {1.5 + $hold / 2.0}] [expr {1.0 + $hold / 2.0}]]
+    set x [expr {[dict get $hold_cap right] + 3.0 + $sense / 2.0}]
+    set side_p [mim sense_cap_p $sense $x [expr {1.0 + $hold - $sense / 2.0}]]
+    set x [expr {[dict get $side_p right] + 3.0 + $sense / 2.0}]
+    set side_n [mim sense_cap_n $sense $x [expr {1.0 + $hold - $sense / 2.0}]]
+    set width [expr {[dict get $side_n right] + 1.0}]
+
+    set stack [build 0 $width [list \
+        {chan bottom {VSS VDD PHTB}} \
+        {tap p VSS down} \
+        [list cells 13.0 {left tapvpwrvgnd_1 x1 nor2_1 x2 inv_1 x3 inv_1 right tapvpwrvgnd_1} \
+            {x1 A P up x1 B PHTB down x1 Y SENSEB up x2 A SENSEB up x2 Y SENSE up x3 A RST_N up x3 Y RST up} down] \
+        {chan low {P SENSEB SENSE RST_N RST PHTB}} \
+        [list row 1.5 2.4 right [list \
+            sense_n [size cmr.sense_n] {SIDEP up} {OUTP up} {SENSE down} \
+            sense_nn [size cmr.sense_n] {SIDEN up} {OUTN up} {SENSE down} \
+            sample [size cmr.sample] {SUM up} {VBNREF up} {P down} \
+            share [size cmr.sample] {SUM up} {VCMFB up} {PHTB down} \
+            hold [size cmr.hold] {VCMFB up} {VBNREF up} {RST down} \
+        ]] \
+        {chan middle {OUTP OUTN SIDEP SIDEN SUM VBNREF VCMFB SENSEB VDD VSS}} \
+        {tap n VDD down} \
+        [list row 14.0 2.4 right [list \
+            sense_p [size cmr.sense_p] {SIDEP down} {OUTP down} {SENSEB down} \
+            sense_pn [size cmr.sense_p] {SIDEN down} {OUTN down} {SENSEB down} \
+        ]] \
+        {chan top {VDD}} \
+    ] [expr {$hold + 3.0}]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    tie4 middle VCMFB [expr {[dict get $hold_cap top_left] + 12.0}] [dict get $hold_cap top_y] 0.4
+    tie4 middle VSS [dict get $hold_cap bottom_x] [dict get $hold_cap bottom_y] 0.4
+    tie4 middle SUM [expr {[dict get $side_p top_left] + 0.5}] [dict get $side_p top_y] 0.4
+    tie4 middle SIDEP [dict get $side_p bottom_x] [dict get $side_p bottom_y] 0.4
+    tie4 middle SUM [expr {[dict get $side_n top_left] + 0.5}] [dict get $side_n top_y] 0.4
+    tie4 middle SIDEN [dict get $side_n bottom_x] [dict get $side_n bottom_y] 0.4
+
+    # supplies and nets that two channels carry
+    set x 8.2
+    foreach {first second net} {middle bottom VSS middle bottom VDD middle top VDD low bottom PHTB middle low SENSEB} {
+        link $first $second $net $x
+        set x [expr {$x + 0.8}]
+    }
+    set ports [dict create]
+    set x 1.0
+    foreach {channel net} {
+        top VDD bottom VSS middle OUTP middle OUTN middle VBNREF middle VCMFB bottom PHTB low P low RST_N
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {bottom low middle top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
 }
 
 # top
