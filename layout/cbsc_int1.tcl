@@ -37,6 +37,8 @@ set size {
     cmr.hold       {nfet_01v8 1 0.15}
     cmr.sense_cap  3.4
     cmr.hold_cap   22.21
+    seq.preset_r   {res_high_po_0p35 34}
+    seq.preset_c   8
 }
 
 proc size {key} { return [dict get $::size $key] }
@@ -142,10 +144,19 @@ proc stack {x y from to} {
     }
 }
 
+# labels are kept apart, to be put on the flat copy that is written out
 proc pin_label {name layer x y {port 1}} {
-    square $x $y 0.07
-    label $name FreeSans 0.1 0 0 0 c $layer
-    if {$port} { port make }
+    lappend ::labels($::cell) [list $name $layer $x $y $port]
+}
+
+proc put_labels {cell} {
+    if {![info exists ::labels($cell)]} { return }
+    foreach entry $::labels($cell) {
+        lassign $entry name layer x y port
+        square $x $y 0.07
+        label $name FreeSans 0.1 0 0 0 c $layer
+        if {$port} { port make }
+    }
 }
 
 # generated devices
@@ -311,6 +322,23 @@ proc cell_row {x y cells} {
     }
     dict set placed _end $x
     return $placed
+}
+
+# a list of kit cells with a tap cell at each end and wherever a run would pass 10 um
+proc with_taps {cells} {
+    set tapped [list tap0 tapvpwrvgnd_1]
+    set run 0.0
+    foreach {name cell} $cells {
+        set width [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]
+        if {$run + $width > 10.0} {
+            lappend tapped tap[llength $tapped] tapvpwrvgnd_1
+            set run 0.0
+        }
+        lappend tapped $name $cell
+        set run [expr {$run + $width}]
+    }
+    lappend tapped tap[llength $tapped] tapvpwrvgnd_1
+    return $tapped
 }
 
 # a kit cell pin brought up to via1, with the via kept clear of the rails
@@ -1016,12 +1044,120 @@ proc draw_cbsc_cmr {} {
     return [dict create ports $ports width $width height $height]
 }
 
+# cbsc_seq: the sequencer's kit cells in one row, the preset delay's resistor and capacitor below it
+
+proc draw_cbsc_seq {} {
+    start cbsc_seq
+
+    # cell, then each pin's net and the way it leaves; outputs of the nor and a21oi cells leave
+    # upward because they share a column with an input
+    set logic {
+        xact nand2_1 {A PHT down B RST_N down Y act_n down}
+        xactb inv_2 {A act_n down Y act down}
+        xdly1 inv_1 {A dly down Y dly_n down}
+        xdly2 inv_1 {A dly_n down Y act_d down}
+        xpre nor2_1 {A act_n down B act_d down Y p_int up}
+        xpre1 buf_2 {A p_int up X P up}
+        xpre2 inv_2 {A p_int up Y PB up}
+        xwin nand2_1 {A act down B act_d down Y win_n down}
+        xcoarse nor3_1 {A win_n down B cross down C DET down Y e1_int up}
+        xcoarse1 buf_4 {A e1_int up X E1 up}
+        xcoarse2 inv_4 {A e1_int up Y E1B up}
+        xcrosss nand3_1 {A act down B act_d down C DET down Y cross_set_n down}
+        xcross1 nand2_2 {A cross_set_n down B cross_n down Y cross down}
+        xcross2 nand2_1 {A act down B cross down Y cross_n down}
+        xran1 nand2_1 {A E1B up B ran_n down Y ran down}
+        xran2 nand2_1 {A act down B ran down Y ran_n down}
+        xarm1 clkdlybuf4s50_1 {A cross down X arm1 down}
+        xarm2 clkdlybuf4s50_1 {A arm1 down X arm2 down}
+        xarm3 clkdlybuf4s50_1 {A arm2 down X arm3 down}
+        xarm4 clkdlybuf4s50_1 {A arm3 down X arm4 down}
+        xarm5 clkdlybuf4s50_1 {A arm4 down X arm5 down}
+        xarm6 clkdlybuf4s50_1 {A arm5 down X arm down}
+        xdetb inv_1 {A DET down Y det_n down}
+        xdones nand3_1 {A arm down B det_n down C act down Y done_set_n down}
+        xdone1 nand2_2 {A done_set_n down B done_n down Y done down}
+        xdone2 nand2_1 {A act down B done down Y done_n down}
+        xfine nand4_1 {A cross down B ran down C done_n down D done_set_n down Y e2_n down}
+        xfine0 nor2_1 {A e2_n down B e1_int down Y e2_int up}
+        xfine1 buf_2 {A e2_int up X E2 up}
+        xfine2 inv_2 {A e2_int up Y E2B up}
+        xstop a21oi_1 {A1 cross down A2 ran_n down B1 done down Y s_n up}
+        xstop1 inv_2 {A s_n up Y S up}
+        xstop2 buf_2 {A s_n up X SB up}
+        xen nand2_1 {A act down B s_n up Y en_n up}
+        xen1 inv_2 {A en_n up Y EN up}
+    }
+    set cells {}
+    set pins {}
+    foreach {name cell routes} $logic {
+        lappend cells $name $cell
+        foreach {pin net way} $routes { lappend pins $name $pin $net $way }
+    }
+
+    set tapped [with_taps $cells]
+    set row_end 14.0
+    foreach {name cell} $tapped {
+        set row_end [expr {$row_end + [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]}]
+    }
+
+    # preset delay: the capacitor sits under the row's end; the resistor stands beside the
+    # row across the low channel, since the kit's high-resistance poly is drawn upright
+    set side [size seq.preset_c]
+    set base [expr {$side + 4.0}]
+    set low_nets {VSS VDD PHT RST_N DET dly act act_n dly_n act_d win_n cross cross_set_n cross_n ran
+        ran_n arm1 arm2 arm3 arm4 arm5 arm det_n done_set_n done done_n e2_n e1_int}
+    set width [expr {$row_end + 4.0}]
+    set stack [build 0 $width [list \
+        [list chan low $low_nets] \
+        [list cells 14.0 $tapped $pins down] \
+        {chan high {p_int P PB e1_int E1 E1B e2_int E2 E2B s_n S SB en_n EN}} \
+    ] $base]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    lassign [size seq.preset_r] model length
+    lassign [device $model l $length guard 0] resistor rects
+    set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
+    set head [expr {([lindex $heads end 1] + [lindex $heads end 3]) / 2.0}]
+    set rx [expr {$row_end + 4.0}]
+    set ry [expr {$base + [llength $low_nets] * 0.4}]
+    # the resistor is drawn into this cell, because where paint of a parent overlaps the
+    # high-resistance poly of a subcell, Magic's GDS output leaves out its RPM layer
+    place $resistor $rx $ry
+    identify preset_r
+    flatten -doinplace preset_r
+    foreach y [list [expr {$ry - $head}] [expr {$ry + $head}]] net {dly act} {
+        on $net
+        via v1 $rx $y
+        tie low $net [list $rx $y]
+    }
+    set cap [mim preset_c $side [expr {$row_end - $side}] [expr {1.0 + $side / 2.0}]]
+    tie4 low dly [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
+    tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
+    link high low e1_int 1.0
+
+    set ports [dict create]
+    set x 2.0
+    foreach {channel net} {
+        low VDD low VSS low PHT low RST_N low DET high P high PB high E1 high E1B high E2 high E2B
+        high S high SB high EN
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {low high} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
 # top
 
 # a Tcl error, a short or a rule error leaves no layout behind; the failed one is kept aside
 if {[catch {
     draw_$top
     load $top
+    put_labels $top
     select top cell
     puts "shorts $top: $::shorts"
     drc style drc(full)
