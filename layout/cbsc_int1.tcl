@@ -39,6 +39,17 @@ set size {
     cmr.hold_cap   22.21
     seq.preset_r   {res_high_po_0p35 34}
     seq.preset_c   8
+    det.pair       {pfet_01v8 10 0.15}
+    det.pair_units 20
+    det.tail       {pfet_01v8 1 1}
+    det.tail_units 50
+    det.mirror     {pfet_01v8 1 1}
+    det.bias       {nfet_01v8 1 2}
+    det.bias_units 10
+    det.load       {nfet_01v8 2 0.5}
+    det.gain_n     {nfet_01v8 1.5 0.5}
+    det.gain_p     {pfet_01v8 1 0.25}
+    det.hold       {pfet_01v8 0.42 0.15}
 }
 
 proc size {key} { return [dict get $::size $key] }
@@ -427,23 +438,44 @@ proc finish {name {width 0.4}} {
     }
 }
 
-# one single-finger device of a row: near, far and gate are {net way}, and the near contact
-# and the gate's run-out face toward; a gate that leaves upward has its contact on top
+# one device of a row: near, far and gate are {net way}, and the near contact and the gate's
+# run-out face toward; a gate that leaves upward has its contact on top, and a gate given as
+# {net way pad} leaves straight from its pad. A device of several fingers takes its drains as
+# near and its sources as far, strapped on metal2 at the ends of the strips that face their ways.
 proc row_fet {name spec x y toward near far gate up down} {
-    lassign $spec model w l
-    lassign $gate gate_net gate_way
-    set dev [fet $model $w $l 1 $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}]]
+    lassign $spec model w l nf
+    if {$nf eq ""} { set nf 1 }
+    lassign $gate gate_net gate_way gate_at
+    set dev [fet $model $w $l $nf $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}]]
     identify $name
-    lassign [dict get $dev d] left
-    lassign [dict get $dev s] right
-    if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
-    foreach contact $contacts route [list $near $far] {
-        lassign $route net way
-        on $net
-        tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
+    if {$nf == 1} {
+        lassign [dict get $dev d] left
+        lassign [dict get $dev s] right
+        if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
+        foreach contact $contacts route [list $near $far] {
+            lassign $route net way
+            on $net
+            tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
+        }
+    } else {
+        foreach term {d s} route [list $near $far] {
+            lassign $route net way
+            on $net
+            set strips [dict get $dev $term]
+            lassign [lindex $strips 0] - bottom top
+            set sy [expr {$way eq "up" ? $top - 0.18 : $bottom + 0.18}]
+            set xs [strap $dev $term $sy]
+            tie [expr {$way eq "up" ? $up : $down}] $net [list [lindex $xs [expr {[llength $xs] / 2}]] $sy]
+        }
     }
     on $gate_net
-    tie [expr {$gate_way eq "up" ? $up : $down}] $gate_net [gate_via $dev $toward]
+    if {$gate_at eq "pad"} {
+        set point [list [lindex [dict get $dev g] 0] [dict get $dev gy]]
+        via v1 {*}$point
+    } else {
+        set point [gate_via $dev $toward]
+    }
+    tie [expr {$gate_way eq "up" ? $up : $down}] $gate_net $point
     return $dev
 }
 
@@ -457,7 +489,7 @@ proc switch_row {y entries toward up down} {
 # a leaf drawn as a stack, bottom to top, of
 #   chan NAME NETS
 #   row START PITCH TOWARD ENTRIES, entries being name spec near far gate ("-" leaves a place empty)
-#   tap p|n NET WAY
+#   tap p|n NET WAY ?right?
 #   cells START CELLS PINS RAILS, pins being name pin net way, rails the way to VDD and VSS
 # between x0 and x1; a row's up and down are the channels next to it. Returns the height and
 # the placed kit cells.
@@ -502,20 +534,22 @@ proc build {x0 x1 items {y0 0.0}} {
         set middle [expr {$y + $height / 2.0}]
         switch $kind {
             row {
-                lassign $rest start pitch toward
+                lassign $rest start pitch toward entries well
+                if {$well eq ""} { set well VDD }
                 foreach {name spec x near far gate} [row_entries $rest] {
                     if {$name eq "-"} { continue }
                     row_fet $name $spec [expr {$x0 + $x}] $middle $toward $near $far $gate $up $down
-                    if {[string index [lindex $spec 0] 0] eq "p"} { lappend wells [list $y [expr {$y + $height}]] }
+                    if {[string index [lindex $spec 0] 0] eq "p"} { lappend wells [list $y [expr {$y + $height}] $well] }
                 }
             }
             tap {
-                lassign $rest type net way
+                lassign $rest type net way end
                 on $net
                 tap $type [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $middle
-                via v1 [expr {$x0 + 0.6}] $middle
-                tie [expr {$way eq "up" ? $up : $down}] $net [list [expr {$x0 + 0.6}] $middle]
-                if {$type eq "n"} { lappend wells [list $y [expr {$y + $height}]] }
+                set tx [expr {$end eq "right" ? $x1 - 0.6 : $x0 + 0.6}]
+                via v1 $tx $middle
+                tie [expr {$way eq "up" ? $up : $down}] $net [list $tx $middle]
+                if {$type eq "n"} { lappend wells [list $y [expr {$y + $height}] $net] }
             }
             cells {
                 lassign $rest start cells pins rails
@@ -526,6 +560,9 @@ proc build {x0 x1 items {y0 0.0}} {
                     on $net
                     tie [expr {$way eq "up" ? $up : $down}] $net [cell_pin $row $name $pin]
                 }
+                # the cells' own well joins a well drawn next to the row
+                lappend wells [list [expr {$ground + 1.305}] [expr {$y + $height}] VDD]
+
                 # rails reach their channel through the taps at the row's ends
                 set channel [expr {$rails eq "up" ? $up : $down}]
                 set left [expr {$x0 + $start + 0.23}]
@@ -540,15 +577,15 @@ proc build {x0 x1 items {y0 0.0}} {
         }
     }
 
-    # one well over each run of pmos rows and n taps, channels between them included
+    # one well over each run of pmos rows and n taps of one net, channels between them included
     on ""
     set runs {}
     foreach well [lsort -real -index 0 $wells] {
-        lassign $well low high
-        if {[llength $runs] && $low - [lindex $runs end 1] < 4.0} {
+        lassign $well low high net
+        if {[llength $runs] && [lindex $runs end 2] eq $net && $low - [lindex $runs end 1] < 4.0} {
             lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
         } else {
-            lappend runs [list $low $high]
+            lappend runs [list $low $high $net]
         }
     }
     foreach run $runs {
@@ -1007,6 +1044,7 @@ proc draw_cbsc_cmr {} {
             share [size cmr.sample] {SUM up} {VCMFB up} {PHTB down} \
             hold [size cmr.hold] {VCMFB up} {VBNREF up} {RST down} \
         ]] \
+        {tap p VSS up right} \
         {chan middle {OUTP OUTN SIDEP SIDEN SUM VBNREF VCMFB SENSEB VDD VSS}} \
         {tap n VDD down} \
         [list row 14.0 2.4 right [list \
@@ -1147,6 +1185,100 @@ proc draw_cbsc_seq {} {
         set x [expr {$x + 0.8}]
     }
     foreach channel {low high} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_det: interdigitated input pair in its own well, tail and bias mirrors of unit fingers,
+# second and third stages and the output inverter
+
+proc draw_cbsc_det {} {
+    start cbsc_det
+
+    # input pair ABBA, every unit one finger; the pair's well is its common source
+    set pair {}
+    set pattern {}
+    for {set index 0} {$index < [size det.pair_units] / 2} {incr index} { lappend pattern a b b a }
+    set index 0
+    foreach unit $pattern {
+        if {$unit eq "a"} {
+            lappend pair pair_a$index [size det.pair] {S down} {A1 down} {INN up pad}
+        } else {
+            lappend pair pair_b$index [size det.pair] {S down} {B1 down} {INP up pad}
+        }
+        incr index
+    }
+
+    # bias mirror: the reference's ten unit fingers either side of the mirror's one
+    set bias {}
+    set half [expr {[size det.bias_units] / 2}]
+    for {set index 0} {$index < [size det.bias_units] + 1} {incr index} {
+        if {$index == $half} {
+            lappend bias bias_mirror [size det.bias] {PB up} {VSS down} {IBIAS up}
+        } else {
+            lappend bias bias_ref$index [size det.bias] {IBIAS up} {VSS down} {IBIAS up}
+        }
+    }
+
+    # tail: unit fingers of the mirror's size in two devices
+    set fingers [expr {[size det.tail_units] / 2}]
+    lassign [size det.tail] model w l
+    set tail_span [expr {$fingers * ($l + 0.44)}]
+    set tail_a [list tail_a [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down}]
+    set tail_b [list tail_b [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down} \
+        tail_mirror [size det.mirror] [expr {$tail_span + 4.0}] {PB down} {VDD down} {PB down}]
+
+    set width [expr {max(1.5 + [llength $pattern] * 1.1 + 2.0, $tail_span + 8.0) + 10.0}]
+    set stack [build 0 $width [list \
+        {chan c0 {VSS}} \
+        {tap p VSS down} \
+        [list row 1.5 3.8 right $bias] \
+        {chan c1 {IBIAS PB VSS}} \
+        [list row 1.5 2.8 right [list \
+            load_a [size det.load] {A1 up} {VSS down} {A1 up} \
+            load_b [size det.load] {B1 up} {VSS down} {B1 up} \
+            gain_m [size det.gain_n] {M up} {VSS down} {A1 up} \
+            gain_x [size det.gain_n] {X up} {VSS down} {B1 up} \
+            gain_y [size det.gain_n] {Y up} {VSS down} {A1 up} \
+        ]] \
+        {tap p VSS up} \
+        {chan c2 {A1 B1 M X Y EN OUT VDD VSS}} \
+        [list cells 30.0 {left tapvpwrvgnd_1 xout inv_1 right tapvpwrvgnd_1} {xout A Y down xout Y OUT down} down] \
+        {tap n VDD down right} \
+        [list row 1.5 2.8 right [list \
+            mirror_m [size det.gain_p] {M down} {VDD down} {M down} \
+            gain_xp [size det.gain_p] {X down} {VDD down} {M down} \
+            hold_x [size det.hold] {X down} {VDD down} {EN down} \
+            gain_yp [size det.gain_p] {Y down} {VDD down} {X down} \
+            hold_y [size det.hold] {Y down} {VDD down} {EN down} \
+        ]] \
+        {chan c3 {PB VDD}} \
+        [list row 0 at right $tail_a] \
+        {chan c3b {S PB VDD}} \
+        {tap n VDD down right} \
+        [list row 0 at right $tail_b] \
+        {chan c4 {S A1 B1}} \
+        {tap n S down} \
+        [list row 1.5 1.1 right $pair S] \
+        {chan c5 {INP INN}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    # nets that two channels carry
+    set x [expr {$width - 9.5}]
+    foreach {first second net} {
+        c1 c0 VSS c2 c1 VSS c3 c1 PB c3b c3 PB c3b c3 VDD c2 c3 VDD c4 c3b S c4 c2 A1 c4 c2 B1
+    } {
+        link $first $second $net $x
+        set x [expr {$x + 0.8}]
+    }
+    set ports [dict create]
+    foreach {channel net} {c3 VDD c0 VSS c5 INP c5 INN c2 EN c2 OUT c1 IBIAS} {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {c0 c1 c2 c3 c3b c4 c5} { finish $channel }
     on ""
     return [dict create ports $ports width $width height $height]
 }
