@@ -625,6 +625,7 @@ proc link {first second net x} {
 
 proc draw_int1_sc {} {
     start int1_sc
+    set ports [dict create]
     set cap [size int1.cap]
     lassign [device cap_mim_m3_1 w $cap l $cap] unit rects
     lassign [bounds [dict get $rects mimcap]] cap_left - cap_right
@@ -855,6 +856,7 @@ proc draw_int1_sc {} {
                 vwire m4 $tx 0 $array_top $width
                 tie4 array $net $tx [track_y array $net]
                 pin_label $net m4 $tx 0.2
+                dict set ports $net [list m4 $tx]
             }
         }
     }
@@ -863,13 +865,14 @@ proc draw_int1_sc {} {
     set x [expr {$left_edge + 1.0}]
     foreach net {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N} {
         port_down lower $net $x
+        dict set ports $net [list m2 $x]
         set x [expr {$x + 0.8}]
     }
 
     finish lower
     finish array
     on ""
-    return [dict create]
+    return [dict create ports $ports width [expr {$trunk(right,TOPN) + 2.0}] height [expr {$array_top + 1.0}]]
 }
 
 # cbsc_ramp: coarse and fine sources and sinks, each unit row common-centroid with the fine
@@ -1281,6 +1284,78 @@ proc draw_cbsc_det {} {
     foreach channel {c0 c1 c2 c3 c3b c4 c5} { finish $channel }
     on ""
     return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_int1: int1_sc over one channel that joins it to the cbsc core drawn side by side below
+
+proc draw_cbsc_int1 {} {
+    set core {cbsc_cmr xcmr cbsc_ramp xramp cbsc_det xdet cbsc_preset xpreset cbsc_seq xseq}
+    set drawn [dict create int1_sc [draw_int1_sc]]
+    foreach {leaf instance} $core { dict set drawn $leaf [draw_$leaf] }
+
+    # leaf port -> net of the level above, where the two differ
+    set renamed {
+        cbsc_det {INP VGP INN VGN OUT DET}
+        cbsc_cmr {PHTB PH2B}
+        cbsc_seq {PHT PH2}
+    }
+
+    start cbsc_int1
+    set nets {VDD VSS VGP VGN OUTP OUTN INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        VBP VBPC VBN VBNC VBNREF IBIAS S SB EN DET P PB E1 E1B E2 E2B VCMFB}
+    set x 0.0
+    set tallest 0.0
+    set below {}
+    foreach {leaf instance} $core {
+        place $leaf $x 0
+        identify $instance
+        set shape [dict get $drawn $leaf]
+        dict for {port px} [dict get $shape ports] {
+            set net $port
+            if {[dict exists $renamed $leaf $port]} { set net [dict get $renamed $leaf $port] }
+            lappend below $net [expr {$x + $px}] [dict get $shape height]
+        }
+        set tallest [expr {max($tallest, [dict get $shape height])}]
+        set x [expr {$x + [dict get $shape width] + 3.0}]
+    }
+    set width $x
+    set top_y [channel join [expr {$tallest + 1.0}] 0.8 $nets]
+
+    # int1_sc over the middle of the core, with the detector under its centre
+    set upper [dict get $drawn int1_sc]
+    set ux [expr {($width - [dict get $upper width]) / 2.0}]
+    set uy [expr {$top_y + 1.0}]
+    place int1_sc $ux $uy
+    identify xsc
+
+    foreach {net px height} $below {
+        tie4 join $net $px $height 0.4
+    }
+    dict for {net port} [dict get $upper ports] {
+        lassign $port layer px
+        if {$net in {BOTP BOTN}} { continue }
+        if {$layer eq "m4"} {
+            tie4 join $net [expr {$ux + $px}] $uy
+        } else {
+            on $net
+            vwire m2 [expr {$ux + $px}] $uy [track_y join $net] 0.26
+            via v2 [expr {$ux + $px}] [track_y join $net]
+            reach join $net [expr {$ux + $px}]
+        }
+    }
+    finish join
+
+    # ports on their tracks; the nets the testbenches probe are named too
+    set ports {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        VBP VBPC VBN VBNC VBNREF IBIAS OUTP OUTN S SB}
+    dict for {net range} $::span(join) {
+        pin_label $net m3 [lindex $range 0] [track_y join $net] [expr {$net in $ports}]
+    }
+
+    # the sequencer holds the resistor, so it is drawn into this cell for the reason given there
+    flatten -nosubcircuits -doinplace xseq
+    on ""
+    return [dict create width $width height [expr {$uy + [dict get $upper height]}]]
 }
 
 # top

@@ -10,24 +10,4 @@ xramp VDD VSS OUTP OUTN EN E1 E1B E2 E2B VBP VBPC VBN VBNC VCMFB cbsc_ramp
 xpreset VDD VSS OUTP OUTN VREFP VREFN P PB cbsc_preset
 xcmr VDD VSS OUTP OUTN VBNREF VCMFB PH2B P RST_N cbsc_cmr
 
-* mim bottom plates, 3% of each capacitor (met3 over field with fringe)
-cbotp BOTP VSS 30f
-cbotn BOTN VSS 30f
-cfbotp OUTP VSS 120f
-cfbotn OUTN VSS 120f
-
-* estimated wiring
-cwvgp VGP VSS 25f
-cwvgn VGN VSS 25f
-cwoutp OUTP VSS 40f
-cwoutn OUTN VSS 40f
-cwdet DET VSS 5f
-cwe1 E1 VSS 8f
-cwe1b E1B VSS 8f
-cwe2 E2 VSS 8f
-cwe2b E2B VSS 8f
-cwp P VSS 5f
-cwpb PB VSS 5f
-cwen EN VSS 5f
-cwcmfb VCMFB VSS 10f
 .ends cbsc_int1
