@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check test signoff blocks layout clean
+.PHONY: all netlists kit sim check test signoff blocks layout plot clean
 
 all: netlists kit
 
@@ -71,6 +71,13 @@ build/layout/%.gds: layout/cbsc_int1.tcl
 	@mkdir -p $(@D)
 	LAYOUT_OUT=$(@D) LAYOUT_TOP=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
 	  || { grep -E 'short|drc|failed|Error' $(@D)/$*.log | head -40; exit 1; }
+
+# picture of the drawn layout for the documentation
+PYTHON_EXE ?= python3
+plot: doc/cbsc_int1_layout.png
+
+doc/cbsc_int1_layout.png: build/layout/cbsc_int1.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

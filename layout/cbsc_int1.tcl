@@ -1,7 +1,6 @@
 drc off
 snap internal
 units microns
-tech unlock *
 
 set pdk $env(PDK_ROOT)/sky130A
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
@@ -39,7 +38,7 @@ set size {
     cmr.hold_cap   22.21
     seq.preset_r   {res_high_po_0p35 34}
     seq.preset_c   8
-    det.pair       {pfet_01v8 10 0.15}
+    det.pair       {pfet_01v8 10 0.15 1 +15}
     det.pair_units 20
     det.tail       {pfet_01v8 1 1}
     det.tail_units 50
@@ -231,17 +230,27 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
 }
 
-# a MOSFET centred at x y, with its gate contacts on the top or bottom side; the dict holds
+# a MOSFET centred at x y, with its gate contacts on the top or bottom side and the share of
+# each strip that carries mcons (+15 keeps them to the lower 15%); the dict holds
 # absolute places: each of d and s a list of {x bottom top} metal1 strips, g the gate pads
-proc fet {model w l nf x y {side bottom}} {
+proc fet {model w l nf x y {side bottom} {cover 100}} {
     set polarity [string index $model 0]
-    set args [list w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}]]
+    set args [list w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}] \
+        viasrc $cover viadrn $cover]
     lassign [device $model {*}$args] cell rects
     place $cell $x $y
-    set contacts [lsort -real -index 0 [lmap r [dict get $rects ${polarity}diffc] {
-        list [expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0}] \
-            [expr {$y + [lindex $r 1] - 0.06}] [expr {$y + [lindex $r 3] + 0.06}]
-    }]]
+
+    # a strip's metal1 is where its mcons are, which a partial cover keeps to one end
+    set contacts {}
+    foreach r [dict get $rects ${polarity}diffc] {
+        set cx [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        foreach v [dict get $rects viali] {
+            if {abs(([lindex $v 0] + [lindex $v 2]) / 2.0 - $cx) < 0.01 && [lindex $v 1] >= [lindex $r 1] - 0.001} {
+                lappend contacts [list [expr {$x + $cx}] [expr {$y + [lindex $v 1] - 0.06}] [expr {$y + [lindex $v 3] + 0.06}]]
+            }
+        }
+    }
+    set contacts [lsort -real -index 0 $contacts]
     set drains {}
     set sources {}
     set index 0
@@ -443,10 +452,11 @@ proc finish {name {width 0.4}} {
 # {net way pad} leaves straight from its pad. A device of several fingers takes its drains as
 # near and its sources as far, strapped on metal2 at the ends of the strips that face their ways.
 proc row_fet {name spec x y toward near far gate up down} {
-    lassign $spec model w l nf
+    lassign $spec model w l nf cover
     if {$nf eq ""} { set nf 1 }
+    if {$cover eq ""} { set cover 100 }
     lassign $gate gate_net gate_way gate_at
-    set dev [fet $model $w $l $nf $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}]]
+    set dev [fet $model $w $l $nf $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}] $cover]
     identify $name
     if {$nf == 1} {
         lassign [dict get $dev d] left
@@ -560,8 +570,10 @@ proc build {x0 x1 items {y0 0.0}} {
                     on $net
                     tie [expr {$way eq "up" ? $up : $down}] $net [cell_pin $row $name $pin]
                 }
-                # the cells' own well joins a well drawn next to the row
-                lappend wells [list [expr {$ground + 1.305}] [expr {$y + $height}] VDD]
+                # the cells' own well reaches the item's top, to join a well drawn next to the row
+                on ""
+                rect nwell [expr {$x0 + $start - 0.2}] [expr {$ground + 1.305}] \
+                    [expr {[dict get $row _end] + 0.2}] [expr {$y + $height}]
 
                 # rails reach their channel through the taps at the row's ends
                 set channel [expr {$rails eq "up" ? $up : $down}]
@@ -876,7 +888,7 @@ proc draw_int1_sc {} {
 }
 
 # cbsc_ramp: coarse and fine sources and sinks, each unit row common-centroid with the fine
-# unit in the middle and a dummy at each end
+# unit in the middle; the source rows end in a dummy at each side
 
 proc draw_cbsc_ramp {} {
     start cbsc_ramp
@@ -1085,7 +1097,7 @@ proc draw_cbsc_cmr {} {
     return [dict create ports $ports width $width height $height]
 }
 
-# cbsc_seq: the sequencer's kit cells in one row, the preset delay's resistor and capacitor below it
+# cbsc_seq: the sequencer's kit cells in one row, the preset delay's resistor and capacitor at its start
 
 proc draw_cbsc_seq {} {
     start cbsc_seq
@@ -1137,21 +1149,23 @@ proc draw_cbsc_seq {} {
     }
 
     set tapped [with_taps $cells]
-    set row_end 14.0
+    set start 4.0
+    set row_end $start
     foreach {name cell} $tapped {
         set row_end [expr {$row_end + [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]}]
     }
 
-    # preset delay: the capacitor sits under the row's end; the resistor stands beside the
-    # row across the low channel, since the kit's high-resistance poly is drawn upright
+    # preset delay next to the delay inverters at the row's start: the capacitor under the row,
+    # the resistor beside it across the low channel, since the kit's high-resistance poly is
+    # drawn upright; the ports rise past the row's end
     set side [size seq.preset_c]
     set base [expr {$side + 4.0}]
     set low_nets {VSS VDD PHT RST_N DET dly act act_n dly_n act_d win_n cross cross_set_n cross_n ran
         ran_n arm1 arm2 arm3 arm4 arm5 arm det_n done_set_n done done_n e2_n e1_int}
-    set width [expr {$row_end + 4.0}]
+    set width [expr {$row_end + 13.0}]
     set stack [build 0 $width [list \
         [list chan low $low_nets] \
-        [list cells 14.0 $tapped $pins down] \
+        [list cells $start $tapped $pins down] \
         {chan high {p_int P PB e1_int E1 E1B e2_int E2 E2B s_n S SB en_n EN}} \
     ] $base]
     set height [expr {[dict get $stack height] + 0.5}]
@@ -1160,7 +1174,7 @@ proc draw_cbsc_seq {} {
     lassign [device $model l $length guard 0] resistor rects
     set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
     set head [expr {([lindex $heads end 1] + [lindex $heads end 3]) / 2.0}]
-    set rx [expr {$row_end + 4.0}]
+    set rx 1.5
     set ry [expr {$base + [llength $low_nets] * 0.4}]
     # the resistor is drawn into this cell, because where paint of a parent overlaps the
     # high-resistance poly of a subcell, Magic's GDS output leaves out its RPM layer
@@ -1172,13 +1186,13 @@ proc draw_cbsc_seq {} {
         via v1 $rx $y
         tie low $net [list $rx $y]
     }
-    set cap [mim preset_c $side [expr {$row_end - $side}] [expr {1.0 + $side / 2.0}]]
+    set cap [mim preset_c $side [expr {$start + 1.0 + $side / 2.0}] [expr {1.0 + $side / 2.0}]]
     tie4 low dly [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
     tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
     link high low e1_int 1.0
 
     set ports [dict create]
-    set x 2.0
+    set x [expr {$row_end + 1.0}]
     foreach {channel net} {
         low VDD low VSS low PHT low RST_N low DET high P high PB high E1 high E1B high E2 high E2B
         high S high SB high EN
@@ -1246,7 +1260,7 @@ proc draw_cbsc_det {} {
         ]] \
         {tap p VSS up} \
         {chan c2 {A1 B1 M X Y EN OUT VDD VSS}} \
-        [list cells 30.0 {left tapvpwrvgnd_1 xout inv_1 right tapvpwrvgnd_1} {xout A Y down xout Y OUT down} down] \
+        [list cells 17.0 {left tapvpwrvgnd_1 xout inv_1 right tapvpwrvgnd_1} {xout A Y down xout Y OUT down} down] \
         {tap n VDD down right} \
         [list row 1.5 2.8 right [list \
             mirror_m [size det.gain_p] {M down} {VDD down} {M down} \
@@ -1267,11 +1281,11 @@ proc draw_cbsc_det {} {
     ]]
     set height [expr {[dict get $stack height] + 0.5}]
 
-    # nets that two channels carry
+    # nets that two channels carry; the first stage's outputs cross next to their loads
+    link c4 c2 A1 15.2
+    link c4 c2 B1 16.0
     set x [expr {$width - 9.5}]
-    foreach {first second net} {
-        c1 c0 VSS c2 c1 VSS c3 c1 PB c3b c3 PB c3b c3 VDD c2 c3 VDD c4 c3b S c4 c2 A1 c4 c2 B1
-    } {
+    foreach {first second net} {c1 c0 VSS c2 c1 VSS c3 c1 PB c3b c3 PB c3b c3 VDD c2 c3 VDD c4 c3b S} {
         link $first $second $net $x
         set x [expr {$x + 0.8}]
     }
@@ -1321,9 +1335,11 @@ proc draw_cbsc_int1 {} {
     set width $x
     set top_y [channel join [expr {$tallest + 1.0}] 0.8 $nets]
 
-    # int1_sc over the middle of the core, with the detector under its centre
+    # int1_sc over the core, placed so that both virtual grounds run equally far to the detector
     set upper [dict get $drawn int1_sc]
-    set ux [expr {($width - [dict get $upper width]) / 2.0}]
+    foreach {net px height} $below { set at($net) $px }
+    set grounds [expr {([lindex [dict get $upper ports VGP] 1] + [lindex [dict get $upper ports VGN] 1]) / 2.0}]
+    set ux [expr {($at(VGP) + $at(VGN)) / 2.0 - $grounds}]
     set uy [expr {$top_y + 1.0}]
     place int1_sc $ux $uy
     identify xsc
@@ -1355,7 +1371,7 @@ proc draw_cbsc_int1 {} {
     # the sequencer holds the resistor, so it is drawn into this cell for the reason given there
     flatten -nosubcircuits -doinplace xseq
     on ""
-    return [dict create width $width height [expr {$uy + [dict get $upper height]}]]
+    return [dict create width [expr {max($width, $ux + [dict get $upper width])}] height [expr {$uy + [dict get $upper height]}]]
 }
 
 # top

@@ -93,3 +93,19 @@ The first whole sign-off run on the schematics found three more misses. At ff_ho
 ## E1 widths from trigger measures
 
 The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and at most 80 ns (the transfer-time limit), and had ended before y1 is read.
+
+## High-resistance poly lost from the layout
+
+The first drawn sequencer failed LVS with a res_generic_po where the schematic has a res_high_po_0p35. Magic's hierarchical GDS output leaves out the resistor's RPM layer wherever paint of a parent cell overlaps a subcell that holds the high-resistance poly, and a generated resistor turned by 90 degrees loses it as well. Without RPM the poly reads back as a generic poly resistor. The resistor now stands upright and is drawn into the sequencer cell itself (`flatten -doinplace`), and the sequencer is drawn into cbsc_int1 in the same way, with its kit cells kept as cells: flattening the kit cells too made Magic write them from its own views instead of copying the PDK's GDS, which broke licon.11 in every cell.
+
+## Device generators under micron units
+
+The first drawn switches had no contacts between their local interconnect and metal1: the generator reported every one as narrower than 0.17 um and drew none. The PDK's generators and via procedures measure the box in the current units and take them for internal units, while the layout script works in microns. The script now switches to internal units while a generator runs, and draws its own vias.
+
+## Transfer time on the extracted first integrator
+
+On the extracted cbsc_int1 at ss_cold (`signoff run signoff/cbsc_int1.toml`, with the second stage, clock and bias generator as schematics) the transfer row gives 90.1 ns against 80 ns, as on the schematic: the target near the preset level (y1 of -0.65 V) does not finish inside the phase. The steps that finish take 54 to 84 ns instead of 29 to 68 ns on the schematic with estimated wire loads. The preset pulse grows from 5.5 to 8.0 ns and the loop delay at the coarse crossing from about 2 to about 6 ns. The detector's layout doubles its crossing delays, mostly through 52 fF between each first-stage output and the common source, and the kit cells switch three to five times slower once extracted (see the next note). Keeping metal1 to the lower end of the input pair's strips cut that coupling from 82 to 52 fF, and moving the delay resistor next to its inverters took its node from 27 to 14 fF, but neither changes the row. This is the second recorded attempt at the transfer row.
+
+## Kit cells simulated without junction areas
+
+The kit's SPICE netlists of the sky130_fd_sc_hd cells give their transistors no ad, as, pd or ps, so every schematic run of the sequencers, the clock generator and the decoders leaves out the cells' drain junctions. In the sequencer block testbench at ss_cold the extracted sequencer switches its preset-delay gates three to five times slower than the schematic (0.33 against 0.06 ns from PHT to act_n, 0.79 against 0.20 ns through the delay's first inverter), and its preset pulse lasts 5.3 instead of 3.9 ns, which also moves the edges past the testbench's fixed sampling windows. Timing taken from schematic runs of kit logic is therefore optimistic until the kit cells carry junction areas or the blocks are extracted.
