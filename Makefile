@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check test signoff blocks crossings clean
+.PHONY: all netlists kit sim check test signoff blocks crossings layout plot clean
 
 all: netlists kit
 
@@ -56,7 +56,9 @@ sim: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# both configurations, the drawn first integrator first
+signoff: netlists layout
+	signoff run signoff/cbsc_int1.toml
 	signoff run signoff/rhizodelta.toml
 
 check: netlists test signoff
@@ -81,6 +83,24 @@ blocks-%: netlists build/kit/%.spice
 crossings: $(CROSSINGS:%=blocks-%)
 	$(PYTHON) -m tools.crossings $(CROSSINGS:%=build/blocks/%/results.txt) > build/blocks/crossings.md
 	@cat build/blocks/crossings.md
+
+# layout of the first integrator, drawn by one Magic script; LAYOUT_TOP=int1_sc draws a leaf alone
+LAYOUT_TOP ?= cbsc_int1
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/$(LAYOUT_TOP).gds
+
+build/layout/%.gds: layout/cbsc_int1.tcl
+	@mkdir -p $(@D)
+	LAYOUT_OUT=$(@D) LAYOUT_TOP=$* magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1 \
+	  || { grep -E 'short|drc|failed|Error' $(@D)/$*.log | head -40; exit 1; }
+
+# picture of the drawn layout for the documentation
+PYTHON_EXE ?= python3
+plot: doc/cbsc_int1_layout.png
+
+doc/cbsc_int1_layout.png: build/layout/cbsc_int1.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py $< $@
 
 clean:
 	rm -rf build

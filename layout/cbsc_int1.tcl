@@ -1,0 +1,1404 @@
+drc off
+snap internal
+units microns
+
+set pdk $env(PDK_ROOT)/sky130A
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "cbsc_int1"}]
+file mkdir $out/probe
+
+# device sizes, as the schematics have them: model, width of one unit, length, units
+set size {
+    int1.input_n   {nfet_01v8_lvt 4 0.15 1}
+    int1.input_p   {pfet_01v8_lvt 8 0.35 1}
+    int1.top       {nfet_01v8 2 0.15 1}
+    int1.dac_n     {nfet_01v8 4 0.15 1}
+    int1.dac_p     {pfet_01v8 6 0.15 2}
+    int1.reset     {nfet_01v8 0.5 0.15 1}
+    int1.cap       11.03
+    ramp.units     8
+    ramp.source_p  {pfet_01v8 4 1}
+    ramp.cascode_p {pfet_01v8 4 0.5}
+    ramp.coarse_p  {pfet_01v8 8 0.15}
+    ramp.fine_p    {pfet_01v8 1 0.15}
+    ramp.source_n  {nfet_01v8 2 1}
+    ramp.cascode_n {nfet_01v8 2 0.5}
+    ramp.coarse_n  {nfet_01v8 3 0.15}
+    ramp.fine_n    {nfet_01v8 0.5 0.15}
+    ramp.dump      {nfet_01v8 1 0.15}
+    ramp.fine_dump {nfet_01v8 0.42 0.15}
+    preset.n       {nfet_01v8 4 0.15}
+    preset.p       {pfet_01v8 8 0.15}
+    preset.p_units 4
+    cmr.sense_n    {nfet_01v8 0.5 0.15}
+    cmr.sense_p    {pfet_01v8 1 0.15}
+    cmr.sample     {nfet_01v8 0.5 0.15}
+    cmr.hold       {nfet_01v8 1 0.15}
+    cmr.sense_cap  3.4
+    cmr.hold_cap   22.21
+    seq.preset_r   {res_high_po_0p35 34}
+    seq.preset_c   8
+    det.pair       {pfet_01v8 10 0.15 1 +15}
+    det.pair_units 20
+    det.tail       {pfet_01v8 1 1}
+    det.tail_units 50
+    det.mirror     {pfet_01v8 1 1}
+    det.bias       {nfet_01v8 1 2}
+    det.bias_units 10
+    det.load       {nfet_01v8 2 0.5}
+    det.gain_n     {nfet_01v8 1.5 0.5}
+    det.gain_p     {pfet_01v8 1 0.25}
+    det.hold       {pfet_01v8 0.42 0.15}
+}
+
+proc size {key} { return [dict get $::size $key] }
+
+# geometry
+
+proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
+
+# every metal rectangle is booked to the current net, and one that comes closer to
+# another net's than the metal's spacing is reported as a short
+set net ""
+set shorts 0
+array set spacing {li 0.17 m1 0.14 m2 0.14 m3 0.3 m4 0.4 m5 1.6}
+
+proc on {name} { set ::net $name }
+
+proc book {layer x1 y1 x2 y2} {
+    set gap $::spacing($layer)
+    set bins {}
+    for {set i [expr {int(floor(($x1 - $gap) / 5.0))}]} {$i <= int(floor(($x2 + $gap) / 5.0))} {incr i} {
+        for {set j [expr {int(floor(($y1 - $gap) / 5.0))}]} {$j <= int(floor(($y2 + $gap) / 5.0))} {incr j} {
+            lappend bins $layer,$i,$j
+        }
+    }
+    foreach bin $bins {
+        if {![info exists ::shapes($bin)]} { continue }
+        foreach shape $::shapes($bin) {
+            lassign $shape other a b c d
+            if {$other eq $::net} { continue }
+            if {$x1 < $c + $gap - 0.001 && $a < $x2 + $gap - 0.001 && $y1 < $d + $gap - 0.001 && $b < $y2 + $gap - 0.001} {
+                puts "short: $layer $::net against $other near [grid $x1] [grid $y1]"
+                incr ::shorts
+                break
+            }
+        }
+    }
+    foreach bin $bins { lappend ::shapes($bin) [list $::net $x1 $y1 $x2 $y2] }
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    set x1 [grid $x1]
+    set y1 [grid $y1]
+    set x2 [grid $x2]
+    set y2 [grid $y2]
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    if {$::net ne "" && [info exists ::spacing($layer)]} { book $layer $x1 $y1 $x2 $y2 }
+}
+
+proc hwire {layer y x1 x2 w} { rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}] }
+proc vwire {layer x y1 y2 w} { rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2 }
+
+proc square {x y half} {
+    box values [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um \
+        [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+}
+
+# vias, drawn here because the kit's via procedures want internal units; the metal pads of
+# mcon and via1 are stretched vertically, so that pads side by side keep their spacing
+proc via {kind x y} {
+    switch $kind {
+        mcon {
+            square $x $y 0.085
+            paint mcon
+            rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+        }
+        v1 {
+            square $x $y 0.13
+            paint via1
+            rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+            rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+        }
+        v2 {
+            square $x $y 0.14
+            paint via2
+            rect m2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+            rect m3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+        }
+        v3 {
+            square $x $y 0.16
+            paint via3
+            rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+            rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        }
+        v4 {
+            square $x $y 0.59
+            paint via4
+            rect m4 [expr {$x - 0.59}] [expr {$y - 0.59}] [expr {$x + 0.59}] [expr {$y + 0.59}]
+            rect m5 [expr {$x - 0.71}] [expr {$y - 0.71}] [expr {$x + 0.71}] [expr {$y + 0.71}]
+        }
+    }
+}
+
+# a via stack between two metals, with pads that meet the minimum area on the metals between
+proc stack {x y from to} {
+    for {set level $from} {$level < $to} {incr level} {
+        via v$level $x $y
+        if {$level > $from} {
+            rect m$level [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+        }
+    }
+}
+
+# labels are kept apart, to be put on the flat copy that is written out
+proc pin_label {name layer x y {port 1}} {
+    lappend ::labels($::cell) [list $name $layer $x $y $port]
+}
+
+proc put_labels {cell} {
+    if {![info exists ::labels($cell)]} { return }
+    foreach entry $::labels($cell) {
+        lassign $entry name layer x y port
+        square $x $y 0.07
+        label $name FreeSans 0.1 0 0 0 c $layer
+        if {$port} { port make }
+    }
+}
+
+# generated devices
+
+# a saved .mag as layer -> list of rectangles in microns
+proc mag_rects {file} {
+    set rects [dict create]
+    set layer ""
+    set chan [open $file]
+    while {[gets $chan line] >= 0} {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
+            dict lappend rects $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
+                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+        }
+    }
+    close $chan
+    return $rects
+}
+
+# generate a device once, and read back its drawn geometry from a flat copy, so that
+# the generated cell itself is never tied to a file
+proc device {kind args} {
+    set key [list $kind {*}$args]
+    if {[info exists ::devices($key)]} { return $::devices($key) }
+    set parent $::cell
+    select clear
+    # the generators measure boxes in internal units
+    units internal
+    set name [magic::gencell_makecell sky130::sky130_fd_pr__$kind {*}$args]
+    units microns
+    load $name
+    flatten probe_$name
+    load probe_$name
+    save $::out/probe/probe_$name
+    load $parent
+    cellname delete probe_$name
+    set ::devices($key) [list $name [mag_rects $::out/probe/probe_$name.mag]]
+    return $::devices($key)
+}
+
+proc bounds {rects} {
+    set box [lindex $rects 0]
+    foreach r $rects {
+        set box [list [expr {min([lindex $box 0], [lindex $r 0])}] [expr {min([lindex $box 1], [lindex $r 1])}] \
+            [expr {max([lindex $box 2], [lindex $r 2])}] [expr {max([lindex $box 3], [lindex $r 3])}]]
+    }
+    return $box
+}
+
+# a new cell to draw in, with the short check started afresh
+proc start {name} {
+    cellname create $name
+    load $name
+    set ::cell $name
+    set ::net ""
+    array unset ::shapes
+}
+
+proc place {cell x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+}
+
+# a MOSFET centred at x y, with its gate contacts on the top or bottom side and the share of
+# each strip that carries mcons (+15 keeps them to the lower 15%); the dict holds
+# absolute places: each of d and s a list of {x bottom top} metal1 strips, g the gate pads
+proc fet {model w l nf x y {side bottom} {cover 100}} {
+    set polarity [string index $model 0]
+    set args [list w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}] \
+        viasrc $cover viadrn $cover]
+    lassign [device $model {*}$args] cell rects
+    place $cell $x $y
+
+    # a strip's metal1 is where its mcons are, which a partial cover keeps to one end
+    set contacts {}
+    foreach r [dict get $rects ${polarity}diffc] {
+        set cx [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]
+        foreach v [dict get $rects viali] {
+            if {abs(([lindex $v 0] + [lindex $v 2]) / 2.0 - $cx) < 0.01 && [lindex $v 1] >= [lindex $r 1] - 0.001} {
+                lappend contacts [list [expr {$x + $cx}] [expr {$y + [lindex $v 1] - 0.06}] [expr {$y + [lindex $v 3] + 0.06}]]
+            }
+        }
+    }
+    set contacts [lsort -real -index 0 $contacts]
+    set drains {}
+    set sources {}
+    set index 0
+    foreach contact $contacts {
+        if {$index % 2 == 0} { lappend drains $contact } else { lappend sources $contact }
+        incr index
+    }
+    set gates [lsort -real [lmap r [dict get $rects polycont] { expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
+    set r [lindex [dict get $rects polycont] 0]
+    set gate_y [expr {$y + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    set xs [lmap c $contacts { lindex $c 0 }]
+    return [dict create d $drains s $sources g $gates gy $gate_y \
+        left [lindex $xs 0] right [lindex $xs end] x $x y $y w $w]
+}
+
+# a drain or source strip brought to via1 near the end that faces the way out
+proc contact_via {contact way} {
+    lassign $contact x bottom top
+    set y [expr {$way eq "up" ? $top - 0.18 : $bottom + 0.18}]
+    via v1 $x $y
+    return [list $x $y]
+}
+
+# the gate pads of a device joined and run out sideways to a via1
+proc gate_via {dev toward {reach 0.8}} {
+    set y [dict get $dev gy]
+    set gates [dict get $dev g]
+    if {$toward eq "right"} {
+        set x [expr {[dict get $dev right] + $reach}]
+        hwire m1 $y [expr {[lindex $gates 0] - 0.145}] [expr {$x + 0.13}] 0.23
+    } else {
+        set x [expr {[dict get $dev left] - $reach}]
+        hwire m1 $y [expr {$x - 0.13}] [expr {[lindex $gates end] + 0.145}] 0.23
+    }
+    via v1 $x $y
+    return [list $x $y]
+}
+
+# a metal2 strap across every drain or source strip of a device, at height y
+proc strap {dev term y} {
+    set xs {}
+    foreach contact [dict get $dev $term] {
+        via v1 [lindex $contact 0] $y
+        lappend xs [lindex $contact 0]
+    }
+    hwire m2 $y [expr {[lindex $xs 0] - 0.13}] [expr {[lindex $xs end] + 0.13}] 0.36
+    return $xs
+}
+
+# substrate and well taps: a strip of contacts with local interconnect and metal1 over it
+proc tap {kind x1 x2 y} {
+    set diffusion [expr {$kind eq "p" ? "psd" : "nsd"}]
+    set contact [expr {$kind eq "p" ? "psc" : "nsc"}]
+    rect $diffusion $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect m1 [expr {$x1 + 0.14}] [expr {$y - 0.145}] [expr {$x2 - 0.14}] [expr {$y + 0.145}]
+}
+
+# kit standard cells, with pin access points from the cell's own labels
+
+proc cell_pins {cell} {
+    if {[info exists ::pins($cell)]} { return $::pins($cell) }
+    set pins [dict create]
+    set chan [open $::pdk/libs.ref/sky130_fd_sc_hd/mag/$cell.mag]
+    while {[gets $chan line] >= 0} {
+        if {[regexp {^flabel locali s (-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)$} $line -> a b c d pin]} {
+            dict lappend pins $pin [list [expr {($a + $c) * 0.0025}] [expr {($b + $d) * 0.0025}]]
+        }
+        if {[regexp {FIXED_BBOX 0 0 (\d+) (\d+)} $line -> wide high]} {
+            dict set pins _width [expr {$wide * 0.005}]
+        }
+    }
+    close $chan
+    set ::pins($cell) $pins
+    return $pins
+}
+
+# a row of kit cells from x, with its ground rail centred on y; name -> {cell x y}
+proc cell_row {x y cells} {
+    set placed [dict create]
+    foreach {name cell} $cells {
+        set cell sky130_fd_sc_hd__$cell
+        place $cell $x $y
+        identify $name
+        dict set placed $name [list $cell $x $y]
+        set x [expr {$x + [dict get [cell_pins $cell] _width]}]
+    }
+    dict set placed _end $x
+    return $placed
+}
+
+# a list of kit cells with a tap cell at each end and wherever a run would pass 10 um
+proc with_taps {cells} {
+    set tapped [list tap0 tapvpwrvgnd_1]
+    set run 0.0
+    foreach {name cell} $cells {
+        set width [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]
+        if {$run + $width > 10.0} {
+            lappend tapped tap[llength $tapped] tapvpwrvgnd_1
+            set run 0.0
+        }
+        lappend tapped $name $cell
+        set run [expr {$run + $width}]
+    }
+    lappend tapped tap[llength $tapped] tapvpwrvgnd_1
+    return $tapped
+}
+
+# a kit cell pin brought up to via1, with the via kept clear of the rails
+proc cell_pin {placed name pin} {
+    lassign [dict get $placed $name] cell x0 y0
+    set points [dict get [cell_pins $cell] $pin]
+    set choice [lindex $points 0]
+    foreach point $points {
+        if {[lindex $point 1] > 0.7 && [lindex $point 1] < 2.0} { set choice $point }
+    }
+    lassign $choice px py
+    set x [expr {$x0 + $px}]
+    set y [expr {$y0 + $py}]
+    square $x $y 0.085
+    paint mcon
+    rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    set vy $y
+    if {$py < 0.7} { set vy [expr {$y0 + 0.75}] }
+    if {$py > 2.0} { set vy [expr {$y0 + 1.97}] }
+    rect m1 [expr {$x - 0.13}] [expr {min($y, $vy) - 0.1}] [expr {$x + 0.13}] [expr {max($y, $vy) + 0.1}]
+    via v1 $x $vy
+    return [list $x $vy]
+}
+
+# routing channels: one metal3 track per net, metal2 stubs up or down from the pins,
+# metal4 trunks from afar; nets joined by | share a track on either side of the middle
+
+proc channel {name y0 pitch nets} {
+    set y [expr {$y0 + $pitch / 2.0}]
+    foreach slot $nets {
+        foreach net [split $slot |] {
+            set ::track($name,$net) $y
+        }
+        set y [expr {$y + $pitch}]
+    }
+    set ::span($name) [dict create]
+    return [expr {$y - $pitch / 2.0}]
+}
+
+proc track_y {name net} { return $::track($name,$net) }
+
+proc reach {name net x} {
+    if {[dict exists $::span($name) $net]} {
+        lassign [dict get $::span($name) $net] low high
+        dict set ::span($name) $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set ::span($name) $net [list $x $x]
+    }
+}
+
+# metal2 from a via1 at point to the net's track
+proc tie {name net point} {
+    on $net
+    lassign $point x y
+    set ty [track_y $name $net]
+    vwire m2 $x $y $ty 0.26
+    via v2 $x $ty
+    reach $name $net $x
+}
+
+# metal4 from x y to the net's track
+proc tie4 {name net x y {width 0.6}} {
+    on $net
+    set ty [track_y $name $net]
+    vwire m4 $x $y $ty $width
+    via v3 $x $ty
+    rect m3 [expr {$x - 0.3}] [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+    reach $name $net $x
+}
+
+# a port on metal2 from the net's track down to the cell's lower edge
+proc port_down {name net x {bottom 0}} {
+    on $net
+    set ty [track_y $name $net]
+    via v2 $x $ty
+    vwire m2 $x $bottom $ty 0.26
+    reach $name $net $x
+    pin_label $net m2 $x [expr {$bottom + 0.2}]
+}
+
+proc finish {name {width 0.4}} {
+    dict for {net range} $::span($name) {
+        on $net
+        lassign $range low high
+        hwire m3 [track_y $name $net] [expr {$low - 0.3}] [expr {$high + 0.3}] $width
+    }
+}
+
+# one device of a row: near, far and gate are {net way}, and the near contact and the gate's
+# run-out face toward; a gate that leaves upward has its contact on top, and a gate given as
+# {net way pad} leaves straight from its pad. A device of several fingers takes its drains as
+# near and its sources as far, strapped on metal2 at the ends of the strips that face their ways.
+proc row_fet {name spec x y toward near far gate up down} {
+    lassign $spec model w l nf cover
+    if {$nf eq ""} { set nf 1 }
+    if {$cover eq ""} { set cover 100 }
+    lassign $gate gate_net gate_way gate_at
+    set dev [fet $model $w $l $nf $x $y [expr {$gate_way eq "up" ? "top" : "bottom"}] $cover]
+    identify $name
+    if {$nf == 1} {
+        lassign [dict get $dev d] left
+        lassign [dict get $dev s] right
+        if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
+        foreach contact $contacts route [list $near $far] {
+            lassign $route net way
+            on $net
+            tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
+        }
+    } else {
+        foreach term {d s} route [list $near $far] {
+            lassign $route net way
+            on $net
+            set strips [dict get $dev $term]
+            lassign [lindex $strips 0] - bottom top
+            set sy [expr {$way eq "up" ? $top - 0.18 : $bottom + 0.18}]
+            set xs [strap $dev $term $sy]
+            tie [expr {$way eq "up" ? $up : $down}] $net [list [lindex $xs [expr {[llength $xs] / 2}]] $sy]
+        }
+    }
+    on $gate_net
+    if {$gate_at eq "pad"} {
+        set point [list [lindex [dict get $dev g] 0] [dict get $dev gy]]
+        via v1 {*}$point
+    } else {
+        set point [gate_via $dev $toward]
+    }
+    tie [expr {$gate_way eq "up" ? $up : $down}] $gate_net $point
+    return $dev
+}
+
+# a row of switches on a common bottom line; entries are name spec x near far gate
+proc switch_row {y entries toward up down} {
+    foreach {name spec x near far gate} $entries {
+        row_fet $name $spec $x [expr {$y + 1.65 + [lindex $spec 1] / 2.0}] $toward $near $far $gate $up $down
+    }
+}
+
+# a leaf drawn as a stack, bottom to top, of
+#   chan NAME NETS
+#   row START PITCH TOWARD ENTRIES, entries being name spec near far gate ("-" leaves a place empty)
+#   tap p|n NET WAY ?right?
+#   cells START CELLS PINS RAILS, pins being name pin net way, rails the way to VDD and VSS
+# between x0 and x1; a row's up and down are the channels next to it. Returns the height and
+# the placed kit cells.
+proc build {x0 x1 items {y0 0.0}} {
+    set y $y0
+    set layout {}
+    foreach item $items {
+        set rest [lassign $item kind]
+        switch $kind {
+            chan {
+                lassign $rest name nets
+                set height [expr {[llength $nets] * 0.8 + 0.6}]
+                channel $name [expr {$y + 0.3}] 0.8 $nets
+            }
+            row {
+                set widest 0.42
+                foreach {name spec x near far gate} [row_entries $rest] {
+                    if {$name ne "-"} { set widest [expr {max($widest, [lindex $spec 1])}] }
+                }
+                set height [expr {$widest + 2.6}]
+            }
+            tap { set height 1.0 }
+            cells { set height 3.9 }
+        }
+        lappend layout [list $kind $y $height $rest]
+        set y [expr {$y + $height}]
+    }
+
+    set total $y
+    set placed [dict create]
+    set wells {}
+    for {set index 0} {$index < [llength $layout]} {incr index} {
+        lassign [lindex $layout $index] kind y height rest
+        set down ""
+        set up ""
+        for {set other [expr {$index - 1}]} {$other >= 0} {incr other -1} {
+            if {[lindex $layout $other 0] eq "chan"} { set down [lindex $layout $other 3 0]; break }
+        }
+        for {set other [expr {$index + 1}]} {$other < [llength $layout]} {incr other} {
+            if {[lindex $layout $other 0] eq "chan"} { set up [lindex $layout $other 3 0]; break }
+        }
+        set middle [expr {$y + $height / 2.0}]
+        switch $kind {
+            row {
+                lassign $rest start pitch toward entries well
+                if {$well eq ""} { set well VDD }
+                foreach {name spec x near far gate} [row_entries $rest] {
+                    if {$name eq "-"} { continue }
+                    row_fet $name $spec [expr {$x0 + $x}] $middle $toward $near $far $gate $up $down
+                    if {[string index [lindex $spec 0] 0] eq "p"} { lappend wells [list $y [expr {$y + $height}] $well] }
+                }
+            }
+            tap {
+                lassign $rest type net way end
+                on $net
+                tap $type [expr {$x0 + 0.3}] [expr {$x1 - 0.3}] $middle
+                set tx [expr {$end eq "right" ? $x1 - 0.6 : $x0 + 0.6}]
+                via v1 $tx $middle
+                tie [expr {$way eq "up" ? $up : $down}] $net [list $tx $middle]
+                if {$type eq "n"} { lappend wells [list $y [expr {$y + $height}] $net] }
+            }
+            cells {
+                lassign $rest start cells pins rails
+                set ground [expr {$middle - 1.36}]
+                set row [cell_row [expr {$x0 + $start}] $ground $cells]
+                set placed [dict merge $placed $row]
+                foreach {name pin net way} $pins {
+                    on $net
+                    tie [expr {$way eq "up" ? $up : $down}] $net [cell_pin $row $name $pin]
+                }
+                # the cells' own well reaches the item's top, to join a well drawn next to the row
+                on ""
+                rect nwell [expr {$x0 + $start - 0.2}] [expr {$ground + 1.305}] \
+                    [expr {[dict get $row _end] + 0.2}] [expr {$y + $height}]
+
+                # rails reach their channel through the taps at the row's ends
+                set channel [expr {$rails eq "up" ? $up : $down}]
+                set left [expr {$x0 + $start + 0.23}]
+                set right [expr {[dict get $row _end] - 0.23}]
+                on VSS
+                via v1 $left $ground
+                tie $channel VSS [list $left $ground]
+                on VDD
+                via v1 $right [expr {$ground + 2.72}]
+                tie $channel VDD [list $right [expr {$ground + 2.72}]]
+            }
+        }
+    }
+
+    # one well over each run of pmos rows and n taps of one net, channels between them included
+    on ""
+    set runs {}
+    foreach well [lsort -real -index 0 $wells] {
+        lassign $well low high net
+        if {[llength $runs] && [lindex $runs end 2] eq $net && $low - [lindex $runs end 1] < 4.0} {
+            lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
+        } else {
+            lappend runs [list $low $high $net]
+        }
+    }
+    foreach run $runs {
+        lassign $run low high
+        rect nwell [expr {$x0 - 0.2}] $low [expr {$x1 + 0.2}] $high
+    }
+    return [dict create height $total cells $placed]
+}
+
+# a row's entries as name spec x near far gate: at an even pitch from start, or, where the
+# pitch is "at", with each place given after the spec
+proc row_entries {row} {
+    lassign $row start pitch toward entries
+    if {$pitch eq "at"} { return $entries }
+    set placed {}
+    set x $start
+    foreach {name spec near far gate} $entries {
+        lappend placed $name $spec $x $near $far $gate
+        set x [expr {$x + $pitch}]
+    }
+    return $placed
+}
+
+# metal4 from a channel's track up to the leaf's top edge, labelled there
+proc riser {name net x top} {
+    tie4 $name $net $x $top 0.4
+    pin_label $net m4 $x [expr {$top - 0.2}]
+}
+
+# metal4 between the tracks of one net in two channels
+proc link {first second net x} {
+    tie4 $first $net $x [track_y $second $net] 0.4
+    tie4 $second $net $x [track_y $second $net] 0.4
+}
+
+# int1_sc: capacitor array with a ring of dummies, switches and their kit cells
+
+proc draw_int1_sc {} {
+    start int1_sc
+    set ports [dict create]
+    set cap [size int1.cap]
+    lassign [device cap_mim_m3_1 w $cap l $cap] unit rects
+    lassign [bounds [dict get $rects mimcap]] cap_left - cap_right
+    lassign [bounds [dict get $rects mimcapcontact]] plate_left - plate_right
+    lassign [bounds [dict get $rects via3]] contact_left
+    lassign [bounds [dict get $rects metal3]] plate3_left - plate3_right
+
+    # cs1 units p and n (a, b), cf1 units p and n (c, d), rows bottom to top; the border is dummy
+    set core {
+        {c d c d d c d c}
+        {c d c a a d c d}
+        {c d b b b b d c}
+        {d c d a a c d c}
+        {c d c d d c d c}
+    }
+    set rows [expr {[llength $core] + 2}]
+    set cols [expr {[llength [lindex $core 0]] + 2}]
+    set pitch_x 14.4
+    set pitch_y 13.0
+    set kinds {
+        a {TOPP BOTP left}
+        b {TOPN BOTN right}
+        c {VGP OUTP left}
+        d {VGN OUTN right}
+    }
+
+    # lower channel, with the ports
+    set lower_nets {VSS VDD INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N
+        PH1DB DNP DPPB DNN DPNB RST}
+    set row_y [expr {[channel lower 1.0 0.8 $lower_nets] + 0.6}]
+
+    # switch row: the p side mirrors the n side about the middle of the array
+    set x0 [expr {$pitch_x * 0 + 30.0}]
+    set middle [expr {$x0 + ($cols - 1) * $pitch_x / 2.0}]
+    set row_top [expr {$row_y + 10.5}]
+    set array_y [channel array [expr {$row_top + 0.6}] 0.8 {TOPP|TOPN BOTP|BOTN VGP|VGN OUTP|OUTN}]
+    set y0 [expr {$array_y + 7.0}]
+
+    set input_n [lrange [size int1.input_n] 0 2]
+    set input_p [lrange [size int1.input_p] 0 2]
+    set top_switch [lrange [size int1.top] 0 2]
+    set dac_n [lrange [size int1.dac_n] 0 2]
+    set dac_p [lrange [size int1.dac_p] 0 2]
+    set reset [lrange [size int1.reset] 0 2]
+
+    foreach side {p n} sign {-1 1} toward {right left} {
+        set in [expr {$side eq "p" ? "INN" : "INP"}]
+        set top [expr {$side eq "p" ? "TOPP" : "TOPN"}]
+        set bottom [expr {$side eq "p" ? "BOTP" : "BOTN"}]
+        set vg [expr {$side eq "p" ? "VGP" : "VGN"}]
+        set out [expr {$side eq "p" ? "OUTP" : "OUTN"}]
+        set dn [expr {$side eq "p" ? "DNP" : "DNN"}]
+        set dpb [expr {$side eq "p" ? "DPPB" : "DPNB"}]
+        set suffix [expr {$side eq "p" ? "" : "n"}]
+        set at [lmap offset {10 12.4 14.8 17.2 19.6 22} { expr {$middle + $sign * $offset} }]
+        switch_row $row_y [list \
+            input_n$suffix $input_n [lindex $at 0] [list $bottom up] [list $in down] {PH1D down} \
+            top_sample$suffix $top_switch [lindex $at 1] [list VCMI down] [list $top up] {PH1 down} \
+            top_transfer$suffix $top_switch [lindex $at 2] [list $vg up] [list $top up] {PH2 down} \
+            dac_n$suffix $dac_n [lindex $at 3] [list $bottom up] {VREFN down} [list $dn down] \
+            reset_vg$suffix $reset [lindex $at 4] [list $vg up] {VCMI down} {RST down} \
+            reset_out$suffix $reset [lindex $at 5] [list $out up] {VCMI down} {RST down} \
+        ] $toward array lower
+        set pat [lmap offset {26.5 29.5 32.5} { expr {$middle + $sign * $offset} }]
+        switch_row $row_y [list \
+            input_p$suffix $input_p [lindex $pat 0] [list $bottom up] [list $in down] {PH1DB down} \
+            dac_p$suffix $dac_p [lindex $pat 1] [list $bottom up] {VREFP down} [list $dpb down] \
+            dac_pb$suffix $dac_p [lindex $pat 2] [list $bottom up] {VREFP down} [list $dpb down] \
+        ] $toward array lower
+
+        # substrate tap under the nmos switches, n tap in the well of the pmos ones
+        set low [expr {min([lindex $at 0], [lindex $at end]) - 1.0}]
+        set high [expr {max([lindex $at 0], [lindex $at end]) + 1.0}]
+        on VSS
+        tap p $low $high [expr {$row_y + 0.3}]
+        set tx [expr {$middle + $sign * 10.9}]
+        via v1 $tx [expr {$row_y + 0.3}]
+        tie lower VSS [list $tx [expr {$row_y + 0.3}]]
+        set low [expr {min([lindex $pat 0], [lindex $pat end]) - 1.3}]
+        set high [expr {max([lindex $pat 0], [lindex $pat end]) + 1.3}]
+        on VDD
+        tap n $low $high [expr {$row_y + 0.3}]
+        set tx [expr {$middle + $sign * 33.5}]
+        via v1 $tx [expr {$row_y + 0.3}]
+        tie lower VDD [list $tx [expr {$row_y + 0.3}]]
+        on ""
+        rect nwell [expr {$low - 0.3}] [expr {$row_y - 0.3}] [expr {$high + 0.3}] [expr {$row_y + 1.65 + 8.0 + 0.4}]
+    }
+
+    # kit cells in the middle: delayed phase inverse, dac decoders, reset inverse
+    set cells [cell_row [expr {$middle - 6.44}] [expr {$row_y + 1.6}] {
+        tap_left tapvpwrvgnd_1 x1 inv_1 x2 and2_1 x3 nand2_1 x4 and2_1 x5 nand2_1 x6 inv_1
+        tap_right tapvpwrvgnd_1
+    }]
+    foreach {name pin net} {
+        x1 A PH1D x1 Y PH1DB
+        x2 A PH2D x2 B V x2 X DNP
+        x3 A PH2D x3 B VB x3 Y DPPB
+        x4 A PH2D x4 B VB x4 X DNN
+        x5 A PH2D x5 B V x5 Y DPNB
+        x6 A RST_N x6 Y RST
+    } {
+        on $net
+        tie lower $net [cell_pin $cells $name $pin]
+    }
+    lassign [dict get $cells tap_left] - cx cy
+    on VSS
+    via v1 [expr {$cx + 0.23}] $cy
+    tie lower VSS [list [expr {$cx + 0.23}] $cy]
+    lassign [dict get $cells tap_right] - cx cy
+    on VDD
+    via v1 [expr {$cx + 0.23}] [expr {$cy + 2.72}]
+    tie lower VDD [list [expr {$cx + 0.23}] [expr {$cy + 2.72}]]
+
+    # the array
+    set left_edge [expr {$x0 + min($cap_left, $plate_left - 1.2)}]
+    set right_edge [expr {$x0 + ($cols - 1) * $pitch_x + $plate3_right}]
+    set lane_top {-3.2 0 3.2}
+    set lane_bottom {-4.6 -1.6 1.6 4.6}
+
+    # metal4 trunks beside the array: the inner three take the bottom plates, the outer two the top plates
+    set trunk(left,VSS) [expr {$left_edge - 2.0}]
+    set trunk(left,OUTP) [expr {$left_edge - 3.2}]
+    set trunk(left,BOTP) [expr {$left_edge - 4.4}]
+    set trunk(left,VGP) [expr {$left_edge - 6.2}]
+    set trunk(left,TOPP) [expr {$left_edge - 8.8}]
+    set trunk(right,VSS) [expr {$right_edge + 2.0}]
+    set trunk(right,OUTN) [expr {$right_edge + 3.2}]
+    set trunk(right,BOTN) [expr {$right_edge + 4.4}]
+    set trunk(right,VGN) [expr {$right_edge + 6.2}]
+    set trunk(right,TOPN) [expr {$right_edge + 8.8}]
+
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$y0 + $row * $pitch_y}]
+        set top_lanes [dict create]
+        set bottom_lanes [dict create]
+        set used_top {}
+        set used_bottom {}
+        for {set col 0} {$col < $cols} {incr col} {
+            set x [expr {$x0 + $col * $pitch_x}]
+            place $unit $x $y
+            set kind dummy
+            if {$row > 0 && $row < $rows - 1 && $col > 0 && $col < $cols - 1} {
+                set kind [lindex $core [expr {$row - 1}] [expr {$col - 1}]]
+            }
+            if {$kind eq "dummy"} {
+                # both plates of a dummy go to VSS through its own bottom-plate contact
+                on VSS
+                rect m4 [expr {$x + $plate_right}] [expr {$y - 1.0}] [expr {$x + $contact_left}] [expr {$y + 1.0}]
+                set top_net ""
+                set bottom_net VSS
+                set side [expr {$col < $cols / 2 ? "left" : "right"}]
+            } else {
+                lassign [dict get $kinds $kind] top_net bottom_net side
+            }
+            if {$top_net ne ""} {
+                # the via sits beside the plate, since nothing may be stacked on the cap contact
+                set vx [expr {$x + $plate_left - 0.595}]
+                if {![dict exists $top_lanes $top_net]} {
+                    dict set top_lanes $top_net [list [lindex $lane_top [llength $used_top]] $vx $vx $side]
+                    lappend used_top $top_net
+                }
+                lassign [dict get $top_lanes $top_net] lane low high side
+                dict set top_lanes $top_net [list $lane [expr {min($low, $vx)}] [expr {max($high, $vx)}] $side]
+                on $top_net
+                via v4 $vx [expr {$y + $lane}]
+            }
+            set key $bottom_net,$side
+            if {![dict exists $bottom_lanes $key]} {
+                set index [lsearch $used_bottom $bottom_net]
+                if {$index < 0} {
+                    set index [llength $used_bottom]
+                    lappend used_bottom $bottom_net
+                }
+                dict set bottom_lanes $key [list [lindex $lane_bottom $index] $x $x $side]
+            }
+            lassign [dict get $bottom_lanes $key] lane low high side
+            dict set bottom_lanes $key [list $lane [expr {min($low, $x)}] [expr {max($high, $x)}] $side]
+            on $bottom_net
+            via v2 [expr {$x + $cap_right + 0.4}] [expr {$y + $lane}]
+        }
+
+        # lanes out to the trunks
+        dict for {net lane} $top_lanes {
+            on $net
+            lassign $lane offset low high side
+            set ly [expr {$y + $offset}]
+            set tx $trunk($side,$net)
+            if {$side eq "left"} {
+                hwire m5 $ly [expr {$tx - 0.8}] [expr {$high + 0.8}] 1.6
+            } else {
+                hwire m5 $ly [expr {$low - 0.8}] [expr {$tx + 0.8}] 1.6
+            }
+            via v4 $tx $ly
+        }
+        dict for {key lane} $bottom_lanes {
+            lassign [split $key ,] net
+            on $net
+            lassign $lane offset low high side
+            set ly [expr {$y + $offset}]
+            set tx $trunk($side,$net)
+            if {$side eq "left"} {
+                hwire m2 $ly $tx [expr {$high + $cap_right + 0.6}] 0.5
+            } else {
+                hwire m2 $ly [expr {$low + $cap_right + 0.2}] $tx 0.5
+            }
+            stack $tx $ly 2 4
+        }
+    }
+
+    # trunks down to the channels; the outputs, virtual grounds and bottom plates are ports
+    set array_top [expr {$y0 + ($rows - 1) * $pitch_y + 6.0}]
+    foreach key [array names trunk] {
+        lassign [split $key ,] side net
+        on $net
+        set tx $trunk($key)
+        set width [expr {$net in {VGP VGN TOPP TOPN} ? 1.6 : 0.6}]
+        switch $net {
+            VSS {
+                vwire m4 $tx [track_y lower VSS] $array_top $width
+                tie4 lower VSS $tx [track_y lower VSS]
+            }
+            TOPP - TOPN {
+                vwire m4 $tx [track_y array $net] $array_top $width
+                tie4 array $net $tx [track_y array $net]
+            }
+            default {
+                vwire m4 $tx 0 $array_top $width
+                tie4 array $net $tx [track_y array $net]
+                pin_label $net m4 $tx 0.2
+                dict set ports $net [list m4 $tx]
+            }
+        }
+    }
+
+    # ports leave the lower channel on metal2, left of the switches
+    set x [expr {$left_edge + 1.0}]
+    foreach net {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N} {
+        port_down lower $net $x
+        dict set ports $net [list m2 $x]
+        set x [expr {$x + 0.8}]
+    }
+
+    finish lower
+    finish array
+    on ""
+    return [dict create ports $ports width [expr {$trunk(right,TOPN) + 2.0}] height [expr {$array_top + 1.0}]]
+}
+
+# cbsc_ramp: coarse and fine sources and sinks, each unit row common-centroid with the fine
+# unit in the middle; the source rows end in a dummy at each side
+
+proc draw_cbsc_ramp {} {
+    start cbsc_ramp
+
+    set units [size ramp.units]
+    set half [expr {$units / 2}]
+    set pitch 2.8
+    set width [expr {($units + 3) * $pitch + 14.0}]
+
+    set source_p {}
+    set cascode_p {}
+    set source_n {}
+    set cascode_n {}
+    set dummy_p [list - {} {} {} {}]
+    foreach position [concat dummy [lrepeat $half coarse] fine [lrepeat $half coarse] dummy] {
+        set index [llength $source_p]
+        switch $position {
+            dummy {
+                lappend source_p ramp_dummy_p$index [size ramp.source_p] {VDD up} {VDD up} {VDD up}
+                lappend source_n ramp_dummy_n$index [size ramp.source_n] {VSS down} {VSS down} {VSS down}
+                lappend cascode_p - {} {} {} {}
+                lappend cascode_n - {} {} {} {}
+            }
+            coarse {
+                lappend source_p source_p$index [size ramp.source_p] {cp_a down} {VDD up} {VBP up}
+                lappend cascode_p cascode_p$index [size ramp.cascode_p] {cp_a up} {cp_x down} {VBPC up}
+                lappend cascode_n cascode_n$index [size ramp.cascode_n] {cn_x up} {cn_a down} {VBNC up}
+                lappend source_n source_n$index [size ramp.source_n] {cn_a up} {VSS down} {VCMFB up}
+            }
+            fine {
+                lappend source_p fine_source_p [size ramp.source_p] {fp_a down} {VDD up} {VBP up}
+                lappend cascode_p fine_cascode_p [size ramp.cascode_p] {fp_a up} {fp_x down} {VBPC up}
+                lappend cascode_n fine_cascode_n [size ramp.cascode_n] {fn_x up} {fn_a down} {VBNC up}
+                lappend source_n fine_source_n [size ramp.source_n] {fn_a up} {VSS down} {VBN up}
+            }
+        }
+    }
+    # the switches sit where their stubs clear the cascode rows' ones: a fine switch shares its
+    # cascode's place, and each parking switch shares a contact's place with its switch
+    set switches_p [list \
+        coarse_p [size ramp.coarse_p] 1.5 {cp_x up} {OUTP down} {E1B down} \
+        coarse_dump_p [size ramp.coarse_p] 4.6 {cp_x up} {cp_d down} {E1 down} \
+        fine_p [size ramp.fine_p] 7.78 {fp_x up} {OUTN down} {E2B down} \
+        fine_dump_p [size ramp.fine_p] 10.68 {fp_x up} {fp_d down} {E2 down} \
+    ]
+    set switches_n [list \
+        park_cp [size ramp.dump] 4.16 {cp_d up} {VSS up} {EN up} \
+        park_fp [size ramp.fine_dump] 10.24 {fp_d up} {VSS up} {EN up} \
+        fine_n [size ramp.fine_n] 16.115 {OUTP up} {fn_x down} {E2 up} \
+        fine_dump_n [size ramp.fine_n] 18.32 {fn_d up} {fn_x down} {E2B up} \
+        coarse_n [size ramp.coarse_n] 21.22 {OUTN up} {cn_x down} {E1 up} \
+        coarse_dump_n [size ramp.coarse_n] 23.82 {cn_d up} {cn_x down} {E1B up} \
+        park_cn [size ramp.dump] 26.5 {cn_d up} {VDD up} {EN up} \
+        park_fn [size ramp.fine_dump] 29.0 {fn_d up} {VDD up} {EN up} \
+    ]
+
+    set stack [build 0 $width [list \
+        {chan bottom {VSS}} \
+        {tap p VSS down} \
+        [list row 1.5 $pitch right $source_n] \
+        {chan sink {cn_a fn_a VCMFB VBN}} \
+        [list row 1.5 $pitch right $cascode_n] \
+        {chan sink_cascode {cn_x fn_x VBNC}} \
+        [list row 0 at right $switches_n] \
+        {tap p VSS up} \
+        {chan middle {OUTP OUTN cp_d fp_d cn_d fn_d E1 E1B E2 E2B EN VSS VDD}} \
+        {tap n VDD down} \
+        [list row 0 at right $switches_p] \
+        {chan source_cascode {cp_x fp_x}} \
+        [list row 1.5 $pitch right $cascode_p] \
+        {chan source {cp_a fp_a VBPC}} \
+        [list row 1.5 $pitch right $source_p] \
+        {tap n VDD up} \
+        {chan top {VDD VBP}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    # supplies between channels, then the ports up to the top edge
+    set x [expr {($units + 2) * $pitch + 1.0}]
+    link middle bottom VSS $x
+    link middle top VDD [expr {$x + 0.8}]
+    set x [expr {$x + 2.0}]
+    set ports [dict create]
+    foreach {channel net} {
+        top VDD top VBP source VBPC middle OUTP middle OUTN middle E1 middle E1B middle E2
+        middle E2B middle EN sink_cascode VBNC sink VCMFB sink VBN bottom VSS
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {bottom sink sink_cascode middle source_cascode source top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_preset: outp to vrefn, outn to vrefp while p is high
+
+proc draw_cbsc_preset {} {
+    start cbsc_preset
+
+    set units {}
+    for {set unit 0} {$unit < [size preset.p_units]} {incr unit} {
+        lappend units preset_p$unit [size preset.p] {OUTN down} {VREFP down} {PB down}
+    }
+    set width 14.0
+    set stack [build 0 $width [list \
+        {chan low {VSS VREFN P}} \
+        {tap p VSS down} \
+        [list row 1.5 2.4 right [list preset_n [size preset.n] {OUTP up} {VREFN down} {P down}]] \
+        {chan middle {OUTP OUTN PB VREFP}} \
+        {tap n VDD up} \
+        [list row 1.5 2.4 right $units] \
+        {tap n VDD up} \
+        {chan top {VDD}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+    set ports [dict create]
+    set x 5.5
+    foreach {channel net} {top VDD middle OUTP middle OUTN middle PB middle VREFP low VSS low VREFN low P} {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {low middle top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# a MIM capacitor centred at x y; returns where its plates can be met on metal4: the top
+# plate's span and upper edge, and the bottom plate's contact strip and its upper end
+proc mim {name side x y} {
+    lassign [device cap_mim_m3_1 w $side l $side] cell rects
+    place $cell $x $y
+    identify $name
+    lassign [bounds [dict get $rects mimcapcontact]] left - right top
+    lassign [bounds [dict get $rects via3]] contact_left - contact_right contact_top
+    return [dict create top_left [expr {$x + $left}] top_right [expr {$x + $right}] top_y [expr {$y + $top + 0.005}] \
+        bottom_x [expr {$x + ($contact_left + $contact_right) / 2.0}] bottom_y [expr {$y + $contact_top + 0.08}] \
+        right [expr {$x + [lindex [bounds [dict get $rects metal3]] 2]}]]
+}
+
+# cbsc_cmr: switched-capacitor restore of the nmos ramp bias
+
+proc draw_cbsc_cmr {} {
+    start cbsc_cmr
+
+    # capacitors below the stack; their plates rise to the middle channel on metal4
+    set sense [size cmr.sense_cap]
+    set hold [size cmr.hold_cap]
+    set hold_cap [mim hold_cap $hold [expr {1.5 + $hold / 2.0}] [expr {1.0 + $hold / 2.0}]]
+    set x [expr {[dict get $hold_cap right] + 3.0 + $sense / 2.0}]
+    set side_p [mim sense_cap_p $sense $x [expr {1.0 + $hold - $sense / 2.0}]]
+    set x [expr {[dict get $side_p right] + 3.0 + $sense / 2.0}]
+    set side_n [mim sense_cap_n $sense $x [expr {1.0 + $hold - $sense / 2.0}]]
+    set width [expr {[dict get $side_n right] + 1.0}]
+
+    set stack [build 0 $width [list \
+        {chan bottom {VSS VDD PHTB}} \
+        {tap p VSS down} \
+        [list cells 13.0 {left tapvpwrvgnd_1 x1 nor2_1 x2 inv_1 x3 inv_1 right tapvpwrvgnd_1} \
+            {x1 A P up x1 B PHTB down x1 Y SENSEB up x2 A SENSEB up x2 Y SENSE up x3 A RST_N up x3 Y RST up} down] \
+        {chan low {P SENSEB SENSE RST_N RST PHTB}} \
+        [list row 1.5 2.4 right [list \
+            sense_n [size cmr.sense_n] {SIDEP up} {OUTP up} {SENSE down} \
+            sense_nn [size cmr.sense_n] {SIDEN up} {OUTN up} {SENSE down} \
+            sample [size cmr.sample] {SUM up} {VBNREF up} {P down} \
+            share [size cmr.sample] {SUM up} {VCMFB up} {PHTB down} \
+            hold [size cmr.hold] {VCMFB up} {VBNREF up} {RST down} \
+        ]] \
+        {tap p VSS up right} \
+        {chan middle {OUTP OUTN SIDEP SIDEN SUM VBNREF VCMFB SENSEB VDD VSS}} \
+        {tap n VDD down} \
+        [list row 14.0 2.4 right [list \
+            sense_p [size cmr.sense_p] {SIDEP down} {OUTP down} {SENSEB down} \
+            sense_pn [size cmr.sense_p] {SIDEN down} {OUTN down} {SENSEB down} \
+        ]] \
+        {chan top {VDD}} \
+    ] [expr {$hold + 3.0}]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    tie4 middle VCMFB [expr {[dict get $hold_cap top_left] + 12.0}] [dict get $hold_cap top_y] 0.4
+    tie4 middle VSS [dict get $hold_cap bottom_x] [dict get $hold_cap bottom_y] 0.4
+    tie4 middle SUM [expr {[dict get $side_p top_left] + 0.5}] [dict get $side_p top_y] 0.4
+    tie4 middle SIDEP [dict get $side_p bottom_x] [dict get $side_p bottom_y] 0.4
+    tie4 middle SUM [expr {[dict get $side_n top_left] + 0.5}] [dict get $side_n top_y] 0.4
+    tie4 middle SIDEN [dict get $side_n bottom_x] [dict get $side_n bottom_y] 0.4
+
+    # supplies and nets that two channels carry
+    set x 8.2
+    foreach {first second net} {middle bottom VSS middle bottom VDD middle top VDD low bottom PHTB middle low SENSEB} {
+        link $first $second $net $x
+        set x [expr {$x + 0.8}]
+    }
+    set ports [dict create]
+    set x 1.0
+    foreach {channel net} {
+        top VDD bottom VSS middle OUTP middle OUTN middle VBNREF middle VCMFB bottom PHTB low P low RST_N
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {bottom low middle top} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_seq: the sequencer's kit cells in one row, the preset delay's resistor and capacitor at its start
+
+proc draw_cbsc_seq {} {
+    start cbsc_seq
+
+    # cell, then each pin's net and the way it leaves; outputs of the nor and a21oi cells leave
+    # upward because they share a column with an input
+    set logic {
+        xact nand2_1 {A PHT down B RST_N down Y act_n down}
+        xactb inv_2 {A act_n down Y act down}
+        xdly1 inv_1 {A dly down Y dly_n down}
+        xdly2 inv_1 {A dly_n down Y act_d down}
+        xpre nor2_1 {A act_n down B act_d down Y p_int up}
+        xpre1 buf_2 {A p_int up X P up}
+        xpre2 inv_2 {A p_int up Y PB up}
+        xwin nand2_1 {A act down B act_d down Y win_n down}
+        xcoarse nor3_1 {A win_n down B cross down C DET down Y e1_int up}
+        xcoarse1 buf_4 {A e1_int up X E1 up}
+        xcoarse2 inv_4 {A e1_int up Y E1B up}
+        xcrosss nand3_1 {A act down B act_d down C DET down Y cross_set_n down}
+        xcross1 nand2_2 {A cross_set_n down B cross_n down Y cross down}
+        xcross2 nand2_1 {A act down B cross down Y cross_n down}
+        xran1 nand2_1 {A E1B up B ran_n down Y ran down}
+        xran2 nand2_1 {A act down B ran down Y ran_n down}
+        xarm1 clkdlybuf4s50_1 {A cross down X arm1 down}
+        xarm2 clkdlybuf4s50_1 {A arm1 down X arm2 down}
+        xarm3 clkdlybuf4s50_1 {A arm2 down X arm3 down}
+        xarm4 clkdlybuf4s50_1 {A arm3 down X arm4 down}
+        xarm5 clkdlybuf4s50_1 {A arm4 down X arm5 down}
+        xarm6 clkdlybuf4s50_1 {A arm5 down X arm down}
+        xdetb inv_1 {A DET down Y det_n down}
+        xdones nand3_1 {A arm down B det_n down C act down Y done_set_n down}
+        xdone1 nand2_2 {A done_set_n down B done_n down Y done down}
+        xdone2 nand2_1 {A act down B done down Y done_n down}
+        xfine nand4_1 {A cross down B ran down C done_n down D done_set_n down Y e2_n down}
+        xfine0 nor2_1 {A e2_n down B e1_int down Y e2_int up}
+        xfine1 buf_2 {A e2_int up X E2 up}
+        xfine2 inv_2 {A e2_int up Y E2B up}
+        xstop a21oi_1 {A1 cross down A2 ran_n down B1 done down Y s_n up}
+        xstop1 inv_2 {A s_n up Y S up}
+        xstop2 buf_2 {A s_n up X SB up}
+        xen nand2_1 {A act down B s_n up Y en_n up}
+        xen1 inv_2 {A en_n up Y EN up}
+    }
+    set cells {}
+    set pins {}
+    foreach {name cell routes} $logic {
+        lappend cells $name $cell
+        foreach {pin net way} $routes { lappend pins $name $pin $net $way }
+    }
+
+    set tapped [with_taps $cells]
+    set start 4.0
+    set row_end $start
+    foreach {name cell} $tapped {
+        set row_end [expr {$row_end + [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]}]
+    }
+
+    # preset delay next to the delay inverters at the row's start: the capacitor under the row,
+    # the resistor beside it across the low channel, since the kit's high-resistance poly is
+    # drawn upright; the ports rise past the row's end
+    set side [size seq.preset_c]
+    set base [expr {$side + 4.0}]
+    set low_nets {VSS VDD PHT RST_N DET dly act act_n dly_n act_d win_n cross cross_set_n cross_n ran
+        ran_n arm1 arm2 arm3 arm4 arm5 arm det_n done_set_n done done_n e2_n e1_int}
+    set width [expr {$row_end + 13.0}]
+    set stack [build 0 $width [list \
+        [list chan low $low_nets] \
+        [list cells $start $tapped $pins down] \
+        {chan high {p_int P PB e1_int E1 E1B e2_int E2 E2B s_n S SB en_n EN}} \
+    ] $base]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    lassign [size seq.preset_r] model length
+    lassign [device $model l $length guard 0] resistor rects
+    set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
+    set head [expr {([lindex $heads end 1] + [lindex $heads end 3]) / 2.0}]
+    set rx 1.5
+    set ry [expr {$base + [llength $low_nets] * 0.4}]
+    # the resistor is drawn into this cell, because where paint of a parent overlaps the
+    # high-resistance poly of a subcell, Magic's GDS output leaves out its RPM layer
+    place $resistor $rx $ry
+    identify preset_r
+    flatten -doinplace preset_r
+    foreach y [list [expr {$ry - $head}] [expr {$ry + $head}]] net {dly act} {
+        on $net
+        via v1 $rx $y
+        tie low $net [list $rx $y]
+    }
+    set cap [mim preset_c $side [expr {$start + 1.0 + $side / 2.0}] [expr {1.0 + $side / 2.0}]]
+    tie4 low dly [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
+    tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
+    link high low e1_int 1.0
+
+    set ports [dict create]
+    set x [expr {$row_end + 1.0}]
+    foreach {channel net} {
+        low VDD low VSS low PHT low RST_N low DET high P high PB high E1 high E1B high E2 high E2B
+        high S high SB high EN
+    } {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {low high} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_det: interdigitated input pair in its own well, tail and bias mirrors of unit fingers,
+# second and third stages and the output inverter
+
+proc draw_cbsc_det {} {
+    start cbsc_det
+
+    # input pair ABBA, every unit one finger; the pair's well is its common source
+    set pair {}
+    set pattern {}
+    for {set index 0} {$index < [size det.pair_units] / 2} {incr index} { lappend pattern a b b a }
+    set index 0
+    foreach unit $pattern {
+        if {$unit eq "a"} {
+            lappend pair pair_a$index [size det.pair] {S down} {A1 down} {INN up pad}
+        } else {
+            lappend pair pair_b$index [size det.pair] {S down} {B1 down} {INP up pad}
+        }
+        incr index
+    }
+
+    # bias mirror: the reference's ten unit fingers either side of the mirror's one
+    set bias {}
+    set half [expr {[size det.bias_units] / 2}]
+    for {set index 0} {$index < [size det.bias_units] + 1} {incr index} {
+        if {$index == $half} {
+            lappend bias bias_mirror [size det.bias] {PB up} {VSS down} {IBIAS up}
+        } else {
+            lappend bias bias_ref$index [size det.bias] {IBIAS up} {VSS down} {IBIAS up}
+        }
+    }
+
+    # tail: unit fingers of the mirror's size in two devices
+    set fingers [expr {[size det.tail_units] / 2}]
+    lassign [size det.tail] model w l
+    set tail_span [expr {$fingers * ($l + 0.44)}]
+    set tail_a [list tail_a [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down}]
+    set tail_b [list tail_b [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down} \
+        tail_mirror [size det.mirror] [expr {$tail_span + 4.0}] {PB down} {VDD down} {PB down}]
+
+    set width [expr {max(1.5 + [llength $pattern] * 1.1 + 2.0, $tail_span + 8.0) + 10.0}]
+    set stack [build 0 $width [list \
+        {chan c0 {VSS}} \
+        {tap p VSS down} \
+        [list row 1.5 3.8 right $bias] \
+        {chan c1 {IBIAS PB VSS}} \
+        [list row 1.5 2.8 right [list \
+            load_a [size det.load] {A1 up} {VSS down} {A1 up} \
+            load_b [size det.load] {B1 up} {VSS down} {B1 up} \
+            gain_m [size det.gain_n] {M up} {VSS down} {A1 up} \
+            gain_x [size det.gain_n] {X up} {VSS down} {B1 up} \
+            gain_y [size det.gain_n] {Y up} {VSS down} {A1 up} \
+        ]] \
+        {tap p VSS up} \
+        {chan c2 {A1 B1 M X Y EN OUT VDD VSS}} \
+        [list cells 17.0 {left tapvpwrvgnd_1 xout inv_1 right tapvpwrvgnd_1} {xout A Y down xout Y OUT down} down] \
+        {tap n VDD down right} \
+        [list row 1.5 2.8 right [list \
+            mirror_m [size det.gain_p] {M down} {VDD down} {M down} \
+            gain_xp [size det.gain_p] {X down} {VDD down} {M down} \
+            hold_x [size det.hold] {X down} {VDD down} {EN down} \
+            gain_yp [size det.gain_p] {Y down} {VDD down} {X down} \
+            hold_y [size det.hold] {Y down} {VDD down} {EN down} \
+        ]] \
+        {chan c3 {PB VDD}} \
+        [list row 0 at right $tail_a] \
+        {chan c3b {S PB VDD}} \
+        {tap n VDD down right} \
+        [list row 0 at right $tail_b] \
+        {chan c4 {S A1 B1}} \
+        {tap n S down} \
+        [list row 1.5 1.1 right $pair S] \
+        {chan c5 {INP INN}} \
+    ]]
+    set height [expr {[dict get $stack height] + 0.5}]
+
+    # nets that two channels carry; the first stage's outputs cross next to their loads
+    link c4 c2 A1 15.2
+    link c4 c2 B1 16.0
+    set x [expr {$width - 9.5}]
+    foreach {first second net} {c1 c0 VSS c2 c1 VSS c3 c1 PB c3b c3 PB c3b c3 VDD c2 c3 VDD c4 c3b S} {
+        link $first $second $net $x
+        set x [expr {$x + 0.8}]
+    }
+    set ports [dict create]
+    foreach {channel net} {c3 VDD c0 VSS c5 INP c5 INN c2 EN c2 OUT c1 IBIAS} {
+        riser $channel $net $x $height
+        dict set ports $net $x
+        set x [expr {$x + 0.8}]
+    }
+    foreach channel {c0 c1 c2 c3 c3b c4 c5} { finish $channel }
+    on ""
+    return [dict create ports $ports width $width height $height]
+}
+
+# cbsc_int1: int1_sc over one channel that joins it to the cbsc core drawn side by side below
+
+proc draw_cbsc_int1 {} {
+    set core {cbsc_cmr xcmr cbsc_ramp xramp cbsc_det xdet cbsc_preset xpreset cbsc_seq xseq}
+    set drawn [dict create int1_sc [draw_int1_sc]]
+    foreach {leaf instance} $core { dict set drawn $leaf [draw_$leaf] }
+
+    # leaf port -> net of the level above, where the two differ
+    set renamed {
+        cbsc_det {INP VGP INN VGN OUT DET}
+        cbsc_cmr {PHTB PH2B}
+        cbsc_seq {PHT PH2}
+    }
+
+    start cbsc_int1
+    set nets {VDD VSS VGP VGN OUTP OUTN INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        VBP VBPC VBN VBNC VBNREF IBIAS S SB EN DET P PB E1 E1B E2 E2B VCMFB}
+    set x 0.0
+    set tallest 0.0
+    set below {}
+    foreach {leaf instance} $core {
+        place $leaf $x 0
+        identify $instance
+        set shape [dict get $drawn $leaf]
+        dict for {port px} [dict get $shape ports] {
+            set net $port
+            if {[dict exists $renamed $leaf $port]} { set net [dict get $renamed $leaf $port] }
+            lappend below $net [expr {$x + $px}] [dict get $shape height]
+        }
+        set tallest [expr {max($tallest, [dict get $shape height])}]
+        set x [expr {$x + [dict get $shape width] + 3.0}]
+    }
+    set width $x
+    set top_y [channel join [expr {$tallest + 1.0}] 0.8 $nets]
+
+    # int1_sc over the core, placed so that both virtual grounds run equally far to the detector
+    set upper [dict get $drawn int1_sc]
+    foreach {net px height} $below { set at($net) $px }
+    set grounds [expr {([lindex [dict get $upper ports VGP] 1] + [lindex [dict get $upper ports VGN] 1]) / 2.0}]
+    set ux [expr {($at(VGP) + $at(VGN)) / 2.0 - $grounds}]
+    set uy [expr {$top_y + 1.0}]
+    place int1_sc $ux $uy
+    identify xsc
+
+    foreach {net px height} $below {
+        tie4 join $net $px $height 0.4
+    }
+    dict for {net port} [dict get $upper ports] {
+        lassign $port layer px
+        if {$net in {BOTP BOTN}} { continue }
+        if {$layer eq "m4"} {
+            tie4 join $net [expr {$ux + $px}] $uy
+        } else {
+            on $net
+            vwire m2 [expr {$ux + $px}] $uy [track_y join $net] 0.26
+            via v2 [expr {$ux + $px}] [track_y join $net]
+            reach join $net [expr {$ux + $px}]
+        }
+    }
+    finish join
+
+    # ports on their tracks; the nets the testbenches probe are named too
+    set ports {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        VBP VBPC VBN VBNC VBNREF IBIAS OUTP OUTN S SB}
+    dict for {net range} $::span(join) {
+        pin_label $net m3 [lindex $range 0] [track_y join $net] [expr {$net in $ports}]
+    }
+
+    # the sequencer holds the resistor, so it is drawn into this cell for the reason given there
+    flatten -nosubcircuits -doinplace xseq
+    on ""
+    return [dict create width [expr {max($width, $ux + [dict get $upper width])}] height [expr {$uy + [dict get $upper height]}]]
+}
+
+# top
+
+# a Tcl error, a short or a rule error leaves no layout behind; the failed one is kept aside
+if {[catch {
+    draw_$top
+    load $top
+    put_labels $top
+    select top cell
+    puts "shorts $top: $::shorts"
+    drc style drc(full)
+    drc catchup
+    drc check
+    drc catchup
+    set errors [drc list count total]
+    puts "drc $top: $errors"
+    foreach {why boxes} [drc listall why] {
+        puts "  [llength $boxes] x $why, first at [lindex $boxes 0]"
+    }
+} message]} {
+    puts stderr "layout of $top failed: $::errorInfo"
+    exit 1
+}
+if {$::shorts > 0 || $errors > 0} {
+    gds write $out/$top.failed.gds
+    exit 1
+}
+gds write $out/$top.gds
+quit -noprompt
