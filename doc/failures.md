@@ -109,3 +109,4 @@ On the extracted cbsc_int1 at ss_cold (`signoff run signoff/cbsc_int1.toml`, wit
 ## Kit cells simulated without junction areas
 
 The kit's SPICE netlists of the sky130_fd_sc_hd cells give their transistors no ad, as, pd or ps, so every schematic run of the sequencers, the clock generator and the decoders leaves out the cells' drain junctions. In the sequencer block testbench at ss_cold the extracted sequencer switches its preset-delay gates three to five times slower than the schematic (0.33 against 0.06 ns from PHT to act_n, 0.79 against 0.20 ns through the delay's first inverter), and its preset pulse lasts 5.3 instead of 3.9 ns, which also moves the edges past the testbench's fixed sampling windows. Timing taken from schematic runs of kit logic is therefore optimistic until the kit cells carry junction areas or the blocks are extracted.
+The models configuration now simulates every kit logic cell from its own layout, extracted by signoff with its junctions and wiring (`parasitics = "c"` on each cell). With that alone, on the schematic of the first integrator with its estimated wire loads, the transfer bench at ss_cold gives a 5.4 ns preset and a 3.0 ns coarse loop delay, against 3.9 and 2.2 ns before.
