@@ -4,7 +4,7 @@ KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 
-CELLS := cbsc_det cbsc_ramp cbsc_preset cbsc_cmr cbsc_seq int1_sc int2_sc sa_quant clkgen bias_gen
+CELLS := cbsc_det cbsc_det_chop cbsc_ramp cbsc_preset cbsc_cmr cbsc_seq int1_sc int2_sc sa_quant clkgen bias_gen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
@@ -49,11 +49,13 @@ signoff: netlists
 
 check: netlists test signoff
 
-# block testbenches at one corner, outside ci (make blocks CORNER=ss_cold)
+# block testbenches at one corner, outside ci (make blocks CORNER=ss_cold); the pdk's spinit sets the
+# hspice-compatible mode that its models need
 CORNER ?= tt
 BLOCK_BENCHES := $(wildcard benches/blocks/*_tb.sp)
 blocks: netlists kit
 	@mkdir -p build/blocks/$(CORNER)
+	@cp $(KIT)/libs.tech/ngspice/spinit build/blocks/$(CORNER)/.spiceinit
 	@for bench in $(BLOCK_BENCHES); do \
 	  name=$$(basename $$bench .sp); \
 	  sed -e 's#build/#$(CURDIR)/build/#g' -e 's#kit/tt.spice#kit/$(CORNER).spice#' $$bench > build/blocks/$(CORNER)/$$name.sp; \

@@ -26,12 +26,12 @@ T {phase qualified by reset} 340 260 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_2.sym} 820 200 0 0 {name=xactb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 780 200 0 0 {name=l4 sig_type=std_logic lab=act_n}
 C {lab_pin.sym} 860 200 0 1 {name=l5 sig_type=std_logic lab=act}
-T {drives the rc and six gates} 760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1240 200 0 0 {name=R1 L=34 model=res_high_po_0p35 spiceprefix=X mult=1}
+T {drives two rc lines and six gates} 760 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1240 200 0 0 {name=R1 L=46 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 170 0 1 {name=l6 sig_type=std_logic lab=act}
 C {lab_pin.sym} 1240 230 0 1 {name=l7 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 1220 200 0 0 {name=l8 sig_type=std_logic lab=VSS}
-T {sets the preset width with C1} 1180 260 0 0 0.2 0.2 {}
+T {sets the preset width with C1, 5 ns at tt and 6 ns at ss_cold} 1180 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1660 200 0 0 {name=C1 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1660 170 0 1 {name=l9 sig_type=std_logic lab=dly}
 C {lab_pin.sym} 1660 230 0 1 {name=l10 sig_type=std_logic lab=VSS}
@@ -99,25 +99,22 @@ C {sky130_stdcells/nand2_1.sym} 2500 720 0 0 {name=xran2 VGND=VSS VNB=VSS VPB=VD
 C {lab_pin.sym} 2440 700 0 0 {name=l46 sig_type=std_logic lab=act}
 C {lab_pin.sym} 2440 740 0 0 {name=l47 sig_type=std_logic lab=ran}
 C {lab_pin.sym} 2560 720 0 1 {name=l48 sig_type=std_logic lab=ran_n}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 400 980 0 0 {name=xarm1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 360 980 0 0 {name=l49 sig_type=std_logic lab=cross}
-C {lab_pin.sym} 440 980 0 1 {name=l50 sig_type=std_logic lab=arm1}
-T {blanking of det chatter after the crossing} 340 1040 0 0 0.2 0.2 {}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 820 980 0 0 {name=xarm2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 780 980 0 0 {name=l51 sig_type=std_logic lab=arm1}
-C {lab_pin.sym} 860 980 0 1 {name=l52 sig_type=std_logic lab=arm2}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1240 980 0 0 {name=xarm3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1200 980 0 0 {name=l53 sig_type=std_logic lab=arm2}
-C {lab_pin.sym} 1280 980 0 1 {name=l54 sig_type=std_logic lab=arm3}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 1660 980 0 0 {name=xarm4 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1620 980 0 0 {name=l55 sig_type=std_logic lab=arm3}
-C {lab_pin.sym} 1700 980 0 1 {name=l56 sig_type=std_logic lab=arm4}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2080 980 0 0 {name=xarm5 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2040 980 0 0 {name=l57 sig_type=std_logic lab=arm4}
-C {lab_pin.sym} 2120 980 0 1 {name=l58 sig_type=std_logic lab=arm5}
-C {sky130_stdcells/clkdlybuf4s50_1.sym} 2500 980 0 0 {name=xarm6 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2460 980 0 0 {name=l59 sig_type=std_logic lab=arm5}
-C {lab_pin.sym} 2540 980 0 1 {name=l60 sig_type=std_logic lab=arm}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 980 0 0 {name=R2 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 950 0 1 {name=l49 sig_type=std_logic lab=cross}
+C {lab_pin.sym} 400 1010 0 1 {name=l50 sig_type=std_logic lab=arm_rc}
+C {lab_pin.sym} 380 980 0 0 {name=l51 sig_type=std_logic lab=VSS}
+T {blanking of det chatter after the crossing, about 2.3 ns at tt with C2} 340 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 980 0 0 {name=C2 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 820 950 0 1 {name=l52 sig_type=std_logic lab=arm_rc}
+C {lab_pin.sym} 820 1010 0 1 {name=l53 sig_type=std_logic lab=VSS}
+T {same as C1} 760 1040 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1240 980 0 0 {name=xarm1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1200 980 0 0 {name=l54 sig_type=std_logic lab=arm_rc}
+C {lab_pin.sym} 1280 980 0 1 {name=l55 sig_type=std_logic lab=arm_n}
+T {reads the rising rc edge} 1180 1040 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1660 980 0 0 {name=xarm2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1620 980 0 0 {name=l56 sig_type=std_logic lab=arm_n}
+C {lab_pin.sym} 1700 980 0 1 {name=l57 sig_type=std_logic lab=arm}
 C {sky130_stdcells/inv_1.sym} 400 1240 0 0 {name=xdetb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 1240 0 0 {name=l61 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 440 1240 0 1 {name=l62 sig_type=std_logic lab=det_n}
@@ -178,3 +175,24 @@ C {sky130_stdcells/inv_2.sym} 400 1760 0 0 {name=xen1 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 360 1760 0 0 {name=l96 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 440 1760 0 1 {name=l97 sig_type=std_logic lab=EN}
 T {20 fF load} 340 1820 0 0 0.2 0.2 {}
+C {opin.sym} 40 620 0 0 {name=p15 lab=EQ}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2020 0 0 {name=R3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 1990 0 1 {name=l98 sig_type=std_logic lab=act}
+C {lab_pin.sym} 400 2050 0 1 {name=l99 sig_type=std_logic lab=eq_rc}
+C {lab_pin.sym} 380 2020 0 0 {name=l100 sig_type=std_logic lab=VSS}
+T {ends the equaliser about 0.55 of the way through the preset} 340 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2020 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
+C {lab_pin.sym} 820 1990 0 1 {name=l101 sig_type=std_logic lab=eq_rc}
+C {lab_pin.sym} 820 2050 0 1 {name=l102 sig_type=std_logic lab=VSS}
+T {same as C1, so the two windows track} 760 2080 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1240 2020 0 0 {name=xeq1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1200 2020 0 0 {name=l103 sig_type=std_logic lab=eq_rc}
+C {lab_pin.sym} 1280 2020 0 1 {name=l104 sig_type=std_logic lab=eq_rc_n}
+C {sky130_stdcells/inv_1.sym} 1660 2020 0 0 {name=xeq2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1620 2020 0 0 {name=l105 sig_type=std_logic lab=eq_rc_n}
+C {lab_pin.sym} 1700 2020 0 1 {name=l106 sig_type=std_logic lab=act_e}
+C {sky130_stdcells/nand2_1.sym} 2080 2020 0 0 {name=xeq VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2020 2000 0 0 {name=l107 sig_type=std_logic lab=act}
+C {lab_pin.sym} 2020 2040 0 0 {name=l108 sig_type=std_logic lab=act_e}
+C {lab_pin.sym} 2140 2020 0 1 {name=l109 sig_type=std_logic lab=EQ}
+T {high while idle and early in the preset} 2020 2080 0 0 0.2 0.2 {}

@@ -36,7 +36,7 @@ vdet det 0 pwl(
 + 1020.66n 0
 + )
 
-xdut vdd 0 pht rst_n det p pb e1 e1b e2 e2b s sb en cbsc_seq
+xdut vdd 0 pht rst_n det p pb e1 e1b e2 e2b s sb en eq cbsc_seq
 
 * sequencer loads
 ce1 e1 0 30f
@@ -48,8 +48,10 @@ cpb pb 0 20f
 cs s 0 25f
 csb sb 0 25f
 cen en 0 20f
+ceq eq 0 15f
 
-.save v(pht) v(rst_n) v(det) v(p) v(pb) v(e1) v(e1b) v(e2) v(e2b) v(s) v(sb) v(en) v(vdd) i(vsupply)
+.save v(pht) v(rst_n) v(det) v(p) v(pb) v(e1) v(e1b) v(e2) v(e2b) v(s) v(sb) v(en) v(eq) v(vdd) i(vsupply)
++ v(xdut.cross) v(xdut.arm)
 .tran 0.1n 1116.5625n
 
 .control
@@ -63,6 +65,14 @@ let vh = 0.9*v(vdd)[0]
 meas tran pwidth trig v(p) val=$&vm rise=1 targ v(p) val=$&vm fall=1
 meas tran en_p_skew trig v(p) val=$&vm rise=1 targ v(en) val=$&vm rise=1
 meas tran p_e1 trig v(p) val=$&vm fall=1 targ v(e1) val=$&vm rise=1
+
+* equaliser window and its release ahead of the preset's end
+meas tran eq_end trig v(p) val=$&vm rise=1 targ v(eq) val=$&vm fall=1
+meas tran eq_back trig v(pht) val=$&vm fall=1 targ v(eq) val=$&vm rise=1
+let eq_margin = pwidth - eq_end
+
+* blanking from the first crossing to the arming of the second
+meas tran arm_delay trig v(xdut.cross) val=$&vm rise=1 targ v(xdut.arm) val=$&vm rise=1
 
 * coarse to fine handover, normal phase
 meas tran det_e1 trig v(det) val=$&vm rise=1 targ v(e1) val=$&vm fall=1
@@ -98,7 +108,7 @@ meas tran tf_en trig v(en) val=$&vh fall=1 targ v(en) val=$&vl fall=1
 * sampled states
 * normal
 let ok_normal = 1
-meas tran m_normal_0 min v(e1) from=16.0000n to=33.5000n
+meas tran m_normal_0 min v(e1) from=19.0000n to=33.5000n
 if m_normal_0 < vh
 let ok_normal = 0
 end
@@ -134,13 +144,13 @@ meas tran m_normal_8 min v(en) from=11.5000n to=43.8000n
 if m_normal_8 < vh
 let ok_normal = 0
 end
-meas tran m_normal_9 max v(p) from=15.0000n to=120.0000n
+meas tran m_normal_9 max v(p) from=19.0000n to=120.0000n
 if m_normal_9 > vl
 let ok_normal = 0
 end
 * chatter
 let ok_chatter = 1
-meas tran m_chatter_0 min v(e1) from=211.3125n to=228.8125n
+meas tran m_chatter_0 min v(e1) from=214.3125n to=228.8125n
 if m_chatter_0 < vh
 let ok_chatter = 0
 end
@@ -170,7 +180,7 @@ let ok_chatter = 0
 end
 * never trips
 let ok_never_trips = 1
-meas tran m_never_trips_0 min v(e1) from=406.6250n to=495.1250n
+meas tran m_never_trips_0 min v(e1) from=409.6250n to=495.1250n
 if m_never_trips_0 < vh
 let ok_never_trips = 0
 end
@@ -204,21 +214,21 @@ meas tran m_overload_1 max v(e2) from=595.9375n to=705.9375n
 if m_overload_1 > vl
 let ok_overload = 0
 end
-meas tran m_overload_2 min v(s) from=601.4375n to=690.4375n
+meas tran m_overload_2 min v(s) from=604.4375n to=690.4375n
 if m_overload_2 < vh
 let ok_overload = 0
 end
-meas tran m_overload_3 max v(en) from=601.4375n to=705.9375n
+meas tran m_overload_3 max v(en) from=604.4375n to=705.9375n
 if m_overload_3 > vl
 let ok_overload = 0
 end
-meas tran m_overload_4 max v(s) from=692.4375n to=705.9375n
+meas tran m_overload_4 max v(s) from=693.4375n to=705.9375n
 if m_overload_4 > vl
 let ok_overload = 0
 end
 * edge in preset
 let ok_edge_in_preset = 1
-meas tran m_edge_in_preset_0 min v(e1) from=797.2500n to=814.7500n
+meas tran m_edge_in_preset_0 min v(e1) from=800.2500n to=814.7500n
 if m_edge_in_preset_0 < vh
 let ok_edge_in_preset = 0
 end
@@ -271,7 +281,7 @@ end
 
 * report
 echo
-print pwidth en_p_skew p_e1 det_e1 det_e2 overlap overlap10 det_e2off det_s det_en
+print pwidth eq_end eq_margin eq_back arm_delay en_p_skew p_e1 det_e1 det_e2 overlap overlap10 det_e2off det_s det_en
 print tr_p tf_p tr_pb tf_pb tr_e1 tf_e1 tr_e1b tf_e1b tr_e2 tf_e2 tr_e2b tf_e2b tr_s tf_s tr_sb tf_sb tr_en tf_en
 print ok_normal ok_chatter ok_never_trips ok_overload ok_edge_in_preset ok_reset
 .endc
