@@ -1,6 +1,7 @@
 rhizodelta switch on-resistance over each switch's voltage range
 .include $ROOT/build/xschem/int1_sc.spice
 .include $ROOT/build/xschem/int2_sc.spice
+.include $ROOT/build/xschem/cbsc_det_chop.spice
 
 * each switch is measured inside its own copy of the cell: a 10 mV source across the closed
 * switch carries 10 mV / R, and every other path between its ends is a capacitor or an open switch
@@ -44,6 +45,19 @@ vj7 bota7 in7 0
 vd7 bota7 botan7 {step}
 xg VDD 0 0 0 VREFP VREFN VCMI1 0 0 VDD 0 0 0 VDD VDD vg7 vgn7 out7 outn7 bota7 botan7 botb7 botbn7 int2_sc
 
+* first-stage detector: straight and crossed input switches and the vcmi (equaliser) switches, each from its
+* conductance at zero vds, with both inputs and vcmi at the swept virtual-ground level, 0.45 to 0.65 V
+bvg8 vg8 0 v={0.45+0.2*v(x)}
+ib8 0 ib8 10u
+ib9 0 ib9 10u
+ib10 0 ib10 10u
+xstraight VDD 0 vg8 vg8 vg8 0 0 VDD out8 ib8 cbsc_det_chop
+xcrossed VDD 0 vg8 vg8 vg8 0 VDD 0 out9 ib9 cbsc_det_chop
+xequal VDD 0 vg8 vg8 vg8 VDD 0 VDD out10 ib10 cbsc_det_chop
+.save all @m.xstraight.xmsa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xstraight.xmsb.msky130_fd_pr__nfet_01v8_lvt[gds]
++ @m.xcrossed.xmxa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xcrossed.xmxb.msky130_fd_pr__nfet_01v8_lvt[gds]
++ @m.xequal.xmca.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xequal.xmcb.msky130_fd_pr__nfet_01v8_lvt[gds]
+
 .control
 set num_threads=1
 dc vsweep 0 1 0.02
@@ -55,6 +69,12 @@ let r4 = 0.01/abs(i(vd4))/1000
 let r5 = 0.01/abs(i(vd5))/1000
 let r6 = 0.005/abs(i(vd6))/1000
 let r7 = 0.01/abs(i(vd7))/1000
+let r8 = 1/@m.xstraight.xmsa.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let r9 = 1/@m.xstraight.xmsb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let r10 = 1/@m.xcrossed.xmxa.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let r11 = 1/@m.xcrossed.xmxb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let r12 = 1/@m.xequal.xmca.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
+let r13 = 1/@m.xequal.xmcb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 let r_input = vecmax(r1)
 let r_top1 = vecmax(r2)
 let r_dac_low = vecmax(r3)
@@ -62,6 +82,20 @@ let r_dac_high = vecmax(r4)
 let r_sample2 = vecmax(r5)
 let r_top2 = vecmax(r6)
 let r_join2 = vecmax(r7)
+let r_chop = vecmax(r8)
+if vecmax(r9) > r_chop
+  let r_chop = vecmax(r9)
+end
+if vecmax(r10) > r_chop
+  let r_chop = vecmax(r10)
+end
+if vecmax(r11) > r_chop
+  let r_chop = vecmax(r11)
+end
+let r_equal = vecmax(r12)
+if vecmax(r13) > r_equal
+  let r_equal = vecmax(r13)
+end
 let r_all = vecmax(r1)
 if vecmax(r2) > r_all
   let r_all = vecmax(r2)
@@ -81,6 +115,12 @@ end
 if vecmax(r7) > r_all
   let r_all = vecmax(r7)
 end
+if r_chop > r_all
+  let r_all = r_chop
+end
+if r_equal > r_all
+  let r_all = r_equal
+end
 echo "r_input_kohm = $&r_input"
 echo "r_top1_kohm = $&r_top1"
 echo "r_dac_low_kohm = $&r_dac_low"
@@ -88,6 +128,8 @@ echo "r_dac_high_kohm = $&r_dac_high"
 echo "r_sample2_kohm = $&r_sample2"
 echo "r_top2_kohm = $&r_top2"
 echo "r_join2_kohm = $&r_join2"
+echo "r_chop_kohm = $&r_chop"
+echo "r_equal_kohm = $&r_equal"
 echo "r_max_kohm = $&r_all"
 .endc
 .end

@@ -2,7 +2,7 @@ rhizodelta first-integrator transfer time for steps to +0.6 V and -0.6 V
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 
-.param period=195.3125n reset_cycles=8 cycles=5
+.param period=195.3125n reset_cycles=8 cycles=6
 .param tstop={(reset_cycles+cycles)*period+2n}
 
 * supply through 1 ohm, references through 10 ohm with 1 nF
@@ -15,11 +15,12 @@ vrefn refn 0 {vcm-vref/2}
 rrefn refn VREFN 10
 crefn VREFN 0 1n
 
-* input and bit per cycle: y1 ends near +0.4, +0.6, +0.2, -0.2 and -0.6 V (inputs through 100 ohm, 10 pF)
-vinp inp_src 0 pwl(0.0000n {vcm+(-0.8)/2} 1562.5000n {vcm+(-0.8)/2} 1563.0000n {vcm+(-0.8)/2} 1757.8125n {vcm+(-0.8)/2} 1758.3125n {vcm+(0.0)/2} 1953.1250n {vcm+(0.0)/2} 1953.6250n {vcm+(0.8)/2} 2148.4375n {vcm+(0.8)/2} 2148.9375n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2})
+* input and bit per cycle: y1 ends near +0.1, +0.3, 0, -0.35 and -0.7 V, then holds -0.7 V (u equal to the dac)
+* so that the target 0.1 V from the preset level is met in both chop states (inputs through 100 ohm, 10 pF)
+vinp inp_src 0 pwl(0.0000n {vcm+(-0.8)/2} 1562.5000n {vcm+(-0.8)/2} 1563.0000n {vcm+(-0.8)/2} 1757.8125n {vcm+(-0.8)/2} 1758.3125n {vcm+(0.0)/2} 1953.1250n {vcm+(0.0)/2} 1953.6250n {vcm+(0.8)/2} 2148.4375n {vcm+(0.8)/2} 2148.9375n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(-0.8)/2})
 rinp inp_src INP 100
 cinp INP 0 10p
-vinn inn_src 0 pwl(0.0000n {vcm-(-0.8)/2} 1562.5000n {vcm-(-0.8)/2} 1563.0000n {vcm-(-0.8)/2} 1757.8125n {vcm-(-0.8)/2} 1758.3125n {vcm-(0.0)/2} 1953.1250n {vcm-(0.0)/2} 1953.6250n {vcm-(0.8)/2} 2148.4375n {vcm-(0.8)/2} 2148.9375n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2})
+vinn inn_src 0 pwl(0.0000n {vcm-(-0.8)/2} 1562.5000n {vcm-(-0.8)/2} 1563.0000n {vcm-(-0.8)/2} 1757.8125n {vcm-(-0.8)/2} 1758.3125n {vcm-(0.0)/2} 1953.1250n {vcm-(0.0)/2} 1953.6250n {vcm-(0.8)/2} 2148.4375n {vcm-(0.8)/2} 2148.9375n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(-0.8)/2})
 rinn inn_src INN 100
 cinn INN 0 10p
 
@@ -43,7 +44,7 @@ xint2 VDD 0 Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1B PH1D PH2 PH2D V VB RST_N
 cquant1 Y2P 0 10f
 cquant2 Y2N 0 10f
 
-.save v(PH2) v(xint1.P) v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
+.save v(PH2) v(xint1.P) v(xint1.EQ) v(xint1.CHOP) v(xint1.E1) v(xint1.E2) v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
 .options klu
 .tran 0.2n {tstop}
@@ -57,9 +58,9 @@ let period = 195.3125e-9
 let first = 8
 let vdd_now = v(supply)[0]
 let half = vdd_now / 2
-echo "cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1,done" > samples.csv
+echo "cycle,t_ns,p_ns,e1_ns,e2_ns,delay1_ns,delay2_ns,y1,done,chop" > samples.csv
 let k = 0
-while k < 5
+while k < 6
   let start = (first + k) * period
   let t0 = start + period / 2
   let t1 = start + period
@@ -71,6 +72,7 @@ while k < 5
   let tx1 = -1
   let tx2 = -1
   let y1k = -1000
+  let chopk = -1
   meas tran tph when v(ph2)=$&half rise=1 from=$&t0 to=$&t1
   meas tran tp when v(xint1.p)=$&half fall=1 from=$&t0 to=$&t1
   meas tran te1r when v(xint1.e1)=$&half rise=1 from=$&t0 to=$&t1
@@ -80,6 +82,7 @@ while k < 5
   meas tran tx2 when vgd=0 fall=1 from=$&tx1 to=$&t1
   let tend = t1 - 2e-9
   meas tran y1k find y1d at=$&tend
+  meas tran chopk find v(xint1.chop) at=$&t0
   let tt = (te2f - tph) * 1e9
   let pw = (tp - tph) * 1e9
   let e1w = (te1f - te1r) * 1e9
@@ -101,7 +104,8 @@ while k < 5
   if tx2 < 0
     let d2 = -1
   end
-  echo "$&k,$&tt,$&pw,$&e1w,$&e2w,$&d1,$&d2,$&y1k,$&done" >> samples.csv
+  let chopbit = chopk gt half
+  echo "$&k,$&tt,$&pw,$&e1w,$&e2w,$&d1,$&d2,$&y1k,$&done,$&chopbit" >> samples.csv
   let k = k + 1
 end
 .endc

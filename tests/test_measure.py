@@ -296,54 +296,257 @@ def test_undershoot_variation_bad_ratio_fails():
         measure.undershoot_variation([0.0, 0.001], 0.0)
 
 
-# in-band noise: white detector noise shrinks with the osr, flicker does not
+# threshold-error referral and in-band noise
 
-def test_noise_white_detector_divides_by_osr():
-    total, flicker = measure.inband_noise(ktc_v2=1e-20, det_decision_v2=(100e-6) ** 2, det_band_v2=1e-30,
-                                          det_white_density=1e-15, osr=64, cs=1, cf=4, cp=0)
-    assert flicker == 0
-    assert total == pytest.approx(100e-6 * 5 / 8, rel=1e-3)
+def test_threshold_referral_is_one_in_band_and_a_plus_b_at_half_the_clock():
+    # cs 1, cf 4, cp 0.3: a = 5.3, b = 4.3
+    assert measure.threshold_referral(1, 4, 0.3, 0.0, 5.12e6) == pytest.approx(1.0)
+    assert measure.threshold_referral(1, 4, 0.3, 40e3, 5.12e6) == pytest.approx(1.0, abs=0.25)
+    assert measure.threshold_referral(1, 4, 0.3, 2.56e6, 5.12e6) == pytest.approx(9.6)
 
 
-def test_noise_flicker_counts_in_full():
+def test_constant_error_refers_one_to_one():
+    # a constant threshold error leaves (a - b) e per transfer at every capacitor ratio
+    for cs, cf, cp in ((1, 4, 0), (1, 4, 0.5), (0.5, 1, 0.1)):
+        assert measure.threshold_referral(cs, cf, cp, 0.0, 5.12e6) == pytest.approx(1.0)
+
+
+def test_chopped_referral_adds_twice_the_gate_capacitance():
+    assert measure.chopped_referral(1e-12, 0.0) == pytest.approx(1.0)
+    assert measure.chopped_referral(1e-12, 150e-15) == pytest.approx(1.3)
+    assert measure.chopped_referral(1e-12, 35e-15) == pytest.approx(1.07)
+    with pytest.raises(MeasureError):
+        measure.chopped_referral(0.0, 35e-15)
+
+
+def test_white_noise_per_decision_lands_in_band_divided_by_the_osr():
+    total, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=(200e-6) ** 2, osr=64, cs=1e-12,
+                                        det_band_v2=1e-40, det_white_density=1e-15)
+    assert parts["flicker"] == 0
+    assert total == pytest.approx(200e-6 / 8, rel=1e-3)
+
+
+def test_chopped_white_noise_refers_by_the_gate_term():
+    total, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=(200e-6) ** 2, osr=64, cs=1e-12,
+                                        cg=150e-15, chopped=True, det_white_density=8e-9,
+                                        fold_densities=[8e-9] * 20)
+    assert parts["flicker"] == 0
+    assert total == pytest.approx(1.3 * 200e-6 / 8, rel=1e-3)
+
+
+def test_unchopped_flicker_counts_in_full():
     # 60 uVrms of flicker in band, 100 uVrms white per decision, 20 uVrms of kT/C in band
     density = 1e-9
     band = density ** 2 * (40e3 - 78)
     ktc = (20e-6) ** 2 * 64 / 4
-    total, flicker = measure.inband_noise(ktc_v2=ktc, det_decision_v2=(100e-6) ** 2,
-                                          det_band_v2=(60e-6) ** 2 + band, det_white_density=density,
-                                          osr=64, cs=1, cf=4, cp=0, )
-    assert flicker == pytest.approx((60e-6) ** 2, rel=1e-6)
-    # gain 5 on the detector: sqrt(20^2 + 25 (60^2 + 100^2 / 64)) uV
-    assert total == pytest.approx(math.sqrt(400 + 25 * (3600 + 10000 / 64)) * 1e-6, rel=1e-6)
-    assert total > 60e-6
+    total, parts = measure.inband_noise(ktc_v2=ktc, det_decision_v2=(100e-6) ** 2, osr=64, cs=1e-12,
+                                        det_band_v2=(60e-6) ** 2 + band, det_white_density=density)
+    assert parts["flicker"] == pytest.approx((60e-6) ** 2, rel=1e-6)
+    assert total == pytest.approx(math.sqrt(400 + 3600 + 10000 / 64) * 1e-6, rel=1e-6)
+
+
+def test_chopper_folds_the_flicker_at_odd_multiples_of_half_the_clock():
+    # 10 nV/rtHz over an 8 nV/rtHz floor at fs/2 only: 2 x 39922 Hz x (100 - 64) e-18 V^2
+    densities = [10e-9] + [8e-9] * 19
+    residue = measure.chopper_residue(densities, 8e-9)
+    assert residue == pytest.approx(2 * (40e3 - 78) * 36e-18, rel=1e-9)
+    _, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=1e-12, osr=64, cs=1e-12, chopped=True,
+                                    det_white_density=8e-9, fold_densities=densities)
+    assert parts["flicker"] == pytest.approx(residue)
+    # densities below the floor fold nothing
+    assert measure.chopper_residue([7e-9] * 20, 8e-9) == 0
 
 
 def test_noise_ktc_counts_both_sides_and_both_phases():
     ktc = 5.5e-21 / 1e-12
-    total, _ = measure.inband_noise(ktc_v2=ktc, det_decision_v2=1e-30, det_band_v2=1e-30,
-                                    det_white_density=1e-20, osr=64, cs=1, cf=4, cp=0)
+    total, _ = measure.inband_noise(ktc_v2=ktc, det_decision_v2=1e-30, osr=64, cs=1e-12, det_band_v2=1e-40,
+                                    det_white_density=1e-30)
     assert total == pytest.approx(math.sqrt(4 * ktc / 64), rel=1e-3)
     assert total == pytest.approx(18.5e-6, rel=0.01)
 
 
-def test_noise_parasitic_raises_the_detector_share():
-    args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, det_band_v2=1e-30, det_white_density=1e-20, osr=64, cs=1, cf=4)
-    low, _ = measure.inband_noise(cp=0, **args)
-    high, _ = measure.inband_noise(cp=1, **args)
-    assert high / low == pytest.approx(6 / 5, rel=1e-3)
-
-
 @pytest.mark.parametrize("name", ["ktc_v2", "det_decision_v2", "osr", "cs"])
 def test_noise_rejects_a_missing_figure(name):
-    args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, det_band_v2=1e-12, det_white_density=1e-9, osr=64, cs=1,
-                cf=4, cp=0)
+    args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, osr=64, cs=1e-12, cg=1e-13, chopped=True,
+                det_white_density=8e-9, fold_densities=[8e-9] * 20)
     args[name] = float("nan")
     with pytest.raises(MeasureError):
         measure.inband_noise(**args)
     args[name] = 0.0
     with pytest.raises(MeasureError):
         measure.inband_noise(**args)
+
+
+def test_chopped_noise_needs_its_fold_densities():
+    with pytest.raises(MeasureError):
+        measure.inband_noise(ktc_v2=1e-20, det_decision_v2=1e-10, osr=64, cs=1e-12, cg=1e-13, chopped=True,
+                             det_white_density=8e-9, fold_densities=[])
+    with pytest.raises(MeasureError):
+        measure.chopper_residue([8e-9, float("nan")], 8e-9)
+    with pytest.raises(MeasureError):
+        measure.inband_noise(ktc_v2=1e-20, det_decision_v2=1e-10, osr=64, cs=1e-12, cg=1e-13, chopped=True,
+                             fold_densities=[8e-9] * 20)
+
+
+def noise_files(folder, densities=None, drop=None, raw=True):
+    densities = densities or [8.5e-9] + [8.4e-9] * 19
+    values = {"ktc_v2": 5e-9, "gain1": 5.5, "det_white_density": 8.4e-9, "det_decision_v2": (200e-6) ** 2,
+              "cin_det": 150e-15, "det_density_count": 20}
+    values.update({f"det_density_{2 * k + 1}": d for k, d in enumerate(densities)})
+    if drop:
+        del values[drop]
+    write(folder, "values.txt", "".join(f"{k} = {v}\n" for k, v in values.items()))
+    if raw:
+        write(folder, "detector_noise.raw", RAW)
+
+
+# a one-point ascii rawfile as ngspice writes the integrated noise with its device contributions
+RAW = """Title: noise
+Date: today
+Plotname: Integrated Noise
+Flags: real
+No. Variables: 8
+No. Points: 1
+Variables:
+\t0\tv(onoise_total)\tvoltage
+\t1\tv(onoise_total.m.xdet.xm1.msky130_fd_pr__pfet_01v8_lvt)\tvoltage
+\t2\tv(onoise_total.m.xdet.xm1.msky130_fd_pr__pfet_01v8_lvt.id)\tvoltage
+\t3\tv(onoise_total.m.xdet.xm2.msky130_fd_pr__pfet_01v8_lvt)\tvoltage
+\t4\tv(onoise_total_r.xdet.xra.rbody)\tvoltage
+\t5\tv(onoise_total_r.xdet.xra.rbody_thermal)\tvoltage
+\t6\tv(onoise_total_rfb)\tvoltage
+\t7\tv(onoise_total_rfb_thermal)\tvoltage
+Values:
+ 0\t5.0e-04
+\t3.0e-04
+\t3.0e-04
+\t3.0e-04
+\t2.645751311e-04
+\t2.645751311e-04
+\t0.0
+\t0.0
+"""
+
+
+def test_noise_shares_of_known_devices(tmp_path):
+    write(tmp_path, "detector_noise.raw", RAW)
+    shares = measure.noise_shares(measure.read_raw_point(os.path.join(tmp_path, "detector_noise.raw")))
+    assert shares == pytest.approx({"xdet.xm1": 0.36, "xdet.xm2": 0.36, "xdet.xra": 0.28, "rfb": 0.0})
+
+
+def test_noise_shares_reject_a_garbled_rawfile(tmp_path):
+    write(tmp_path, "detector_noise.raw", RAW.replace("\t3.0e-04\n\t3.0e-04\n\t3.0e-04", "\tx\n\t3.0e-04"))
+    with pytest.raises(MeasureError):
+        measure.read_raw_point(os.path.join(tmp_path, "detector_noise.raw"))
+    with pytest.raises(MeasureError):
+        measure.read_raw_point(os.path.join(tmp_path, "missing.raw"))
+
+
+def test_run_noise_known_answer(tmp_path):
+    noise_files(tmp_path)
+    figures = measure.run_noise(str(tmp_path))
+    # kT/C 4 x 5e-9 / 64, white (1.3 x 200 uV)^2 / 64, residue 2 x 39922 x (8.5^2 - 8.4^2) e-18
+    expected = 4 * 5e-9 / 64 + (1.3 * 200e-6) ** 2 / 64 + 2 * (40e3 - 78) * (8.5e-9 ** 2 - 8.4e-9 ** 2)
+    assert figures["vn_inband_uv"] == pytest.approx(math.sqrt(expected) * 1e6, rel=1e-6)
+    assert figures["det_decision_uv"] == pytest.approx(200.0)
+    assert figures["chop_referral"] == pytest.approx(1.3)
+    assert figures["pair_share_pct"] == pytest.approx(72.0)
+    assert os.path.isfile(os.path.join(tmp_path, "shares.csv"))
+
+
+@pytest.mark.parametrize("drop", ["cin_det", "det_density_39", "ktc_v2"])
+def test_run_noise_missing_value_fails(tmp_path, drop):
+    noise_files(tmp_path, drop=drop)
+    with pytest.raises(MeasureError):
+        measure.run_noise(str(tmp_path))
+
+
+def test_run_noise_missing_rawfile_fails(tmp_path):
+    noise_files(tmp_path, raw=False)
+    with pytest.raises(MeasureError):
+        measure.run_noise(str(tmp_path))
+
+
+# offset referral, chop state held and chopped
+
+def test_offset_steps_known_answer_in_either_order():
+    # 5 mV source: a held offset moves each step by 0.25 x 5 mV; chopped, the steps alternate by 2.4 x 5 mV
+    steps = [0.012, -0.012, 0.012, -0.012]
+    chop = [1, 0, 1, 0]
+    for order in (1, -1):
+        figures = measure.offset_steps(steps[::order], chop[::order], 5e-3, 0.25)
+        assert figures["mean_ratio"] == pytest.approx(0.0)
+        assert figures["half_diff_ratio"] == pytest.approx(2.4)
+    held = measure.offset_steps([1.25e-3, 1.25e-3], [0, 1], 5e-3, 0.25)
+    assert held["mean_ratio"] == pytest.approx(1.0)
+
+
+def test_offset_steps_catch_a_swapped_sign_and_unequal_states():
+    assert measure.offset_steps([-0.012, 0.012], [1, 0], 5e-3, 0.25)["half_diff_ratio"] == pytest.approx(-2.4)
+    with pytest.raises(MeasureError):
+        measure.offset_steps([0.012, -0.012, 0.012], [1, 0, 1], 5e-3, 0.25)
+    with pytest.raises(MeasureError):
+        measure.offset_steps([0.012], [1, 0], 5e-3, 0.25)
+
+
+def offset_rows(run, effect_held, effect_chopped, base=0.003):
+    """y1 per transfer: the detector's own error adds base per step, the source adds +/- its effect."""
+    sign = 1 if run == 0 else -1
+    rows, y1 = [], 0.0
+    for cycle in range(5):
+        y1 += base + sign * effect_held
+        rows.append((run, cycle, 0, 0, y1))
+    for cycle in range(5, 11):
+        chop = 1 if cycle % 2 == 0 else 0
+        step = effect_chopped if chop else -effect_chopped
+        y1 += base + sign * step
+        rows.append((run, cycle, 1, 0 if cycle == 5 else chop, y1))
+    return rows
+
+
+def write_offset(folder, rows, source="5e-3"):
+    write(folder, "samples.csv", "run,cycle,phase,chop,y1\n" + "".join(",".join(str(x) for x in r) + "\n" for r in rows))
+    write(folder, "values.txt", f"source = {source}\n")
+
+
+def test_run_offset_known_answer(tmp_path):
+    # held: 0.25 x 5 mV per step; chopped: +/-2.4 x 5 mV alternating with the chop state
+    write_offset(tmp_path, offset_rows(0, 1.25e-3, 12e-3) + offset_rows(1, 1.25e-3, 12e-3))
+    figures = measure.run_offset(str(tmp_path))
+    assert figures["held_ratio"] == pytest.approx(1.0)
+    assert figures["residue_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["half_diff_ratio"] == pytest.approx(2.4)
+
+
+def test_run_offset_sees_the_wrong_referral(tmp_path):
+    # an error referred by (cs + cf + cp) / cs would move the held steps 5.3 times as far
+    write_offset(tmp_path, offset_rows(0, 5.3 * 1.25e-3, 12e-3) + offset_rows(1, 5.3 * 1.25e-3, 12e-3))
+    assert measure.run_offset(str(tmp_path))["held_ratio"] == pytest.approx(5.3)
+
+
+def test_run_offset_scales_with_the_source(tmp_path):
+    # the same steps against a source twice as large are half the ratio
+    write_offset(tmp_path, offset_rows(0, 1.25e-3, 12e-3) + offset_rows(1, 1.25e-3, 12e-3), source="10e-3")
+    figures = measure.run_offset(str(tmp_path))
+    assert figures["held_ratio"] == pytest.approx(0.5)
+    assert figures["half_diff_ratio"] == pytest.approx(1.2)
+
+
+def test_run_offset_missing_source_fails(tmp_path):
+    write_offset(tmp_path, offset_rows(0, 1.25e-3, 12e-3) + offset_rows(1, 1.25e-3, 12e-3), source="x")
+    with pytest.raises(MeasureError):
+        measure.run_offset(str(tmp_path))
+
+
+def test_run_offset_missing_run_or_garbled_row_fails(tmp_path):
+    write_offset(tmp_path, offset_rows(0, 1.25e-3, 12e-3))
+    with pytest.raises(MeasureError):
+        measure.run_offset(str(tmp_path))
+    rows = offset_rows(0, 1.25e-3, 12e-3) + offset_rows(1, 1.25e-3, 12e-3)
+    rows[3] = (0, 3, 0, 0, "x")
+    write_offset(tmp_path, rows)
+    with pytest.raises(MeasureError):
+        measure.run_offset(str(tmp_path))
 
 
 # transfer and undershoot entry points

@@ -247,29 +247,154 @@ def undershoot_variation(virtual_ground, feedback_ratio):
 
 # in-band input-referred noise of the first stage
 
-def inband_noise(ktc_v2, det_decision_v2, det_band_v2, det_white_density, osr, cs, cf, cp,
-                 band=(78.0, 40e3)):
-    """Differential in-band noise at the input (Vrms).
-
-    ktc_v2 is the noise sampled on one side's Cs (V^2); sampling and transfer each leave it once
-    on each side. The detector's noise at its input is split: the white part per decision
-    (det_decision_v2) is sampled and spread over the Nyquist band, so 1/osr of it lands in band,
-    while its flicker part (what det_band_v2 holds beyond the white density over the band) lies in
-    band already and counts in full. A virtual-ground error refers to the input by (cs+cf+cp)/cs."""
-    for name, value in (("ktc_v2", ktc_v2), ("det_decision_v2", det_decision_v2),
-                        ("det_band_v2", det_band_v2), ("det_white_density", det_white_density),
-                        ("osr", osr), ("cs", cs), ("cf", cf)):
+def threshold_referral(cs, cf, cp, frequency, clock):
+    """Magnitude of (a - b z^-1) at a frequency: how a detector threshold error e[n] reaches the input, with
+    a = (cs+cf+cp)/cs and b = (cf+cp)/cs, because the charge it leaves on cf is taken back at the next transfer."""
+    for name, value in (("cs", cs), ("cf", cf), ("clock", clock)):
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"{name} must be positive, not {value}")
     if not (math.isfinite(cp) and cp >= 0):
         raise MeasureError(f"cp must not be negative, not {cp}")
+    a = (cs + cf + cp) / cs
+    b = (cf + cp) / cs
+    angle = 2 * math.pi * frequency / clock
+    return math.hypot(a - b * math.cos(angle), b * math.sin(angle))
+
+
+def chopped_referral(cs, cg):
+    """In-band gain of an error that the chopper does not modulate once the detector's inputs are swapped each
+    cycle: the gate charge cg moves between the virtual grounds at each toggle, so 1 + 2 cg / cs."""
+    if not (math.isfinite(cs) and cs > 0):
+        raise MeasureError(f"cs must be positive, not {cs}")
+    if not (math.isfinite(cg) and cg >= 0):
+        raise MeasureError(f"cg must not be negative, not {cg}")
+    return 1 + 2 * cg / cs
+
+
+def chopper_residue(densities, white_density, band=(78.0, 40e3)):
+    """In-band power (V^2) that a chopper at fs/2 folds down: the density above the white floor at each odd
+    multiple of fs/2 (V/rtHz, one-sided) lands in band from both sidebands. The white part is counted per
+    decision instead."""
+    if not densities:
+        raise MeasureError("no densities at the odd multiples of fs/2")
+    for value in list(densities) + [white_density]:
+        if not isinstance(value, (int, float)) or not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"density must be positive, not {value}")
     low, high = band
-    white_in_band = det_white_density ** 2 * (high - low)
-    flicker = max(det_band_v2 - white_in_band, 0.0)
+    return 2 * (high - low) * sum(max(d * d - white_density ** 2, 0.0) for d in densities)
+
+
+def inband_noise(ktc_v2, det_decision_v2, osr, cs, cg=0.0, chopped=False, det_band_v2=None,
+                 det_white_density=None, fold_densities=(), band=(78.0, 40e3)):
+    """Differential in-band noise at the input (Vrms) and its parts (V^2).
+
+    ktc_v2 is the noise sampled on one side's cs; sampling and transfer each leave it once on each side. The
+    detector's white noise per decision (det_decision_v2, at its input) is spread over the Nyquist band, so
+    1/osr of it lands in band. A threshold error refers to the input one to one in band. Without a chopper the
+    detector's flicker noise (what det_band_v2 holds above the white density over the band) counts in full. With
+    one, its white part refers by 1 + 2 cg / cs, and its flicker moves to fs/2, leaving only what the chopper
+    folds down from the odd multiples of fs/2 (fold_densities)."""
+    for name, value in (("ktc_v2", ktc_v2), ("det_decision_v2", det_decision_v2), ("osr", osr), ("cs", cs)):
+        if not (math.isfinite(value) and value > 0):
+            raise MeasureError(f"{name} must be positive, not {value}")
     sampled = 2 * 2 * ktc_v2 / osr
-    detector = det_decision_v2 / osr + flicker
-    gain = (cs + cf + cp) / cs
-    return math.sqrt(sampled + gain ** 2 * detector), flicker
+    if chopped:
+        gain = chopped_referral(cs, cg)
+        white = gain ** 2 * det_decision_v2 / osr
+        flicker = chopper_residue(fold_densities, det_white_density, band)
+    else:
+        for name, value in (("det_band_v2", det_band_v2), ("det_white_density", det_white_density)):
+            if value is None or not (math.isfinite(value) and value > 0):
+                raise MeasureError(f"{name} must be positive, not {value}")
+        low, high = band
+        white = det_decision_v2 / osr
+        flicker = max(det_band_v2 - det_white_density ** 2 * (high - low), 0.0)
+    parts = {"sampled": sampled, "white": white, "flicker": flicker}
+    return math.sqrt(sampled + white + flicker), parts
+
+
+# noise contributions of each device, from an ascii rawfile of integrated noise
+
+NOISE_SOURCES = ("1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs",
+                 "thermal")
+
+
+def read_raw_point(path):
+    """name = value of every vector in a one-point ascii rawfile, as ngspice writes it with filetype=ascii."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+    except (StopIteration, ValueError, IndexError):
+        raise MeasureError(f"{path}: not an ascii rawfile") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError(f"{path}: garbled variable line {line!r}")
+        name = fields[1]
+        names.append(name[2:-1] if name.startswith("v(") and name.endswith(")") else name)
+    numbers = []
+    for line in lines[values_at:]:
+        fields = line.split()
+        if fields:
+            try:
+                numbers.append(float(fields[-1]))
+            except ValueError:
+                raise MeasureError(f"{path}: {line.strip()!r} is not a number") from None
+    if len(numbers) != count:
+        raise MeasureError(f"{path}: {len(numbers)} values for {count} variables")
+    return dict(zip(names, numbers))
+
+
+def noise_shares(values, total="onoise_total"):
+    """Each instance's share of the total noise power, from the per-device integrated noise in values; an
+    instance inside a kit cell counts towards the cell (xdet.xeqb for xdet.xeqb.x0), and an element of the
+    bench counts under its own name."""
+    if total not in values or not values[total] > 0:
+        raise MeasureError(f"no positive {total}")
+    power = {}
+    for name, value in values.items():
+        if not name.startswith(total) or name == total:
+            continue
+        tokens = name[len(total) + 1:].split(".")
+        if tokens[-1] in NOISE_SOURCES or tokens[-1].split("_")[-1] in NOISE_SOURCES:
+            continue
+        if len(tokens) == 1:
+            # an element of the bench itself, such as its source resistor
+            instance = tokens[0]
+        elif len(tokens) >= 3:
+            instance = ".".join(tokens[1:3])
+        else:
+            raise MeasureError(f"cannot place {name}")
+        power[instance] = power.get(instance, 0.0) + value ** 2
+    if not power:
+        raise MeasureError("no device contributions")
+    return {instance: p / values[total] ** 2 for instance, p in power.items()}
+
+
+# offset through the first stage, from its y1 steps with and without the chopper
+
+def offset_steps(steps, chop, source, cs_over_cf):
+    """Mean y1 step over both chop states against (cs/cf) times the source in series with a detector input,
+    and the half-difference between the chop states against the source. steps and chop are per transfer, the
+    first transfer after a change already dropped; both states must be present in equal numbers."""
+    if len(steps) != len(chop) or not steps:
+        raise MeasureError("steps and chop states of unequal length or empty")
+    if source == 0 or not math.isfinite(source):
+        raise MeasureError(f"source must be nonzero, not {source}")
+    high = [s for s, c in zip(steps, chop) if c]
+    low = [s for s, c in zip(steps, chop) if not c]
+    if not high or len(high) != len(low):
+        raise MeasureError(f"{len(high)} steps in one chop state and {len(low)} in the other")
+    mean_high = sum(high) / len(high)
+    mean_low = sum(low) / len(low)
+    mean = (mean_high + mean_low) / 2
+    return {"mean_ratio": mean / (cs_over_cf * source), "half_diff_ratio": (mean_high - mean_low) / 2 / source}
 
 
 # bench entry points
@@ -386,31 +511,86 @@ def run_undershoot(folder, swing=0.6, margin=0.05):
     }
 
 
-# first-stage capacitors and the virtual-ground load besides the detector's input (wiring and switch drains)
+# first-stage capacitors, clock and oversampling ratio
 CS1 = 1.0e-12
 CF1 = 4.0e-12
-VG_EXTRA = 35e-15
+CLOCK = 5.12e6
 OSR = 64
+
+# the noise deck writes the detector's input-referred density at these odd multiples of fs/2
+FOLD_ORDERS = range(1, 40, 2)
 
 
 def run_noise(folder):
-    values = read_values(os.path.join(folder, "values.txt"),
-                         ["ktc_v2", "det_band_v2", "det_white_density", "det_decision_v2", "cin_det"])
-    cp = values["cin_det"] + VG_EXTRA
-    total, flicker = inband_noise(values["ktc_v2"], values["det_decision_v2"], values["det_band_v2"],
-                                  values["det_white_density"], OSR, CS1, CF1, cp)
-    gain = (CS1 + CF1 + cp) / CS1
+    names = ["ktc_v2", "gain1", "det_white_density", "det_decision_v2", "cin_det", "det_density_count"]
+    names += [f"det_density_{k}" for k in FOLD_ORDERS]
+    values = read_values(os.path.join(folder, "values.txt"), names)
+    if int(values["det_density_count"]) != len(FOLD_ORDERS):
+        raise MeasureError(f"{values['det_density_count']:g} densities, expected {len(FOLD_ORDERS)}")
+    densities = [values[f"det_density_{k}"] for k in FOLD_ORDERS]
+    total, parts = inband_noise(values["ktc_v2"], values["det_decision_v2"], OSR, CS1, cg=values["cin_det"],
+                                chopped=True, det_white_density=values["det_white_density"],
+                                fold_densities=densities)
+    shares = noise_shares(read_raw_point(os.path.join(folder, "detector_noise.raw")))
+    with open(os.path.join(folder, "shares.csv"), "w") as handle:
+        handle.write("instance,share\n")
+        for instance, share in sorted(shares.items(), key=lambda item: -item[1]):
+            handle.write(f"{instance},{share:.4f}\n")
     return {
         "vn_inband_uv": total * 1e6,
-        "ktc_inband_uv": math.sqrt(4 * values["ktc_v2"] / OSR) * 1e6,
-        "det_flicker_inband_uv": gain * math.sqrt(flicker) * 1e6,
+        "ktc_inband_uv": math.sqrt(parts["sampled"]) * 1e6,
+        "det_white_inband_uv": math.sqrt(parts["white"]) * 1e6,
+        "chop_residue_uv": math.sqrt(parts["flicker"]) * 1e6,
         "det_decision_uv": math.sqrt(values["det_decision_v2"]) * 1e6,
-        "cp_ff": cp * 1e15,
+        "gain1": values["gain1"],
+        "cg_ff": values["cin_det"] * 1e15,
+        "chop_referral": chopped_referral(CS1, values["cin_det"]),
+        "pair_share_pct": (shares.get("xdet.xm1", 0.0) + shares.get("xdet.xm2", 0.0)) * 100,
+    }
+
+
+def phase_steps(rows):
+    """y1 steps between consecutive transfers of one phase, the first transfer dropped; each step carries the
+    chop state of its later transfer. rows are (cycle, chop, y1)."""
+    rows = sorted(rows)[1:]
+    cycles = [c for c, _, _ in rows]
+    if len(rows) < 2 or cycles != list(range(cycles[0], cycles[0] + len(cycles))):
+        raise MeasureError(f"transfers {cycles} are not two or more consecutive cycles")
+    return [(chop, y1 - y0) for (_, _, y0), (_, chop, y1) in zip(rows, rows[1:])]
+
+
+def run_offset(folder):
+    """The deck runs with +source (run 0) and -source (run 1) in series with the detector's first gate."""
+    samples = read_table(os.path.join(folder, "samples.csv"), ["run", "cycle", "phase", "chop", "y1"])
+    source = read_values(os.path.join(folder, "values.txt"), ["source"])["source"]
+    groups = {}
+    for run, cycle, phase, chop, y1 in zip(samples["run"], samples["cycle"], samples["phase"], samples["chop"],
+                                          samples["y1"]):
+        groups.setdefault((int(run), int(phase)), []).append((int(cycle), chop > 0.5, y1))
+    if sorted(groups) != [(0, 0), (0, 1), (1, 0), (1, 1)]:
+        raise MeasureError(f"runs and phases {sorted(groups)}, expected runs 0 and 1, each held (0) and chopped (1)")
+    effect = {}
+    for phase in (0, 1):
+        plus, minus = phase_steps(groups[(0, phase)]), phase_steps(groups[(1, phase)])
+        if [c for c, _ in plus] != [c for c, _ in minus]:
+            raise MeasureError(f"phase {phase}: the two runs differ in their chop states")
+        # half the difference between the runs removes the detector's own offset and undershoot
+        effect[phase] = [(c, (a - b) / 2) for (c, a), (_, b) in zip(plus, minus)]
+    if any(c for c, _ in effect[0]):
+        raise MeasureError("the chop state moved while it was held")
+    held = [e for _, e in effect[0]]
+    chopped = offset_steps([e for _, e in effect[1]], [c for c, _ in effect[1]], source, CS1 / CF1)
+    return {
+        "residue_ratio": abs(chopped["mean_ratio"]),
+        "mean_ratio": chopped["mean_ratio"],
+        "half_diff_ratio": chopped["half_diff_ratio"],
+        "held_ratio": sum(held) / len(held) / (CS1 / CF1 * source),
     }
 
 
 BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup, "transfer": run_transfer,
-           "undershoot": run_undershoot, "noise": run_noise}
+           "undershoot": run_undershoot, "noise": run_noise,
+           "offset": run_offset}
 
 
 def main(argv):
