@@ -80,7 +80,7 @@ The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns st
 
 ## Transfer time near the preset level
 
-At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near -0.6 to -0.8 V) is crossed while the detector is still recovering from the preset's overdrive, so the coarse ramp overshoots and the fine ramp does not finish inside the phase (transfer bench, ss_cold). This is the first recorded attempt at the transfer row. A detector with faster overdrive recovery, or a longer preset before the coarse ramp starts, are the next steps.
+At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near -0.6 to -0.8 V) is crossed while the detector is still recovering from the preset's overdrive, so the coarse ramp overshoots and the fine ramp does not finish inside the phase (transfer bench, ss_cold). This is the first recorded attempt at the transfer row. A detector with faster overdrive recovery, or a longer preset before the coarse ramp starts, are the next steps. The second attempt equalises the chopped detector through the early part of a longer preset, so that it never sees the preset's overdrive. Every target of the transfer bench now finishes at ss_cold, 0.1 V from the preset level included, in 70.75 ns at worst (schematic, `signoff sim signoff/rhizodelta.toml transfer --corner ss_cold`).
 
 ## Undershoot variation
 
@@ -93,3 +93,31 @@ The first whole sign-off run on the schematics found three more misses. At ff_ho
 ## E1 widths from trigger measures
 
 The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and at most 80 ns (the transfer-time limit), and had ended before y1 is read.
+
+## Diode loads in the chopped detector's first stage
+
+A first stage with NMOS diode loads cannot reach a gain of 4 at the 0.55 V virtual-ground level. The gain is about Vov/(2 n Ut) of the loads, so they need 0.35 V or more of overdrive and sit near 0.9 V, while the PMOS pair's source is below 1 V at ff_hot and near 1.4 V at ss_cold, which also starves the tail. The loads are now res_high_po resistors of about 10 kohm, whose drop is the gain times n Ut, and the pair is lvt with L=0.5 and its nwell on VDD, which lifts its source at ff_hot. The tail comes from the constant-gm core, so the gain (gm times R) follows a ratio of poly resistors: 5.1 to 7.2 over the corners in the noise bench and the block testbench.
+
+## Output stage of the chopped detector
+
+The swap back is made in logic after the detector, so every stage is chopped. In the sizing runs (made outside the PDK's compatibility mode, see below) a CMOS inverter as third stage tripped several millivolts away from the second stage's balance, because the second stage's PMOS pair had little drain-source voltage above a standard-threshold NMOS mirror. An lvt mirror (W=4, L=0.5) holds its drain near 0.7 V, and the trip now lies within 0.4 mV of balance at tt and ss_cold and 2.3 mV at ff_hot (a dc sweep of the leaf). The systematic part is chopped like the rest. A copy stage with a PMOS current source tripped exactly but fell slowly, by the copy's excess current alone. sky130_fd_sc_hd__xor2_1 was the slowest swap-back gate on its rising edge at ss_cold, and xnor2_2 is used.
+
+## Crowbar current while equalised
+
+With both gates on VCMI the second stage sits at balance, which is also the third stage's trip point, so the inverter draws crowbar current through the idle half of each cycle (tens of microamperes at ff_hot in the sizing runs). A small NMOS holds the second stage's output low while the vcmi switches are on.
+
+## Simulations outside the PDK's compatibility mode
+
+The PDK's models set `.option scale=1.0u`, which ngspice honours only in its HSPICE-compatible mode, and the PDK's spinit sets `ngbehavior=hsa`. Runs by `signoff` use that mode, but plain ngspice runs in a folder without the spinit do not. There the detector's PMOS mirrors carried about 27% less than nominal (1.47 instead of 2 uA a finger), so a first sizing made that way put the first stage's outputs 0.2 V higher under `signoff`, left the pair short of drain-source voltage and gave a gain of 3.8 at 125 C. The `blocks` target now copies the PDK's spinit into its run folder, and the detector's sizes were set again in the compatible mode. Block testbench figures recorded before this change were made outside it.
+
+## Preset and equaliser windows from RC delays
+
+A longer res_high_po in the preset's RC stretches P more at ss_cold than at tt, because the reading inverter meets a slower edge. At 46 um the preset is 4.6, 6.8 and 3.7 ns at tt, ss_cold and ff_hot, with the resistor and capacitor corners that `signoff` applies. The equaliser's window follows a second RC of the same kind, so the margin between its release and the end of the preset scales with the corner. With 21 um it was 1.9 ns at ff_hot, under the 2 ns that the level test needs, and 20 um gives 2.5, 3.5 and 2.0 ns.
+
+## Block testbench step at ramp corners
+
+The chopped detector's block testbench stopped with "timestep too small" at a corner of its input ramp with `tran 0.02n`. A 0.05 ns step runs through, and the measured delays do not change.
+
+## Chop column written as a redirection
+
+In an ngspice control block, `let bit = state > half` is read as output redirection to a file named half, and the transfer deck's chop column came out as the raw voltage. The comparison is now written `gt`.
