@@ -56,11 +56,12 @@ C {sky130_stdcells/inv_2.sym} 1240 460 0 0 {name=xpre2 VGND=VSS VNB=VSS VPB=VDD 
 C {lab_pin.sym} 1200 460 0 0 {name=l20 sig_type=std_logic lab=p_int}
 C {lab_pin.sym} 1280 460 0 1 {name=l21 sig_type=std_logic lab=PB}
 T {20 fF load} 1180 520 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 1660 460 0 0 {name=xwin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 1600 440 0 0 {name=l22 sig_type=std_logic lab=act}
-C {lab_pin.sym} 1600 480 0 0 {name=l23 sig_type=std_logic lab=act_d}
+C {sky130_stdcells/nand3_1.sym} 1660 460 0 0 {name=xwin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1600 420 0 0 {name=l22 sig_type=std_logic lab=act}
+C {lab_pin.sym} 1600 460 0 0 {name=l23 sig_type=std_logic lab=act_d}
+C {lab_pin.sym} 1600 500 0 0 {name=l200 sig_type=std_logic lab=stop_n}
 C {lab_pin.sym} 1720 460 0 1 {name=l24 sig_type=std_logic lab=win_n}
-T {ramp window after the preset} 1600 520 0 0 0.2 0.2 {}
+T {ramp window after the preset, closed by the coarse-ramp limit} 1600 520 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 2080 460 0 0 {name=xcoarse VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2020 420 0 0 {name=l25 sig_type=std_logic lab=win_n}
 C {lab_pin.sym} 2020 460 0 0 {name=l26 sig_type=std_logic lab=cross}
@@ -118,11 +119,12 @@ C {lab_pin.sym} 1700 980 0 1 {name=l57 sig_type=std_logic lab=arm}
 C {sky130_stdcells/inv_1.sym} 400 1240 0 0 {name=xdetb VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 1240 0 0 {name=l61 sig_type=std_logic lab=DET}
 C {lab_pin.sym} 440 1240 0 1 {name=l62 sig_type=std_logic lab=det_n}
-C {sky130_stdcells/nand3_1.sym} 820 1240 0 0 {name=xdones VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 760 1200 0 0 {name=l63 sig_type=std_logic lab=arm}
-C {lab_pin.sym} 760 1240 0 0 {name=l64 sig_type=std_logic lab=det_n}
-C {lab_pin.sym} 760 1280 0 0 {name=l65 sig_type=std_logic lab=act}
-C {lab_pin.sym} 880 1240 0 1 {name=l66 sig_type=std_logic lab=done_set_n}
+C {sky130_stdcells/a31oi_1.sym} 820 1240 0 0 {name=xdones VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 740 1180 0 0 {name=l63 sig_type=std_logic lab=arm}
+C {lab_pin.sym} 740 1220 0 0 {name=l64 sig_type=std_logic lab=det_n}
+C {lab_pin.sym} 740 1260 0 0 {name=l65 sig_type=std_logic lab=act}
+C {lab_pin.sym} 740 1300 0 0 {name=l201 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 900 1240 0 1 {name=l66 sig_type=std_logic lab=done_set_n}
 T {second crossing, after blanking} 760 1300 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand2_2.sym} 1240 1240 0 0 {name=xdone1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1180 1220 0 0 {name=l67 sig_type=std_logic lab=done_set_n}
@@ -196,3 +198,32 @@ C {lab_pin.sym} 2020 2000 0 0 {name=l107 sig_type=std_logic lab=act}
 C {lab_pin.sym} 2020 2040 0 0 {name=l108 sig_type=std_logic lab=act_e}
 C {lab_pin.sym} 2140 2020 0 1 {name=l109 sig_type=std_logic lab=EQ}
 T {high while idle and early in the preset} 2020 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2340 0 0 {name=R4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 400 2310 0 1 {name=l202 sig_type=std_logic lab=act_d}
+C {lab_pin.sym} 400 2370 0 1 {name=l203 sig_type=std_logic lab=lim_rc}
+C {lab_pin.sym} 380 2340 0 0 {name=l204 sig_type=std_logic lab=VSS}
+T {coarse-ramp limit, about 55 ns at tt with C4, past the longest full-scale coarse ramp} 340 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2340 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 820 2310 0 1 {name=l205 sig_type=std_logic lab=lim_rc}
+C {lab_pin.sym} 820 2370 0 1 {name=l206 sig_type=std_logic lab=VSS}
+T {about 0.85 pF} 760 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2340 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1260 2310 0 1 {name=l207 sig_type=std_logic lab=lim_rc}
+C {lab_pin.sym} 1220 2340 0 0 {name=l208 sig_type=std_logic lab=act_n}
+C {lab_pin.sym} 1260 2370 0 1 {name=l209 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1260 2340 0 1 {name=l210 sig_type=std_logic lab=VSS}
+T {empties c4 in a few ns between phases, which the resistor alone cannot} 1180 2400 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 1660 2340 0 0 {name=xlim1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1620 2340 0 0 {name=l211 sig_type=std_logic lab=lim_rc}
+C {lab_pin.sym} 1700 2340 0 1 {name=l212 sig_type=std_logic lab=lim_n}
+C {sky130_stdcells/nor2_1.sym} 2080 2340 0 0 {name=xlim2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2020 2320 0 0 {name=l213 sig_type=std_logic lab=lim_n}
+C {lab_pin.sym} 2020 2360 0 0 {name=l215 sig_type=std_logic lab=cross}
+C {lab_pin.sym} 2140 2340 0 1 {name=l214 sig_type=std_logic lab=stop}
+T {limit reached with no crossing: ends the transfer, so a fine ramp is never cut short} 2020 2400 0 0 0.2 0.2 {}
+C {sky130_stdcells/inv_1.sym} 2500 2340 0 0 {name=xlim3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 2460 2340 0 0 {name=l216 sig_type=std_logic lab=stop}
+C {lab_pin.sym} 2540 2340 0 1 {name=l217 sig_type=std_logic lab=stop_n}

@@ -178,9 +178,9 @@ meas tran m_chatter_6 max v(s) from=205.3125n to=239.1125n
 if m_chatter_6 > vl
 let ok_chatter = 0
 end
-* never trips
+* never trips: the coarse-ramp limit ends the transfer after the longest full-scale ramp and before the phase edge
 let ok_never_trips = 1
-meas tran m_never_trips_0 min v(e1) from=409.6250n to=495.1250n
+meas tran m_never_trips_0 min v(e1) from=409.6250n to=447.0000n
 if m_never_trips_0 < vh
 let ok_never_trips = 0
 end
@@ -188,22 +188,23 @@ meas tran m_never_trips_1 max v(e2) from=400.6250n to=510.6250n
 if m_never_trips_1 > vl
 let ok_never_trips = 0
 end
-meas tran m_never_trips_2 max v(s) from=400.6250n to=510.6250n
+meas tran m_never_trips_2 max v(s) from=400.6250n to=447.0000n
 if m_never_trips_2 > vl
 let ok_never_trips = 0
 end
-meas tran m_never_trips_3 min v(en) from=402.1250n to=495.1250n
+meas tran m_never_trips_3 min v(s) from=490.0000n to=495.1250n
 if m_never_trips_3 < vh
 let ok_never_trips = 0
 end
-meas tran m_never_trips_4 max v(e1) from=497.1250n to=510.6250n
+meas tran m_never_trips_4 max v(e1) from=490.0000n to=510.6250n
 if m_never_trips_4 > vl
 let ok_never_trips = 0
 end
-meas tran m_never_trips_5 max v(en) from=497.1250n to=510.6250n
+meas tran m_never_trips_5 max v(en) from=490.0000n to=510.6250n
 if m_never_trips_5 > vl
 let ok_never_trips = 0
 end
+meas tran coarse_limit trig v(p) val=$&vm fall=3 targ v(e1) val=$&vm fall=3
 * overload
 let ok_overload = 1
 meas tran m_overload_0 max v(e1) from=595.9375n to=705.9375n
@@ -222,7 +223,7 @@ meas tran m_overload_3 max v(en) from=604.4375n to=705.9375n
 if m_overload_3 > vl
 let ok_overload = 0
 end
-meas tran m_overload_4 max v(s) from=693.4375n to=705.9375n
+meas tran m_overload_4 max v(s) from=697.4375n to=705.9375n
 if m_overload_4 > vl
 let ok_overload = 0
 end
@@ -281,7 +282,7 @@ end
 
 * report
 echo
-print pwidth eq_end eq_margin eq_back arm_delay en_p_skew p_e1 det_e1 det_e2 overlap overlap10 det_e2off det_s det_en
+print pwidth eq_end eq_margin eq_back arm_delay coarse_limit en_p_skew p_e1 det_e1 det_e2 overlap overlap10 det_e2off det_s det_en
 print tr_p tf_p tr_pb tf_pb tr_e1 tf_e1 tr_e1b tf_e1b tr_e2 tf_e2 tr_e2b tf_e2b tr_s tf_s tr_sb tf_sb tr_en tf_en
 print ok_normal ok_chatter ok_never_trips ok_overload ok_edge_in_preset ok_reset
 .endc
