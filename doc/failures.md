@@ -142,3 +142,7 @@ In an ngspice control block, `let bit = state > half` is read as output redirect
 ## Coarse ramp to the phase edge in overload
 
 The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) drove the first integrator's target beyond the far side of its swing, where the preset level test cannot help: the preset leaves the output at -0.8 V and the coarse ramp moves it towards a target above +0.8 V that the detector never reaches. The coarse ramp then ran to the phase edge in 25 transfers at tt and at ss_cold and clipped y1 near the supply (1.8 V differential), although the loop recovered in 22 and 20 cycles. The sequencer now limits the coarse ramp: an RC timer (res_high_po with a 20 by 20 um MIM, emptied by an NMOS between phases) starts when the preset ends, and if no crossing has come when it expires it closes the ramp window and sets the done latch, so S rises and the stage holds. The limit is 51, 64 and 43 ns after the preset at tt, ss_cold and ff_hot in the sequencer's block testbench, longer than the longest full-scale coarse ramp (about 38 ns) and shorter than the rest of the phase. A crossing that has come leaves the timer without effect, so a long fine ramp is never cut short.
+
+## Floating bottom plates and a lagging top plate at the start of the transfer
+
+The preset lifts the virtual ground on the OUTN side to 1.2 to 1.3 V, where the NMOS top-plate switch of int1_sc no longer conducts, so the top plate lagged by 0.25 to 0.5 V when P ended and its charge reached the output only during the coarse ramp, which pulled the output common mode down by 69 to 78 mV in the first 3 ns of the ramp (first stage with its load, y1 held at +0.6 V). At ss_cold the DAC bottom plates also floated at the start of P, because the sequencer started on PH2 while the DAC switches close on PH2D, and BOTN reached 2.0 V on a 1.62 V supply. Each sequencer now starts on the delayed phase of its stage (PH2D for the first, PH1D for the second), so the bottom plates are driven before the preset moves the outputs, and the first stage's top-plate switches are transmission gates (NMOS W=4, PMOS W=16). In the transfer bench at ss_cold on the schematic, every target finishes within 51.1 ns of PH2 rising, the one 0.1 V from the preset level included.
