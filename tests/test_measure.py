@@ -386,33 +386,147 @@ def test_transfer_rejects_a_failed_measure(tmp_path):
         measure.run_transfer(str(tmp_path))
 
 
-def write_undershoot(folder, levels, ratio="0.784"):
+def write_undershoot(folder, rows, ratio="0.784"):
     with open(os.path.join(folder, "samples.csv"), "w") as handle:
-        handle.write("cycle,vg,y1,slope\n")
-        for k, (y1, vg) in enumerate(levels):
-            handle.write(f"{k},{vg},{y1},3.1\n")
+        handle.write("cycle,level,hold,vg,y1\n")
+        for k, (level, hold, vg, y1) in enumerate(rows):
+            handle.write(f"{k},{level},{hold},{vg},{y1}\n")
     with open(os.path.join(folder, "values.txt"), "w") as handle:
         handle.write(f"feedback_ratio = {ratio}\n")
         handle.write("vg_min = 0.31\n")
 
 
+def held(level, y1, vg, offset=0.0, first=-20e-3):
+    # a step, then three transfers: the first is dropped, the next two carry an offset of alternating sign
+    return [(-1, -1, -50e-3, y1 - 0.15), (level, 0, first, y1), (level, 1, vg + offset, y1), (level, 2, vg - offset, y1)]
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_undershoot_spread_of_known_levels(tmp_path, order):
-    # virtual-ground errors of -4.0 and -4.8 mV at a feedback ratio of 0.8 are 5 and 6 mV at the output
-    levels = [(-0.6, -4.0e-3), (0.0, -4.4e-3), (0.6, -4.8e-3)][::order]
-    write_undershoot(tmp_path, levels, "0.8")
+    # virtual-ground errors of -4.0 and -4.8 mV at a feedback ratio of 0.8 are 5 and 6 mV at the output;
+    # the 1 mV offset that alternates between the two kept transfers cancels, the dropped transfer counts nowhere
+    rows = held(0, -0.6, -4.0e-3, 1e-3) + held(1, 0.0, -4.4e-3, 1e-3) + held(2, 0.6, -4.8e-3, 1e-3)
+    write_undershoot(tmp_path, rows[::order], "0.8")
     figures = measure.run_undershoot(str(tmp_path))
     assert figures["var_mv"] == pytest.approx(1.0)
     assert figures["undershoot_mean_mv"] == pytest.approx(5.5)
+    assert figures["levels"] == 3
+
+
+def test_undershoot_drops_only_the_first_transfer(tmp_path):
+    # a -2 mV reading in the second transfer of the top level must move its mean by 1 mV
+    rows = held(0, -0.6, -4.0e-3) + held(1, 0.6, -4.0e-3)
+    rows[-2] = (1, 1, -6.0e-3, 0.6)
+    write_undershoot(tmp_path, rows, "1.0")
+    assert measure.run_undershoot(str(tmp_path))["var_mv"] == pytest.approx(1.0)
 
 
 def test_undershoot_needs_the_whole_swing(tmp_path):
-    write_undershoot(tmp_path, [(0.0, -4.0e-3), (0.3, -4.1e-3), (0.6, -4.2e-3)])
+    write_undershoot(tmp_path, held(0, 0.0, -4.0e-3) + held(1, 0.3, -4.1e-3) + held(2, 0.6, -4.2e-3))
+    with pytest.raises(MeasureError):
+        measure.run_undershoot(str(tmp_path))
+
+
+def test_undershoot_needs_every_hold(tmp_path):
+    rows = held(0, -0.6, -4.0e-3) + held(1, 0.6, -4.2e-3)
+    del rows[-1]
+    write_undershoot(tmp_path, rows)
+    with pytest.raises(MeasureError):
+        measure.run_undershoot(str(tmp_path))
+
+
+def test_undershoot_rejects_a_level_that_was_not_held(tmp_path):
+    rows = held(0, -0.6, -4.0e-3) + held(1, 0.6, -4.2e-3)
+    rows[-1] = (1, 2, -4.2e-3, 1.2)
+    write_undershoot(tmp_path, rows)
     with pytest.raises(MeasureError):
         measure.run_undershoot(str(tmp_path))
 
 
 def test_undershoot_rejects_a_garbled_ratio(tmp_path):
-    write_undershoot(tmp_path, [(-0.6, -4.0e-3), (0.6, -4.2e-3)], "x")
+    write_undershoot(tmp_path, held(0, -0.6, -4.0e-3) + held(1, 0.6, -4.2e-3), "x")
     with pytest.raises(MeasureError):
         measure.run_undershoot(str(tmp_path))
+
+
+def test_undershoot_rejects_a_failed_measure(tmp_path):
+    # ngspice leaves a failed meas at the deck's -1000 marker, which is then no level at all
+    rows = held(0, -0.6, -4.0e-3) + held(1, 0.6, -4.2e-3)
+    rows[2] = (0, 1, -4.0e-3, -1000)
+    write_undershoot(tmp_path, rows)
+    with pytest.raises(MeasureError):
+        measure.run_undershoot(str(tmp_path))
+
+
+# common-mode restore step
+
+def write_cmstep(folder, sections, gain=2.0):
+    # each section lists its sink-bias samples after the step; the common mode follows them at -gain
+    with open(os.path.join(folder, "samples.csv"), "w") as handle:
+        handle.write("cycle,section,after,cm,vcmfb,y1,e1\n")
+        k = 0
+        for section, values in sections:
+            for after, bias in enumerate(values):
+                cm = 0.9 - gain * (bias - 0.73)
+                handle.write(f"{k},{section},{after},{cm},{bias},0.6,5e-9\n")
+                k += 1
+
+
+def decay(ratio, amplitude=0.035, final=0.73, count=10):
+    return [final + amplitude * ratio ** n for n in range(count)]
+
+
+def test_geometric_fit_known_ratio_with_an_unsettled_start():
+    # the same ratio before the step only changes the amplitude, never the ratio
+    values = [0.88 + 0.01 * 0.9 ** (n + 5) - 0.03 * 0.9 ** n for n in range(10)]
+    r, a, c, rms = measure.geometric_fit(values)
+    assert r == pytest.approx(0.9, abs=2e-4)
+    assert c == pytest.approx(0.88, abs=1e-4)
+    assert rms < 1e-6
+
+
+def test_restore_ratio_of_a_ringing_loop_is_negative():
+    r, _ = measure.restore_ratio(decay(-0.5))
+    assert r == pytest.approx(-0.5, abs=2e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cmstep_short_and_long_ramps(tmp_path, order):
+    sections = [(0, decay(0.95, 0.035)), (1, decay(0.8, -0.035))]
+    write_cmstep(tmp_path, sections[::order], gain=3.0)
+    figures = measure.run_cmstep(str(tmp_path))
+    assert figures["ratio_short"] == pytest.approx(0.95, abs=2e-4)
+    assert figures["ratio_long"] == pytest.approx(0.8, abs=2e-4)
+    assert figures["ratio_min"] == pytest.approx(0.8, abs=2e-4)
+    assert figures["ratio_max"] == pytest.approx(0.95, abs=2e-4)
+    assert figures["step_long_mv"] == pytest.approx(-35, rel=1e-3)
+    assert figures["cm_per_v_short"] == pytest.approx(3.0, rel=1e-6)
+
+
+def test_cmstep_without_a_response_fails(tmp_path):
+    write_cmstep(tmp_path, [(0, [0.73] * 10), (1, decay(0.8))])
+    with pytest.raises(MeasureError):
+        measure.run_cmstep(str(tmp_path))
+
+
+def test_cmstep_rejects_a_response_that_is_not_one_decay(tmp_path):
+    # alternating noise as large as the step is no ratio
+    noisy = [0.73 + 0.02 * 0.8 ** n + 0.01 * (-1) ** n * (n % 3) for n in range(10)]
+    write_cmstep(tmp_path, [(0, noisy), (1, decay(0.8))])
+    with pytest.raises(MeasureError):
+        measure.run_cmstep(str(tmp_path))
+
+
+def test_cmstep_needs_both_sections(tmp_path):
+    write_cmstep(tmp_path, [(1, decay(0.8))])
+    with pytest.raises(MeasureError):
+        measure.run_cmstep(str(tmp_path))
+
+
+def test_cmstep_rejects_a_garbled_sample(tmp_path):
+    write_cmstep(tmp_path, [(0, decay(0.95)), (1, decay(0.8))])
+    path = os.path.join(tmp_path, "samples.csv")
+    text = open(path).read().replace("0.6,5e-9", "0.6,nan", 1)
+    open(path, "w").write(text)
+    with pytest.raises(MeasureError):
+        measure.run_cmstep(str(tmp_path))

@@ -371,10 +371,44 @@ def run_transfer(folder):
     }
 
 
+def level_means(rows, drop=1, kept=2, spread=0.1):
+    """Mean virtual-ground error and output of each held level, from (level, hold, vg, y1) rows.
+
+    The first `drop` transfers of a level are dropped and the next `kept` are averaged, so that a
+    detector offset that alternates from one transfer to the next cancels. Rows of level -1 are the
+    steps between levels."""
+    readings = {}
+    for level, hold, vg, y1 in rows:
+        if level < 0:
+            continue
+        if level != int(level) or hold != int(hold) or hold < 0:
+            raise MeasureError(f"level {level} hold {hold} is not a place in a hold")
+        key = (int(level), int(hold))
+        if key in readings:
+            raise MeasureError(f"level {key[0]} has hold {key[1]} twice")
+        readings[key] = (vg, y1)
+    levels = sorted({level for level, _ in readings})
+    if not levels:
+        raise MeasureError("no held levels")
+    means = []
+    for level in levels:
+        wanted = range(drop, drop + kept)
+        missing = [hold for hold in range(drop + kept) if (level, hold) not in readings]
+        if missing:
+            raise MeasureError(f"level {level} has no hold {missing[0]}")
+        vg = [readings[(level, hold)][0] for hold in wanted]
+        y1 = [readings[(level, hold)][1] for hold in wanted]
+        if max(y1) - min(y1) > spread:
+            raise MeasureError(f"level {level} was not held: y1 moved {max(y1) - min(y1):.3f} V")
+        means.append((sum(y1) / kept, sum(vg) / kept))
+    return means
+
+
 def run_undershoot(folder, swing=0.6, margin=0.05):
-    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "vg", "y1", "slope"])
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "level", "hold", "vg", "y1"])
     values = read_values(os.path.join(folder, "values.txt"), ["feedback_ratio", "vg_min"])
-    levels = [(y, v) for y, v in zip(samples["y1"], samples["vg"]) if abs(y) <= swing + margin]
+    rows = zip(samples["level"], samples["hold"], samples["vg"], samples["y1"])
+    levels = [(y, v) for y, v in level_means(rows) if abs(y) <= swing + margin]
     if not levels or min(y for y, _ in levels) > -swing + margin or max(y for y, _ in levels) < swing - margin:
         raise MeasureError(f"the output levels do not span +/-{swing} V")
     undershoot, spread = undershoot_variation([v for _, v in levels], values["feedback_ratio"])
@@ -384,6 +418,81 @@ def run_undershoot(folder, swing=0.6, margin=0.05):
         "levels": len(levels),
         "vg_min_v": values["vg_min"],
     }
+
+
+# common-mode restore, step response
+
+def geometric_fit(values, resolution=1e-4):
+    """Ratio r, amplitude a and final value c of the best fit c + a r^n to a per-cycle sequence.
+
+    The final value is fitted too, so a restore that has not settled before its step, which decays at the
+    same ratio, does not bias r. Ratios from -1.5 to 1.5 are searched."""
+    count = len(values)
+    if count < 4:
+        raise MeasureError(f"{count} samples, need 4 or more for a ratio")
+    best = None
+    steps = int(round(3.0 / resolution))
+    for index in range(steps + 1):
+        r = -1.5 + index * resolution
+        powers = [r ** n for n in range(count)]
+        mean_p = sum(powers) / count
+        mean_v = sum(values) / count
+        spp = sum((p - mean_p) ** 2 for p in powers)
+        if spp < 1e-18:
+            continue
+        a = sum((p - mean_p) * (v - mean_v) for p, v in zip(powers, values)) / spp
+        c = mean_v - a * mean_p
+        residual = sum((v - c - a * p) ** 2 for p, v in zip(powers, values))
+        if best is None or residual < best[0]:
+            best = (residual, r, a, c)
+    residual, r, a, c = best
+    return r, a, c, math.sqrt(residual / count)
+
+
+def restore_ratio(values, floor=1e-4):
+    """Error ratio from one cycle to the next after a step, from samples that start at the step."""
+    r, a, c, rms = geometric_fit(values)
+    if abs(a) < floor:
+        raise MeasureError(f"no step response: the fitted amplitude is {a:.2e}")
+    if rms > 0.05 * abs(a):
+        raise MeasureError(f"the response is not one decaying step: fit error {rms:.2e} against {abs(a):.2e}")
+    return r, a
+
+
+def slope(xs, ys):
+    mean_x = sum(xs) / len(xs)
+    mean_y = sum(ys) / len(ys)
+    sxx = sum((x - mean_x) ** 2 for x in xs)
+    if sxx <= 0:
+        raise MeasureError("no spread to take a slope over")
+    return sum((x - mean_x) * (y - mean_y) for x, y in zip(xs, ys)) / sxx
+
+
+def run_cmstep(folder, sections=(0, 1)):
+    """Ratio of the restore's sink-bias error from one transfer to the next after a charge step, at a short
+    (section 0) and a long (section 1) coarse ramp. The output common mode at the end of each transfer
+    follows the sink bias, and its slope against it is the plant gain that sets the ratio."""
+    samples = read_table(os.path.join(folder, "samples.csv"), ["cycle", "section", "after", "cm", "vcmfb", "y1", "e1"])
+    figures = {}
+    ratios = []
+    names = {0: "short", 1: "long"}
+    for section in sections:
+        rows = sorted((after, cm, bias, e1) for sec, after, cm, bias, e1
+                      in zip(samples["section"], samples["after"], samples["cm"], samples["vcmfb"], samples["e1"])
+                      if sec == section and after >= 0)
+        if [row[0] for row in rows] != list(range(len(rows))):
+            raise MeasureError(f"section {section}: the transfers after the step are not 0, 1, 2, ...")
+        bias = [row[2] for row in rows]
+        r, a = restore_ratio(bias)
+        name = names[section]
+        figures[f"ratio_{name}"] = r
+        figures[f"step_{name}_mv"] = a * 1e3
+        figures[f"cm_per_v_{name}"] = -slope(bias, [row[1] for row in rows])
+        figures[f"e1_{name}_ns"] = sum(row[3] for row in rows) / len(rows) * 1e9
+        ratios.append(r)
+    figures["ratio_min"] = min(ratios)
+    figures["ratio_max"] = max(ratios)
+    return figures
 
 
 # first-stage capacitors and the virtual-ground load besides the detector's input (wiring and switch drains)
@@ -410,7 +519,8 @@ def run_noise(folder):
 
 
 BENCHES = {"dc": run_dc, "agree": run_agree, "startup": run_startup, "transfer": run_transfer,
-           "undershoot": run_undershoot, "noise": run_noise}
+           "undershoot": run_undershoot, "noise": run_noise,
+           "cmstep": run_cmstep}
 
 
 def main(argv):

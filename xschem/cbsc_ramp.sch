@@ -36,7 +36,7 @@ C {lab_pin.sym} 800 200 0 0 {name=l6 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 840 170 0 1 {name=l7 sig_type=std_logic lab=cp_a}
 C {lab_pin.sym} 840 200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {eight cascode units} 760 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=M3 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 200 0 0 {name=M3 W=24 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -44,8 +44,8 @@ C {lab_pin.sym} 1260 230 0 1 {name=l9 sig_type=std_logic lab=OUTP}
 C {lab_pin.sym} 1220 200 0 0 {name=l10 sig_type=std_logic lab=E1B}
 C {lab_pin.sym} 1260 170 0 1 {name=l11 sig_type=std_logic lab=cp_x}
 C {lab_pin.sym} 1260 200 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {low drop at outp 1.25 V} 1180 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=M4 W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {L=0.25: its source parks at vdd in the hold, and at L=0.15 it leaks 0.4 uA into outp at ff_hot} 1180 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 200 0 0 {name=M4 W=24 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 800 720 0 0 {name=l46 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 840 690 0 1 {name=l47 sig_type=std_logic lab=fp_a}
 C {lab_pin.sym} 840 720 0 1 {name=l48 sig_type=std_logic lab=VDD}
 T {cascode unit} 760 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 720 0 0 {name=M13 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1240 720 0 0 {name=M13 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -134,8 +134,8 @@ C {lab_pin.sym} 1260 750 0 1 {name=l49 sig_type=std_logic lab=OUTN}
 C {lab_pin.sym} 1220 720 0 0 {name=l50 sig_type=std_logic lab=E2B}
 C {lab_pin.sym} 1260 690 0 1 {name=l51 sig_type=std_logic lab=fp_x}
 C {lab_pin.sym} 1260 720 0 1 {name=l52 sig_type=std_logic lab=VDD}
-T {5 uA, small charge} 1180 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 720 0 0 {name=M14 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {L=0.25 for the same hold leakage as M3} 1180 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1660 720 0 0 {name=M14 W=2 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -118,6 +118,21 @@ op
 let i_off = -i(vramp)
 print i_off
 
+* hold leakage into the outputs with every source parked, each steering switch at its widest drop
+alter voutp dc=0.5
+alter voutn dc=1.3
+op
+let leak_outp_low_na = 1e9*i(voutp)
+let leak_outn_high_na = 1e9*i(voutn)
+alter voutp dc=1.3
+alter voutn dc=0.5
+op
+let leak_outp_high_na = 1e9*i(voutp)
+let leak_outn_low_na = 1e9*i(voutn)
+print leak_outp_low_na leak_outn_high_na leak_outp_high_na leak_outn_low_na
+alter voutp dc=0.9
+alter voutn dc=0.9
+
 * handover step, line fits before and after the e1 fall at 11.05 ns
 tran 0.05n 30n
 foreach node outp_a outn_a outp_b outn_b
