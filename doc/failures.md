@@ -93,3 +93,19 @@ The first whole sign-off run on the schematics found three more misses. At ff_ho
 ## E1 widths from trigger measures
 
 The dc deck timed each E1 pulse with a trigger-and-target measure. Such a measure finds nothing in a phase where no coarse ramp runs, and the second stage's last transfer lay past the end of the run, so the sign-off run counted every dc run as failed and gave no dc figure at all. The deck now takes E1's high time from its integral over the phase, which is zero where no coarse ramp ran, runs one cycle longer, and a ramp counts as run when E1 was high for at least 0.2 ns and at most 80 ns (the transfer-time limit), and had ended before y1 is read.
+
+## Hold leakage of the ramp steering switches
+
+At ff_hot the first stage's output moved after its transfer had ended: in a run of the first stage with its load, y1 rose by 25 mV between the end of the fine ramp and the end of PH2 at -0.58 V and by 1 mV at +0.72 V, and this drift made most of the 22.7 mV undershoot variation. While EN is low the ramp cascodes stop by letting their drains float to the rail, so the PMOS steering switches sat at zero gate drive with up to 1.4 V across them, and at L=0.15 a W=8 pfet leaks 0.42 uA there at ff, 125 C. The PMOS steering switches are now L=0.25 (W=24 for the coarse units, W=2 for the fine one), which leak 85 pA in the same place and keep the follower drop at 40 uA to 1.2 V at ss_cold. The NMOS steering switches leak 0.5 nA at L=0.15 and were left as they were.
+
+## Undershoot readings taken while the stage settled
+
+The first undershoot bench moved y1 by 0.15 V in every transfer, starting two transfers after an 8-cycle reset. With each level held instead (input equal to the DAC), the fine ramp's slope over its last 3 ns is 3.11 to 3.17 mV/ns at every level at tt and at ff_hot, so the fine ramp's start does not set the undershoot once the ramp has run for a few ns. What varied at tt was the virtual-ground common mode, which was still settling from the reset (0.78 V falling to 0.55 V over 25 transfers) while the detector's offset follows its input common mode by about 15 mV/V. The bench now resets for 12 cycles and holds each of the nine levels for three transfers, dropping the first and averaging the other two.
+
+## Coarse ramps that ran to the phase edge at ff_hot
+
+The coarse ramp that ran on to the phase edge at ff_hot was reproduced in the first transfer after reset of a 13-cycle slice of the dc deck. The detector crossed normally, but ngspice took one 0.38 ns step across the edge of DET, and in that step the sequencer's done latch changed state although its set input (arm) never left 0 V. S then rose, EN fell and forced the detector's output low, and E1, which had not seen the crossing, stayed high to the end of the phase. The charge tolerance decides the step there: at the default chgtol of 1e-14 C a node that holds a few fC can move by a volt within the allowed error. With chgtol=1e-16 the same transfer ends normally (E1 7.3 ns, y1 -0.239 V), as it does with a 0.25 ns maximum step (y1 -0.241 V), while chgtol=1e-15 leaves y1 25 mV off. The dc, undershoot and restore-step benches use chgtol=1e-16. The slice took 1.6 times as long, and the undershoot run at ff_hot 2.2 times.
+
+## Common-mode kick after the preset
+
+After the preset, the first stage's output common mode falls in the first 3 ns of the coarse ramp, by 78 mV at tt and 69 mV at ff_hot with y1 held at +0.6 V (first stage with its load), and by less where the previous output was lower. The preset drives the virtual ground on the OUTN side to 1.2 to 1.3 V, where the NMOS top-plate switch of int1_sc (W=2) no longer conducts, so its top plate lags by 0.25 to 0.5 V when P ends and its charge reaches the output only during the coarse ramp. A transmission gate with a PMOS of W=16 beside an NMOS of W=4 cut the fall at tt from 78 to 22 mV in the same run, but not at ss_cold (123 mV), where the DAC bottom plates also float at the start of P: P rises before PH2D closes the DAC switches, and BOTN reached 2.0 V on a 1.62 V supply. Neither int1_sc nor the phase order is changed in this release.
