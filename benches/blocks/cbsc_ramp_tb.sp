@@ -124,12 +124,13 @@ alter voutn dc=1.3
 op
 let leak_outp_low_na = 1e9*i(voutp)
 let leak_outn_high_na = 1e9*i(voutn)
+print leak_outp_low_na leak_outn_high_na
 alter voutp dc=1.3
 alter voutn dc=0.5
 op
 let leak_outp_high_na = 1e9*i(voutp)
 let leak_outn_low_na = 1e9*i(voutn)
-print leak_outp_low_na leak_outn_high_na leak_outp_high_na leak_outn_low_na
+print leak_outp_high_na leak_outn_low_na
 alter voutp dc=0.9
 alter voutn dc=0.9
 
