@@ -99,7 +99,8 @@ cquant2 Y2N 0 10f
 
 .save v(Y1P) v(Y1N) v(xint1.VCMFB) v(xint1.E1) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* chgtol 1e-16 keeps steps short across the sequencer latches, as in the dc bench
+* chgtol 1e-16 keeps steps short across the sequencer latches, whose nodes hold a few fC, so that the
+* fine ramp's end is timed to a few ps
 .options klu chgtol=1e-16
 .tran 0.2n {tstop}
 

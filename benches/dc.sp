@@ -39,9 +39,7 @@ cbs BS 0 20f
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(xdut.V) v(xdut.PH1D) v(xdut.xint1.E1) v(xdut.xint2.E1)
 + i(vsup) i(vrefp) i(vrefn) v(supply) v(refp) v(refn)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* chgtol 1e-16 keeps steps short across the sequencer latches, whose nodes hold a few fC; at the
-* default 1e-14 a 0.4 ns step at ff_hot flipped a latch with no set input and a coarse ramp ran away
-.options klu chgtol=1e-16
+.options klu
 .tran 0.5n {tstop}
 
 .control

@@ -104,7 +104,7 @@ The first undershoot bench moved y1 by 0.15 V in every transfer, starting two tr
 
 ## Coarse ramps that ran to the phase edge at ff_hot
 
-The coarse ramp that ran on to the phase edge at ff_hot was reproduced in the first transfer after reset of a 13-cycle slice of the dc deck. The detector crossed normally, but ngspice took one 0.38 ns step across the edge of DET, and in that step the sequencer's done latch changed state although its set input (arm) never left 0 V. S then rose, EN fell and forced the detector's output low, and E1, which had not seen the crossing, stayed high to the end of the phase. The charge tolerance decides the step there: at the default chgtol of 1e-14 C a node that holds a few fC can move by a volt within the allowed error. With chgtol=1e-16 the same transfer ends normally (E1 7.3 ns, y1 -0.239 V), as it does with a 0.25 ns maximum step (y1 -0.241 V), while chgtol=1e-15 leaves y1 25 mV off. The dc, undershoot and restore-step benches use chgtol=1e-16. The slice took 1.6 times as long, and the undershoot run at ff_hot 2.2 times.
+A coarse ramp that ran on to the phase edge at ff_hot was reproduced in the first transfer after reset of a 13-cycle slice of the dc deck. The detector crossed, but DET rose slowly and had reached only 0.96 V (half the supply is 0.99 V) when the sequencer's done latch changed state in a single 0.38 ns time step, although its set input never left the supply (arm stayed at 0 V). S then rose, EN fell and forced the detector's output low, and E1, which had not taken the crossing, stayed high to the end of the phase while the sources drove y1 to +1.95 V. With chgtol=1e-16 the same transfer ends normally (E1 7.3 ns, y1 -0.239 V), as it does with a 0.25 ns maximum step. The whole dc run at ff_hot with chgtol=1e-16 (48 CPU-minutes against 15) still had four first-stage and four second-stage phases whose coarse ramp ran to the edge, and a slice of the same deck that stopped after 11 transfers did not repeat the first of them, so whether a phase runs away depends on numerical detail. The hazard lies in the sequencer and the detector output: the sequencer takes DET into several gates and latches, which can disagree while DET is between levels, and nothing ends E1 once EN has fallen. The dc bench keeps the default tolerance, and the stage benches use chgtol=1e-16 to time the fine ramp's end.
 
 ## Common-mode kick after the preset
 
