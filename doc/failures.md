@@ -109,3 +109,7 @@ A coarse ramp that ran on to the phase edge at ff_hot was reproduced in the firs
 ## Common-mode kick after the preset
 
 After the preset, the first stage's output common mode falls in the first 3 ns of the coarse ramp, by 78 mV at tt and 69 mV at ff_hot with y1 held at +0.6 V (first stage with its load), and by less where the previous output was lower. The preset drives the virtual ground on the OUTN side to 1.2 to 1.3 V, where the NMOS top-plate switch of int1_sc (W=2) no longer conducts, so its top plate lags by 0.25 to 0.5 V when P ends and its charge reaches the output only during the coarse ramp. A transmission gate with a PMOS of W=16 beside an NMOS of W=4 cut the fall at tt from 78 to 22 mV in the same run, but not at ss_cold (123 mV), where the DAC bottom plates also float at the start of P: P rises before PH2D closes the DAC switches, and BOTN reached 2.0 V on a 1.62 V supply. Neither int1_sc nor the phase order is changed in this release.
+
+## Common-mode restore switches at ss_cold
+
+In the restore-step bench at ss_cold, a 25 mV charge step on the sink bias at the short coarse ramp had moved by less than 1 mV after ten transfers, so the restore was not working there. The restore's switches were plain NMOS devices of W=0.5 on SUM and VCMFB, which sit near VBNREF (0.8 V at ss_cold), and NMOS W=0.5 with PMOS W=1 on the sense capacitors, whose outputs sit near 0.9 V. At ss, 1.62 V, -40 C an nfet of W=0.5 is 1.3 Mohm at 0.8 V and 51 Mohm at 0.9 V, and a pfet of W=1 is 12 Mohm at 0.8 V, so SUM could not reach VBNREF within P. Every switch is now a transmission gate of an nfet_01v8_lvt of W=1 and a pfet_01v8_lvt of W=2, L=0.35, which is 32 and 33 kohm at 0.8 V for the two halves and under 14 kohm over 0.5 to 1.3 V for the pair.
