@@ -112,4 +112,4 @@ After the preset, the first stage's output common mode falls in the first 3 ns o
 
 ## Common-mode restore switches at ss_cold
 
-In the restore-step bench at ss_cold, a 25 mV charge step on the sink bias at the short coarse ramp had moved by less than 1 mV after ten transfers, so the restore was not working there. The restore's switches were plain NMOS devices of W=0.5 on SUM and VCMFB, which sit near VBNREF (0.8 V at ss_cold), and NMOS W=0.5 with PMOS W=1 on the sense capacitors, whose outputs sit near 0.9 V. At ss, 1.62 V, -40 C an nfet of W=0.5 is 1.3 Mohm at 0.8 V and 51 Mohm at 0.9 V, and a pfet of W=1 is 12 Mohm at 0.8 V, so SUM could not reach VBNREF within P. Every switch is now a transmission gate of an nfet_01v8_lvt of W=1 and a pfet_01v8_lvt of W=2, L=0.35, which is 32 and 33 kohm at 0.8 V for the two halves and at most 17 kohm over 0.5 to 1.3 V for the pair (0.8 V is the worst point).
+In the restore-step bench at ss_cold, a 25 mV charge step on the sink bias at the short coarse ramp had moved by less than 1 mV after ten transfers, so the restore was not working there. The restore's switches were plain NMOS devices of W=0.5 on SUM and VCMFB, which sit near VBNREF (0.8 V at ss_cold), and NMOS W=0.5 with PMOS W=1 on the sense capacitors, whose outputs sit near 0.9 V. At ss, 1.62 V, -40 C an nfet of W=0.5 is 1.3 Mohm at 0.8 V and 51 Mohm at 0.9 V, and a pfet of W=1 is 12 Mohm at 0.8 V, so SUM could not reach VBNREF within P. Every switch is now a transmission gate of an nfet_01v8_lvt of W=1 and a pfet_01v8_lvt of W=2, L=0.35, which is 32 and 33 kohm at 0.8 V for the two halves and at most 17 kohm over 0.5 to 1.3 V for the pair (0.8 V is the worst point). With them the step at ss_cold decays by 0.849 per transfer at the short ramp and 0.815 at the long one (`signoff sim signoff/rhizodelta.toml cmstep --corner ss_cold`, schematic), and the dc run at ss_cold spreads the end-of-transfer common mode by 30.0 mV against 43.4 mV before.
