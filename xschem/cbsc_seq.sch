@@ -59,9 +59,9 @@ T {20 fF load} 1180 520 0 0 0.2 0.2 {}
 C {sky130_stdcells/nand3_1.sym} 1660 460 0 0 {name=xwin VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1600 420 0 0 {name=l22 sig_type=std_logic lab=act}
 C {lab_pin.sym} 1600 460 0 0 {name=l23 sig_type=std_logic lab=act_d}
-C {lab_pin.sym} 1600 500 0 0 {name=l200 sig_type=std_logic lab=stop_n}
+C {lab_pin.sym} 1600 500 0 0 {name=l200 sig_type=std_logic lab=s_n}
 C {lab_pin.sym} 1720 460 0 1 {name=l24 sig_type=std_logic lab=win_n}
-T {ramp window after the preset, closed by the coarse-ramp limit} 1600 520 0 0 0.2 0.2 {}
+T {ramp window after the preset, closed once s rises, so e1 never outlasts the transfer} 1600 520 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 2080 460 0 0 {name=xcoarse VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 2020 420 0 0 {name=l25 sig_type=std_logic lab=win_n}
 C {lab_pin.sym} 2020 460 0 0 {name=l26 sig_type=std_logic lab=cross}
@@ -224,6 +224,3 @@ C {lab_pin.sym} 2020 2320 0 0 {name=l213 sig_type=std_logic lab=lim_n}
 C {lab_pin.sym} 2020 2360 0 0 {name=l215 sig_type=std_logic lab=cross}
 C {lab_pin.sym} 2140 2340 0 1 {name=l214 sig_type=std_logic lab=stop}
 T {limit reached with no crossing: ends the transfer, so a fine ramp is never cut short} 2020 2400 0 0 0.2 0.2 {}
-C {sky130_stdcells/inv_1.sym} 2500 2340 0 0 {name=xlim3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
-C {lab_pin.sym} 2460 2340 0 0 {name=l216 sig_type=std_logic lab=stop}
-C {lab_pin.sym} 2540 2340 0 1 {name=l217 sig_type=std_logic lab=stop_n}

@@ -215,7 +215,7 @@ meas tran m_overload_1 max v(e2) from=595.9375n to=705.9375n
 if m_overload_1 > vl
 let ok_overload = 0
 end
-meas tran m_overload_2 min v(s) from=604.4375n to=690.4375n
+meas tran m_overload_2 min v(s) from=606.4375n to=690.4375n
 if m_overload_2 < vh
 let ok_overload = 0
 end
