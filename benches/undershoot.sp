@@ -1,4 +1,4 @@
-rhizodelta first-integrator undershoot at nine output levels from -0.6 V to +0.6 V, three transfers each
+rhizodelta first-integrator undershoot at nine output levels 0.2 V apart from -0.6 V, three transfers each
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 
@@ -15,37 +15,38 @@ vrefn refn 0 {vcm-vref/2}
 rrefn refn VREFN 10
 crefn VREFN 0 1n
 
-* y1 goes to -0.6 V in two transfers, then up in steps of 0.15 V to +0.6 V
+* y1 goes to -0.6 V in two transfers, then up in steps of 0.2 V, so that an input-referred offset of a few tens of mV
+* still leaves levels beyond +0.6 V; levels past +/-0.65 V are not read
 * each level is held for three transfers with the input equal to the dac (u = v)
 vinp inp_src 0 pwl(
 + 0.0000n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.0)/2} 2734.3750n {vcm+(0.0)/2}
 + 2734.8750n {vcm+(-0.8)/2} 2929.6875n {vcm+(-0.8)/2} 2930.1875n {vcm+(-0.8)/2} 3125.0000n {vcm+(-0.8)/2} 3125.5000n {vcm+(-0.8)/2} 3320.3125n {vcm+(-0.8)/2}
-+ 3320.8125n {vcm+(0.2)/2} 3515.6250n {vcm+(0.2)/2} 3516.1250n {vcm+(0.8)/2} 3710.9375n {vcm+(0.8)/2} 3711.4375n {vcm+(0.8)/2} 3906.2500n {vcm+(0.8)/2}
-+ 3906.7500n {vcm+(0.8)/2} 4101.5625n {vcm+(0.8)/2} 4102.0625n {vcm+(0.2)/2} 4296.8750n {vcm+(0.2)/2} 4297.3750n {vcm+(0.8)/2} 4492.1875n {vcm+(0.8)/2}
-+ 4492.6875n {vcm+(0.8)/2} 4687.5000n {vcm+(0.8)/2} 4688.0000n {vcm+(0.8)/2} 4882.8125n {vcm+(0.8)/2} 4883.3125n {vcm+(0.2)/2} 5078.1250n {vcm+(0.2)/2}
++ 3320.8125n {vcm+(0.0)/2} 3515.6250n {vcm+(0.0)/2} 3516.1250n {vcm+(0.8)/2} 3710.9375n {vcm+(0.8)/2} 3711.4375n {vcm+(0.8)/2} 3906.2500n {vcm+(0.8)/2}
++ 3906.7500n {vcm+(0.8)/2} 4101.5625n {vcm+(0.8)/2} 4102.0625n {vcm+(0.0)/2} 4296.8750n {vcm+(0.0)/2} 4297.3750n {vcm+(0.8)/2} 4492.1875n {vcm+(0.8)/2}
++ 4492.6875n {vcm+(0.8)/2} 4687.5000n {vcm+(0.8)/2} 4688.0000n {vcm+(0.8)/2} 4882.8125n {vcm+(0.8)/2} 4883.3125n {vcm+(0.0)/2} 5078.1250n {vcm+(0.0)/2}
 + 5078.6250n {vcm+(0.8)/2} 5273.4375n {vcm+(0.8)/2} 5273.9375n {vcm+(0.8)/2} 5468.7500n {vcm+(0.8)/2} 5469.2500n {vcm+(0.8)/2} 5664.0625n {vcm+(0.8)/2}
-+ 5664.5625n {vcm+(0.2)/2} 5859.3750n {vcm+(0.2)/2} 5859.8750n {vcm+(0.8)/2} 6054.6875n {vcm+(0.8)/2} 6055.1875n {vcm+(0.8)/2} 6250.0000n {vcm+(0.8)/2}
-+ 6250.5000n {vcm+(0.8)/2} 6445.3125n {vcm+(0.8)/2} 6445.8125n {vcm+(0.2)/2} 6640.6250n {vcm+(0.2)/2} 6641.1250n {vcm+(0.8)/2} 6835.9375n {vcm+(0.8)/2}
-+ 6836.4375n {vcm+(0.8)/2} 7031.2500n {vcm+(0.8)/2} 7031.7500n {vcm+(0.8)/2} 7226.5625n {vcm+(0.8)/2} 7227.0625n {vcm+(0.2)/2} 7421.8750n {vcm+(0.2)/2}
++ 5664.5625n {vcm+(0.0)/2} 5859.3750n {vcm+(0.0)/2} 5859.8750n {vcm+(0.8)/2} 6054.6875n {vcm+(0.8)/2} 6055.1875n {vcm+(0.8)/2} 6250.0000n {vcm+(0.8)/2}
++ 6250.5000n {vcm+(0.8)/2} 6445.3125n {vcm+(0.8)/2} 6445.8125n {vcm+(0.0)/2} 6640.6250n {vcm+(0.0)/2} 6641.1250n {vcm+(0.8)/2} 6835.9375n {vcm+(0.8)/2}
++ 6836.4375n {vcm+(0.8)/2} 7031.2500n {vcm+(0.8)/2} 7031.7500n {vcm+(0.8)/2} 7226.5625n {vcm+(0.8)/2} 7227.0625n {vcm+(0.0)/2} 7421.8750n {vcm+(0.0)/2}
 + 7422.3750n {vcm+(0.8)/2} 7617.1875n {vcm+(0.8)/2} 7617.6875n {vcm+(0.8)/2} 7812.5000n {vcm+(0.8)/2} 7813.0000n {vcm+(0.8)/2} 8007.8125n {vcm+(0.8)/2}
-+ 8008.3125n {vcm+(0.2)/2} 8203.1250n {vcm+(0.2)/2} 8203.6250n {vcm+(0.8)/2} 8398.4375n {vcm+(0.8)/2} 8398.9375n {vcm+(0.8)/2} 8593.7500n {vcm+(0.8)/2}
-+ 8594.2500n {vcm+(0.8)/2} 8789.0625n {vcm+(0.8)/2} 8789.5625n {vcm+(0.2)/2} 8984.3750n {vcm+(0.2)/2} 8984.8750n {vcm+(0.8)/2} 9179.6875n {vcm+(0.8)/2}
++ 8008.3125n {vcm+(0.0)/2} 8203.1250n {vcm+(0.0)/2} 8203.6250n {vcm+(0.8)/2} 8398.4375n {vcm+(0.8)/2} 8398.9375n {vcm+(0.8)/2} 8593.7500n {vcm+(0.8)/2}
++ 8594.2500n {vcm+(0.8)/2} 8789.0625n {vcm+(0.8)/2} 8789.5625n {vcm+(0.0)/2} 8984.3750n {vcm+(0.0)/2} 8984.8750n {vcm+(0.8)/2} 9179.6875n {vcm+(0.8)/2}
 + 9180.1875n {vcm+(0.8)/2} 9375.0000n {vcm+(0.8)/2} 9375.5000n {vcm+(0.8)/2})
 rinp inp_src INP 100
 cinp INP 0 10p
 vinn inn_src 0 pwl(
 + 0.0000n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(0.0)/2} 2734.3750n {vcm-(0.0)/2}
 + 2734.8750n {vcm-(-0.8)/2} 2929.6875n {vcm-(-0.8)/2} 2930.1875n {vcm-(-0.8)/2} 3125.0000n {vcm-(-0.8)/2} 3125.5000n {vcm-(-0.8)/2} 3320.3125n {vcm-(-0.8)/2}
-+ 3320.8125n {vcm-(0.2)/2} 3515.6250n {vcm-(0.2)/2} 3516.1250n {vcm-(0.8)/2} 3710.9375n {vcm-(0.8)/2} 3711.4375n {vcm-(0.8)/2} 3906.2500n {vcm-(0.8)/2}
-+ 3906.7500n {vcm-(0.8)/2} 4101.5625n {vcm-(0.8)/2} 4102.0625n {vcm-(0.2)/2} 4296.8750n {vcm-(0.2)/2} 4297.3750n {vcm-(0.8)/2} 4492.1875n {vcm-(0.8)/2}
-+ 4492.6875n {vcm-(0.8)/2} 4687.5000n {vcm-(0.8)/2} 4688.0000n {vcm-(0.8)/2} 4882.8125n {vcm-(0.8)/2} 4883.3125n {vcm-(0.2)/2} 5078.1250n {vcm-(0.2)/2}
++ 3320.8125n {vcm-(0.0)/2} 3515.6250n {vcm-(0.0)/2} 3516.1250n {vcm-(0.8)/2} 3710.9375n {vcm-(0.8)/2} 3711.4375n {vcm-(0.8)/2} 3906.2500n {vcm-(0.8)/2}
++ 3906.7500n {vcm-(0.8)/2} 4101.5625n {vcm-(0.8)/2} 4102.0625n {vcm-(0.0)/2} 4296.8750n {vcm-(0.0)/2} 4297.3750n {vcm-(0.8)/2} 4492.1875n {vcm-(0.8)/2}
++ 4492.6875n {vcm-(0.8)/2} 4687.5000n {vcm-(0.8)/2} 4688.0000n {vcm-(0.8)/2} 4882.8125n {vcm-(0.8)/2} 4883.3125n {vcm-(0.0)/2} 5078.1250n {vcm-(0.0)/2}
 + 5078.6250n {vcm-(0.8)/2} 5273.4375n {vcm-(0.8)/2} 5273.9375n {vcm-(0.8)/2} 5468.7500n {vcm-(0.8)/2} 5469.2500n {vcm-(0.8)/2} 5664.0625n {vcm-(0.8)/2}
-+ 5664.5625n {vcm-(0.2)/2} 5859.3750n {vcm-(0.2)/2} 5859.8750n {vcm-(0.8)/2} 6054.6875n {vcm-(0.8)/2} 6055.1875n {vcm-(0.8)/2} 6250.0000n {vcm-(0.8)/2}
-+ 6250.5000n {vcm-(0.8)/2} 6445.3125n {vcm-(0.8)/2} 6445.8125n {vcm-(0.2)/2} 6640.6250n {vcm-(0.2)/2} 6641.1250n {vcm-(0.8)/2} 6835.9375n {vcm-(0.8)/2}
-+ 6836.4375n {vcm-(0.8)/2} 7031.2500n {vcm-(0.8)/2} 7031.7500n {vcm-(0.8)/2} 7226.5625n {vcm-(0.8)/2} 7227.0625n {vcm-(0.2)/2} 7421.8750n {vcm-(0.2)/2}
++ 5664.5625n {vcm-(0.0)/2} 5859.3750n {vcm-(0.0)/2} 5859.8750n {vcm-(0.8)/2} 6054.6875n {vcm-(0.8)/2} 6055.1875n {vcm-(0.8)/2} 6250.0000n {vcm-(0.8)/2}
++ 6250.5000n {vcm-(0.8)/2} 6445.3125n {vcm-(0.8)/2} 6445.8125n {vcm-(0.0)/2} 6640.6250n {vcm-(0.0)/2} 6641.1250n {vcm-(0.8)/2} 6835.9375n {vcm-(0.8)/2}
++ 6836.4375n {vcm-(0.8)/2} 7031.2500n {vcm-(0.8)/2} 7031.7500n {vcm-(0.8)/2} 7226.5625n {vcm-(0.8)/2} 7227.0625n {vcm-(0.0)/2} 7421.8750n {vcm-(0.0)/2}
 + 7422.3750n {vcm-(0.8)/2} 7617.1875n {vcm-(0.8)/2} 7617.6875n {vcm-(0.8)/2} 7812.5000n {vcm-(0.8)/2} 7813.0000n {vcm-(0.8)/2} 8007.8125n {vcm-(0.8)/2}
-+ 8008.3125n {vcm-(0.2)/2} 8203.1250n {vcm-(0.2)/2} 8203.6250n {vcm-(0.8)/2} 8398.4375n {vcm-(0.8)/2} 8398.9375n {vcm-(0.8)/2} 8593.7500n {vcm-(0.8)/2}
-+ 8594.2500n {vcm-(0.8)/2} 8789.0625n {vcm-(0.8)/2} 8789.5625n {vcm-(0.2)/2} 8984.3750n {vcm-(0.2)/2} 8984.8750n {vcm-(0.8)/2} 9179.6875n {vcm-(0.8)/2}
++ 8008.3125n {vcm-(0.0)/2} 8203.1250n {vcm-(0.0)/2} 8203.6250n {vcm-(0.8)/2} 8398.4375n {vcm-(0.8)/2} 8398.9375n {vcm-(0.8)/2} 8593.7500n {vcm-(0.8)/2}
++ 8594.2500n {vcm-(0.8)/2} 8789.0625n {vcm-(0.8)/2} 8789.5625n {vcm-(0.0)/2} 8984.3750n {vcm-(0.0)/2} 8984.8750n {vcm-(0.8)/2} 9179.6875n {vcm-(0.8)/2}
 + 9180.1875n {vcm-(0.8)/2} 9375.0000n {vcm-(0.8)/2} 9375.5000n {vcm-(0.8)/2})
 rinn inn_src INN 100
 cinn INN 0 10p
