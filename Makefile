@@ -9,9 +9,23 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit sim check test signoff blocks crossings layout plot clean
+.PHONY: all netlists kit kitcells sim check test signoff blocks crossings layout plot clean
 
-all: netlists kit
+all: netlists kit kitcells
+
+# kit logic cells extracted from their layouts, with junction areas and wiring; their sizes come from the kit
+KIT_CELLS := a21oi_1 a31oi_1 and2_1 buf_2 buf_4 dfrbp_1 inv_1 inv_2 inv_4 nand2_1 nand2_2 nand3_1 nand4_1 \
+  nor2_1 nor2_2 nor3_1 xnor2_2
+
+kitcells: build/kitcells.spice
+
+build/kitcells.spice: signoff/rhizodelta.toml $(NETLISTS) spice/cbsc_int1.spice spice/cbsc_int2.spice spice/rhizodelta.spice
+	@used=$$(cat $(NETLISTS) spice/*.spice | grep -o 'sky130_fd_sc_hd__[a-z0-9_]*' | sort -u); \
+	for cell in $$used; do \
+	  case " $(KIT_CELLS:%=sky130_fd_sc_hd__%) " in *" $$cell "*) ;; *) echo "$$cell is used but not in KIT_CELLS"; exit 1;; esac; \
+	done
+	signoff extract signoff/rhizodelta.toml $(KIT_CELLS:%=sky130_fd_sc_hd__%)
+	cat $(KIT_CELLS:%=build/extracted/sky130_fd_sc_hd__%.spice) > $@
 
 netlists: $(NETLISTS)
 
@@ -49,7 +63,7 @@ build/kit/%.spice:
 	  printf '.temp %s\n.param vdd=%s\n.param vcm=0.9\n.param vref=0.8\n' $(call corner_field,$*,4) $(call corner_field,$*,3); } > $@
 
 # whole modulator at typical: dc accuracy and power, then the sine run
-sim: netlists
+sim: netlists kitcells
 	signoff sim signoff/rhizodelta.toml dc --corner tt
 	signoff sim signoff/rhizodelta.toml agree --corner tt
 
@@ -57,7 +71,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # both configurations, the drawn first integrator first
-signoff: netlists layout
+signoff: netlists kitcells layout
 	signoff run signoff/cbsc_int1.toml
 	signoff run signoff/rhizodelta.toml
 

@@ -18,10 +18,12 @@ vd1 in1 bot1 {step}
 xa VDD 0 0 in1 VREFP VREFN VCMI1 0 VDD 0 0 0 VDD VDD vg1 vgn1 out1 outn1 bot1 botn1 int1_sc
 vcmi1 VCMI1 0 0.55
 
-* int1 top plate, vcmi to the virtual ground through both top switches, 0.45 to 0.65 V
+* int1 top plate: the vcmi switch from 0.45 to 0.65 V, and the transmission gate to the virtual ground from
+* 0.3 to 1.35 V, which the dac step and the preset cross in every transfer; each from its conductance at zero vds
 btop1 cm2 0 v={0.45+0.2*v(x)}
-vd2 cm2 vg2 {step}
-xb VDD 0 0 0 VREFP VREFN cm2 VDD 0 VDD 0 0 VDD VDD vg2 vgn2 out2 outn2 bot2 botn2 int1_sc
+xb VDD 0 0 0 VREFP VREFN cm2 VDD 0 VDD 0 0 VDD VDD cm2 vgn2 out2 outn2 bot2 botn2 int1_sc
+btop1w cm2w 0 v={0.3+1.05*v(x)}
+xbw VDD 0 0 0 VREFP VREFN cm2w VDD 0 VDD 0 0 VDD VDD cm2w vgn2w out2w outn2w bot2w botn2w int1_sc
 
 * int1 dac to vrefn (v high) and to vrefp (v low)
 vd3 bot3 VREFN {step}
@@ -34,10 +36,11 @@ bin5 in5 0 v={0.45+0.9*v(x)}
 vd5 in5 bota5 {step}
 xe VDD 0 0 in5 VREFP VREFN VCMI1 0 0 0 VDD VDD 0 VDD VDD vg5 vgn5 out5 outn5 bota5 botan5 botb5 botbn5 int2_sc
 
-* int2 top plate through both top switches, 0.45 to 0.65 V
+* int2 top plate, the same two ways
 btop6 cm6 0 v={0.45+0.2*v(x)}
-vd6 cm6 vg6 {step}
-xf VDD 0 0 0 VREFP VREFN cm6 0 VDD 0 VDD 0 0 VDD VDD vg6 vgn6 out6 outn6 bota6 botan6 botb6 botbn6 int2_sc
+xf VDD 0 0 0 VREFP VREFN cm6 0 VDD 0 VDD 0 0 VDD VDD cm6 vgn6 out6 outn6 bota6 botan6 botb6 botbn6 int2_sc
+btop6w cm6w 0 v={0.3+1.05*v(x)}
+xfw VDD 0 0 0 VREFP VREFN cm6w 0 VDD 0 VDD 0 0 VDD VDD cm6w vgn6w out6w outn6w bota6w botan6w botb6w botbn6w int2_sc
 
 * int2 bottom join of cs2a, 0.45 to 1.35 V
 bin7 in7 0 v={0.45+0.9*v(x)}
@@ -57,17 +60,21 @@ xequal VDD 0 vg8 vg8 vg8 VDD 0 VDD out10 ib10 cbsc_det_chop
 .save all @m.xstraight.xmsa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xstraight.xmsb.msky130_fd_pr__nfet_01v8_lvt[gds]
 + @m.xcrossed.xmxa.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xcrossed.xmxb.msky130_fd_pr__nfet_01v8_lvt[gds]
 + @m.xequal.xmca.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xequal.xmcb.msky130_fd_pr__nfet_01v8_lvt[gds]
++ @m.xb.xm3.msky130_fd_pr__nfet_01v8[gds] @m.xf.xm3.msky130_fd_pr__nfet_01v8[gds]
++ @m.xbw.xm4.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xbw.xm17.msky130_fd_pr__pfet_01v8_lvt[gds]
++ @m.xfw.xm4.msky130_fd_pr__nfet_01v8_lvt[gds] @m.xfw.xm21.msky130_fd_pr__pfet_01v8_lvt[gds]
 
 .control
 set num_threads=1
 dc vsweep 0 1 0.02
 let r1 = 0.01/abs(i(vd1))/1000
-* the two top switches are equal and at the same voltage, so each is half the series
-let r2 = 0.005/abs(i(vd2))/1000
+let r2 = 1/@m.xb.xm3.msky130_fd_pr__nfet_01v8[gds]/1000
+let r2w = 1/(@m.xbw.xm4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xbw.xm17.msky130_fd_pr__pfet_01v8_lvt[gds])/1000
 let r3 = 0.01/abs(i(vd3))/1000
 let r4 = 0.01/abs(i(vd4))/1000
 let r5 = 0.01/abs(i(vd5))/1000
-let r6 = 0.005/abs(i(vd6))/1000
+let r6 = 1/@m.xf.xm3.msky130_fd_pr__nfet_01v8[gds]/1000
+let r6w = 1/(@m.xfw.xm4.msky130_fd_pr__nfet_01v8_lvt[gds] + @m.xfw.xm21.msky130_fd_pr__pfet_01v8_lvt[gds])/1000
 let r7 = 0.01/abs(i(vd7))/1000
 let r8 = 1/@m.xstraight.xmsa.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 let r9 = 1/@m.xstraight.xmsb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
@@ -77,10 +84,16 @@ let r12 = 1/@m.xequal.xmca.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 let r13 = 1/@m.xequal.xmcb.msky130_fd_pr__nfet_01v8_lvt[gds]/1000
 let r_input = vecmax(r1)
 let r_top1 = vecmax(r2)
+if vecmax(r2w) > r_top1
+  let r_top1 = vecmax(r2w)
+end
 let r_dac_low = vecmax(r3)
 let r_dac_high = vecmax(r4)
 let r_sample2 = vecmax(r5)
 let r_top2 = vecmax(r6)
+if vecmax(r6w) > r_top2
+  let r_top2 = vecmax(r6w)
+end
 let r_join2 = vecmax(r7)
 let r_chop = vecmax(r8)
 if vecmax(r9) > r_chop
@@ -97,8 +110,8 @@ if vecmax(r13) > r_equal
   let r_equal = vecmax(r13)
 end
 let r_all = vecmax(r1)
-if vecmax(r2) > r_all
-  let r_all = vecmax(r2)
+if r_top1 > r_all
+  let r_all = r_top1
 end
 if vecmax(r3) > r_all
   let r_all = vecmax(r3)
@@ -109,8 +122,8 @@ end
 if vecmax(r5) > r_all
   let r_all = vecmax(r5)
 end
-if vecmax(r6) > r_all
-  let r_all = vecmax(r6)
+if r_top2 > r_all
+  let r_all = r_top2
 end
 if vecmax(r7) > r_all
   let r_all = vecmax(r7)
@@ -127,6 +140,10 @@ echo "r_dac_low_kohm = $&r_dac_low"
 echo "r_dac_high_kohm = $&r_dac_high"
 echo "r_sample2_kohm = $&r_sample2"
 echo "r_top2_kohm = $&r_top2"
+let r_gate1 = vecmax(r2w)
+let r_gate2 = vecmax(r6w)
+echo "r_top_gate1_kohm = $&r_gate1"
+echo "r_top_gate2_kohm = $&r_gate2"
 echo "r_join2_kohm = $&r_join2"
 echo "r_chop_kohm = $&r_chop"
 echo "r_equal_kohm = $&r_equal"

@@ -32,7 +32,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=PH1}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VCMI}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {top plate near 0.55 V, under 5k at ss, -40 C} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M4 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,7 +40,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l13 lab=TOPP}
 C {lab_pin.sym} 1080 0 0 0 {name=l14 lab=PH2}
 C {lab_pin.sym} 1120 30 0 1 {name=l15 lab=VGP}
 C {lab_pin.sym} 1120 0 0 1 {name=l16 lab=VSS}
-T {half of a transmission gate, with M17} 1060 50 0 0 0.2 0.2 {}
+T {low-threshold transmission gate with M17, so no dead band between 0.7 and 1.1 V at ss, 1.62 V, -40 C} 1060 50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M5 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -109,7 +109,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l45 lab=TOPN}
 C {lab_pin.sym} 780 300 0 0 {name=l46 lab=PH1}
 C {lab_pin.sym} 820 330 0 1 {name=l47 lab=VCMI}
 C {lab_pin.sym} 820 300 0 1 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M12 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -198,7 +198,7 @@ C {iopin.sym} 100 1280 0 0 {name=p17 lab=OUTP}
 C {iopin.sym} 100 1310 0 0 {name=p18 lab=OUTN}
 C {iopin.sym} 100 1340 0 0 {name=p19 lab=BOTP}
 C {iopin.sym} 100 1370 0 0 {name=p20 lab=BOTN}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -300 0 0 {name=M17 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M17 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 1080 -300 0 0 {name=l201 lab=PH2N}
 C {lab_pin.sym} 1120 -270 0 1 {name=l202 lab=VGP}
 C {lab_pin.sym} 1120 -300 0 1 {name=l203 lab=VDD}
 T {conducts while the preset lifts the virtual ground past the nmos range, so the top plate follows it} 1060 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 -300 0 0 {name=M18 W=16 L=0.15 nf=2 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=M18 W=16 L=0.35 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

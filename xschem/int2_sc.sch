@@ -31,7 +31,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l10 lab=TSAMP}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=VCMI}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VSS}
 T {opens on s1, the cbsc sampling instant} 760 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M4 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 0 0 0 {name=M4 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l47 lab=TOPN}
 C {lab_pin.sym} 780 300 0 0 {name=l48 lab=TSAMP}
 C {lab_pin.sym} 820 330 0 1 {name=l49 lab=VCMI}
 C {lab_pin.sym} 820 300 0 1 {name=l50 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 300 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1100 300 0 0 {name=M12 W=3 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -251,3 +251,23 @@ C {iopin.sym} 100 1670 0 0 {name=p20 lab=BOTAP}
 C {iopin.sym} 100 1700 0 0 {name=p21 lab=BOTAN}
 C {iopin.sym} 100 1730 0 0 {name=p22 lab=BOTBP}
 C {iopin.sym} 100 1760 0 0 {name=p23 lab=BOTBN}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -300 0 0 {name=M21 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1120 -330 0 1 {name=l300 lab=TOPP}
+C {lab_pin.sym} 1080 -300 0 0 {name=l301 lab=PH1N}
+C {lab_pin.sym} 1120 -270 0 1 {name=l302 lab=VGP}
+C {lab_pin.sym} 1120 -300 0 1 {name=l303 lab=VDD}
+T {low-threshold transmission gate with M4, because the preset lifts the virtual ground out of the nmos range} 1060 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -300 0 0 {name=M22 W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 1420 -330 0 1 {name=l304 lab=TOPN}
+C {lab_pin.sym} 1380 -300 0 0 {name=l305 lab=PH1N}
+C {lab_pin.sym} 1420 -270 0 1 {name=l306 lab=VGN}
+C {lab_pin.sym} 1420 -300 0 1 {name=l307 lab=VDD}
+C {sky130_stdcells/inv_1.sym} 1700 -300 0 0 {name=x10 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {lab_pin.sym} 1660 -300 0 0 {name=l308 lab=PH1}
+C {lab_pin.sym} 1740 -300 0 1 {name=l309 lab=PH1N}
