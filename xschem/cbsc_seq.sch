@@ -178,11 +178,11 @@ C {lab_pin.sym} 360 1760 0 0 {name=l96 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 440 1760 0 1 {name=l97 sig_type=std_logic lab=EN}
 T {20 fF load} 340 1820 0 0 0.2 0.2 {}
 C {opin.sym} 40 620 0 0 {name=p15 lab=EQ}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2020 0 0 {name=R3 L=20 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 2020 0 0 {name=R3 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1990 0 1 {name=l98 sig_type=std_logic lab=act}
 C {lab_pin.sym} 400 2050 0 1 {name=l99 sig_type=std_logic lab=eq_rc}
 C {lab_pin.sym} 380 2020 0 0 {name=l100 sig_type=std_logic lab=VSS}
-T {ends the equaliser about 0.55 of the way through the preset} 340 2080 0 0 0.2 0.2 {}
+T {ends the equaliser under half way through the preset, at least 2 ns before its end} 340 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2020 0 0 {name=C3 model=cap_mim_m3_1 W=8 L=8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 1990 0 1 {name=l101 sig_type=std_logic lab=eq_rc}
 C {lab_pin.sym} 820 2050 0 1 {name=l102 sig_type=std_logic lab=VSS}
