@@ -24,14 +24,15 @@ vinn inn_src 0 pwl(0.0000n {vcm-(-0.8)/2} 1562.5000n {vcm-(-0.8)/2} 1563.0000n {
 rinn inn_src INN 100
 cinn INN 0 10p
 
-* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges
+* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges; the bit moves 3 ns after mid-period,
+* as the quantizer's own output does, never under a first-stage transfer
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
 rrst rst_src RST_N 50
-vbit bit_src 0 pwl(0.0000n {vdd} 1562.5000n {vdd} 1563.0000n {vdd} 1757.8125n {vdd} 1758.3125n {vdd} 1953.1250n {vdd} 1953.6250n {0} 2148.4375n {0} 2148.9375n {0} 2343.7500n {0} 2344.2500n {0})
+vbit bit_src 0 pwl(0.0000n {vdd} 1663.1562n {vdd} 1663.6562n {vdd} 1858.4688n {vdd} 1858.9688n {vdd} 2053.7812n {vdd} 2054.2812n {0} 2249.0938n {0} 2249.5938n {0} 2444.4062n {0} 2444.9062n {0})
 rbit bit_src V 50
-vbitb bitb_src 0 pwl(0.0000n {0} 1562.5000n {0} 1563.0000n {0} 1757.8125n {0} 1758.3125n {0} 1953.1250n {0} 1953.6250n {vdd} 2148.4375n {vdd} 2148.9375n {vdd} 2343.7500n {vdd} 2344.2500n {vdd})
+vbitb bitb_src 0 pwl(0.0000n {0} 1663.1562n {0} 1663.6562n {0} 1858.4688n {0} 1858.9688n {0} 2053.7812n {0} 2054.2812n {vdd} 2249.0938n {vdd} 2249.5938n {vdd} 2444.4062n {vdd} 2444.9062n {vdd})
 rbitb bitb_src VB 50
 
 * first stage with its clocks and bias, loaded by the second stage

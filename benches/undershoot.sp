@@ -51,40 +51,41 @@ vinn inn_src 0 pwl(
 rinn inn_src INN 100
 cinn INN 0 10p
 
-* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges
+* clock, reset and the quantizer's bit through 50 ohm, 0.5 ns edges; the bit moves 3 ns after mid-period,
+* as the quantizer's own output does, never under a first-stage transfer
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
 vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
 rrst rst_src RST_N 50
 vbit bit_src 0 pwl(
-+ 0.0000n {0} 2343.7500n {0} 2344.2500n {0} 2539.0625n {0} 2539.5625n {0} 2734.3750n {0}
-+ 2734.8750n {0} 2929.6875n {0} 2930.1875n {0} 3125.0000n {0} 3125.5000n {0} 3320.3125n {0}
-+ 3320.8125n {vdd} 3515.6250n {vdd} 3516.1250n {vdd} 3710.9375n {vdd} 3711.4375n {vdd} 3906.2500n {vdd}
-+ 3906.7500n {vdd} 4101.5625n {vdd} 4102.0625n {vdd} 4296.8750n {vdd} 4297.3750n {vdd} 4492.1875n {vdd}
-+ 4492.6875n {vdd} 4687.5000n {vdd} 4688.0000n {vdd} 4882.8125n {vdd} 4883.3125n {vdd} 5078.1250n {vdd}
-+ 5078.6250n {vdd} 5273.4375n {vdd} 5273.9375n {vdd} 5468.7500n {vdd} 5469.2500n {vdd} 5664.0625n {vdd}
-+ 5664.5625n {vdd} 5859.3750n {vdd} 5859.8750n {vdd} 6054.6875n {vdd} 6055.1875n {vdd} 6250.0000n {vdd}
-+ 6250.5000n {vdd} 6445.3125n {vdd} 6445.8125n {vdd} 6640.6250n {vdd} 6641.1250n {vdd} 6835.9375n {vdd}
-+ 6836.4375n {vdd} 7031.2500n {vdd} 7031.7500n {vdd} 7226.5625n {vdd} 7227.0625n {vdd} 7421.8750n {vdd}
-+ 7422.3750n {vdd} 7617.1875n {vdd} 7617.6875n {vdd} 7812.5000n {vdd} 7813.0000n {vdd} 8007.8125n {vdd}
-+ 8008.3125n {vdd} 8203.1250n {vdd} 8203.6250n {vdd} 8398.4375n {vdd} 8398.9375n {vdd} 8593.7500n {vdd}
-+ 8594.2500n {vdd} 8789.0625n {vdd} 8789.5625n {vdd} 8984.3750n {vdd} 8984.8750n {vdd} 9179.6875n {vdd}
-+ 9180.1875n {vdd} 9375.0000n {vdd} 9375.5000n {vdd})
++ 0.0000n {0} 2444.4062n {0} 2444.9062n {0} 2639.7188n {0} 2640.2188n {0} 2835.0312n {0}
++ 2835.5312n {0} 3030.3438n {0} 3030.8438n {0} 3225.6562n {0} 3226.1562n {0} 3420.9688n {0}
++ 3421.4688n {vdd} 3616.2812n {vdd} 3616.7812n {vdd} 3811.5938n {vdd} 3812.0938n {vdd} 4006.9062n {vdd}
++ 4007.4062n {vdd} 4202.2188n {vdd} 4202.7188n {vdd} 4397.5312n {vdd} 4398.0312n {vdd} 4592.8438n {vdd}
++ 4593.3438n {vdd} 4788.1562n {vdd} 4788.6562n {vdd} 4983.4688n {vdd} 4983.9688n {vdd} 5178.7812n {vdd}
++ 5179.2812n {vdd} 5374.0938n {vdd} 5374.5938n {vdd} 5569.4062n {vdd} 5569.9062n {vdd} 5764.7188n {vdd}
++ 5765.2188n {vdd} 5960.0312n {vdd} 5960.5312n {vdd} 6155.3438n {vdd} 6155.8438n {vdd} 6350.6562n {vdd}
++ 6351.1562n {vdd} 6545.9688n {vdd} 6546.4688n {vdd} 6741.2812n {vdd} 6741.7812n {vdd} 6936.5938n {vdd}
++ 6937.0938n {vdd} 7131.9062n {vdd} 7132.4062n {vdd} 7327.2188n {vdd} 7327.7188n {vdd} 7522.5312n {vdd}
++ 7523.0312n {vdd} 7717.8438n {vdd} 7718.3438n {vdd} 7913.1562n {vdd} 7913.6562n {vdd} 8108.4688n {vdd}
++ 8108.9688n {vdd} 8303.7812n {vdd} 8304.2812n {vdd} 8499.0938n {vdd} 8499.5938n {vdd} 8694.4062n {vdd}
++ 8694.9062n {vdd} 8889.7188n {vdd} 8890.2188n {vdd} 9085.0312n {vdd} 9085.5312n {vdd} 9280.3438n {vdd}
++ 9280.8438n {vdd} 9475.6562n {vdd} 9476.1562n {vdd})
 rbit bit_src V 50
 vbitb bitb_src 0 pwl(
-+ 0.0000n {vdd} 2343.7500n {vdd} 2344.2500n {vdd} 2539.0625n {vdd} 2539.5625n {vdd} 2734.3750n {vdd}
-+ 2734.8750n {vdd} 2929.6875n {vdd} 2930.1875n {vdd} 3125.0000n {vdd} 3125.5000n {vdd} 3320.3125n {vdd}
-+ 3320.8125n {0} 3515.6250n {0} 3516.1250n {0} 3710.9375n {0} 3711.4375n {0} 3906.2500n {0}
-+ 3906.7500n {0} 4101.5625n {0} 4102.0625n {0} 4296.8750n {0} 4297.3750n {0} 4492.1875n {0}
-+ 4492.6875n {0} 4687.5000n {0} 4688.0000n {0} 4882.8125n {0} 4883.3125n {0} 5078.1250n {0}
-+ 5078.6250n {0} 5273.4375n {0} 5273.9375n {0} 5468.7500n {0} 5469.2500n {0} 5664.0625n {0}
-+ 5664.5625n {0} 5859.3750n {0} 5859.8750n {0} 6054.6875n {0} 6055.1875n {0} 6250.0000n {0}
-+ 6250.5000n {0} 6445.3125n {0} 6445.8125n {0} 6640.6250n {0} 6641.1250n {0} 6835.9375n {0}
-+ 6836.4375n {0} 7031.2500n {0} 7031.7500n {0} 7226.5625n {0} 7227.0625n {0} 7421.8750n {0}
-+ 7422.3750n {0} 7617.1875n {0} 7617.6875n {0} 7812.5000n {0} 7813.0000n {0} 8007.8125n {0}
-+ 8008.3125n {0} 8203.1250n {0} 8203.6250n {0} 8398.4375n {0} 8398.9375n {0} 8593.7500n {0}
-+ 8594.2500n {0} 8789.0625n {0} 8789.5625n {0} 8984.3750n {0} 8984.8750n {0} 9179.6875n {0}
-+ 9180.1875n {0} 9375.0000n {0} 9375.5000n {0})
++ 0.0000n {vdd} 2444.4062n {vdd} 2444.9062n {vdd} 2639.7188n {vdd} 2640.2188n {vdd} 2835.0312n {vdd}
++ 2835.5312n {vdd} 3030.3438n {vdd} 3030.8438n {vdd} 3225.6562n {vdd} 3226.1562n {vdd} 3420.9688n {vdd}
++ 3421.4688n {0} 3616.2812n {0} 3616.7812n {0} 3811.5938n {0} 3812.0938n {0} 4006.9062n {0}
++ 4007.4062n {0} 4202.2188n {0} 4202.7188n {0} 4397.5312n {0} 4398.0312n {0} 4592.8438n {0}
++ 4593.3438n {0} 4788.1562n {0} 4788.6562n {0} 4983.4688n {0} 4983.9688n {0} 5178.7812n {0}
++ 5179.2812n {0} 5374.0938n {0} 5374.5938n {0} 5569.4062n {0} 5569.9062n {0} 5764.7188n {0}
++ 5765.2188n {0} 5960.0312n {0} 5960.5312n {0} 6155.3438n {0} 6155.8438n {0} 6350.6562n {0}
++ 6351.1562n {0} 6545.9688n {0} 6546.4688n {0} 6741.2812n {0} 6741.7812n {0} 6936.5938n {0}
++ 6937.0938n {0} 7131.9062n {0} 7132.4062n {0} 7327.2188n {0} 7327.7188n {0} 7522.5312n {0}
++ 7523.0312n {0} 7717.8438n {0} 7718.3438n {0} 7913.1562n {0} 7913.6562n {0} 8108.4688n {0}
++ 8108.9688n {0} 8303.7812n {0} 8304.2812n {0} 8499.0938n {0} 8499.5938n {0} 8694.4062n {0}
++ 8694.9062n {0} 8889.7188n {0} 8890.2188n {0} 9085.0312n {0} 9085.5312n {0} 9280.3438n {0}
++ 9280.8438n {0} 9475.6562n {0} 9476.1562n {0})
 rbitb bitb_src VB 50
 
 * first stage with its clocks and bias, loaded by the second stage

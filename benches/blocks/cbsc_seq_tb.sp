@@ -105,10 +105,23 @@ meas tran tf_sb trig v(sb) val=$&vh fall=1 targ v(sb) val=$&vl fall=1
 meas tran tr_en trig v(en) val=$&vl rise=1 targ v(en) val=$&vh rise=1
 meas tran tf_en trig v(en) val=$&vh fall=1 targ v(en) val=$&vl fall=1
 
-* sampled states
+* sampled states; windows that open after the preset start from its measured end, so a slow corner or an
+* extracted sequencer moves them with it
+let pend = vector(5)
+let k = 0
+while k < 5
+  let n = k + 1
+  meas tran pfall when v(p)=$&vm fall=$&n
+  let pend[k] = pfall + 1n
+  let k = k + 1
+end
+let after1 = pend[0]
+let after2 = pend[1]
+let after3 = pend[2]
+let after5 = pend[4]
 * normal
 let ok_normal = 1
-meas tran m_normal_0 min v(e1) from=19.0000n to=33.5000n
+meas tran m_normal_0 min v(e1) from=$&after1 to=33.5000n
 if m_normal_0 < vh
 let ok_normal = 0
 end
@@ -144,13 +157,13 @@ meas tran m_normal_8 min v(en) from=11.5000n to=43.8000n
 if m_normal_8 < vh
 let ok_normal = 0
 end
-meas tran m_normal_9 max v(p) from=19.0000n to=120.0000n
+meas tran m_normal_9 max v(p) from=$&after1 to=120.0000n
 if m_normal_9 > vl
 let ok_normal = 0
 end
 * chatter
 let ok_chatter = 1
-meas tran m_chatter_0 min v(e1) from=214.3125n to=228.8125n
+meas tran m_chatter_0 min v(e1) from=$&after2 to=228.8125n
 if m_chatter_0 < vh
 let ok_chatter = 0
 end
@@ -180,7 +193,7 @@ let ok_chatter = 0
 end
 * never trips: the coarse-ramp limit ends the transfer after the longest full-scale ramp and before the phase edge
 let ok_never_trips = 1
-meas tran m_never_trips_0 min v(e1) from=409.6250n to=447.0000n
+meas tran m_never_trips_0 min v(e1) from=$&after3 to=447.0000n
 if m_never_trips_0 < vh
 let ok_never_trips = 0
 end
@@ -229,7 +242,7 @@ let ok_overload = 0
 end
 * edge in preset
 let ok_edge_in_preset = 1
-meas tran m_edge_in_preset_0 min v(e1) from=800.2500n to=814.7500n
+meas tran m_edge_in_preset_0 min v(e1) from=$&after5 to=814.7500n
 if m_edge_in_preset_0 < vh
 let ok_edge_in_preset = 0
 end

@@ -28,11 +28,11 @@ cqclk qclk 0 10f
 .tran 0.5n {ncycles*tclk}
 
 .meas tran gap12 trig v(ph1) val={0.5*vdd} fall=2 targ v(ph2) val={0.5*vdd} rise=2
-.meas tran gap21 trig v(ph2) val={0.5*vdd} fall=2 targ v(ph1) val={0.5*vdd} rise=3
+.meas tran gap21 trig v(ph2) val={0.5*vdd} fall=3 targ v(ph1) val={0.5*vdd} rise=3
 .meas tran gap12_10 trig v(ph1) val={0.1*vdd} fall=2 targ v(ph2) val={0.1*vdd} rise=2
-.meas tran gap21_10 trig v(ph2) val={0.1*vdd} fall=2 targ v(ph1) val={0.1*vdd} rise=3
+.meas tran gap21_10 trig v(ph2) val={0.1*vdd} fall=3 targ v(ph1) val={0.1*vdd} rise=3
 .meas tran gap1d2_10 trig v(ph1d) val={0.1*vdd} fall=2 targ v(ph2) val={0.1*vdd} rise=2
-.meas tran gap2d1_10 trig v(ph2d) val={0.1*vdd} fall=2 targ v(ph1) val={0.1*vdd} rise=3
+.meas tran gap2d1_10 trig v(ph2d) val={0.1*vdd} fall=3 targ v(ph1) val={0.1*vdd} rise=3
 .meas tran d1r trig v(ph1) val={0.5*vdd} rise=3 targ v(ph1d) val={0.5*vdd} rise=3
 .meas tran d1f trig v(ph1) val={0.5*vdd} fall=2 targ v(ph1d) val={0.5*vdd} fall=2
 .meas tran d2r trig v(ph2) val={0.5*vdd} rise=2 targ v(ph2d) val={0.5*vdd} rise=2
@@ -42,7 +42,7 @@ cqclk qclk 0 10f
 .meas tran qmargin trig v(qclk) val={0.5*vdd} rise=2 targ v(ph2) val={0.5*vdd} rise=2
 .meas tran qfall trig v(ph1) val={0.5*vdd} rise=3 targ v(qclk) val={0.5*vdd} fall=3
 .meas tran ph1width trig v(ph1) val={0.5*vdd} rise=2 targ v(ph1) val={0.5*vdd} fall=2
-.meas tran ph2width trig v(ph2) val={0.5*vdd} rise=2 targ v(ph2) val={0.5*vdd} fall=2
+.meas tran ph2width trig v(ph2) val={0.5*vdd} rise=2 targ v(ph2) val={0.5*vdd} fall=3
 .meas tran trise1 trig v(ph1) val={0.1*vdd} rise=3 targ v(ph1) val={0.9*vdd} rise=3
 .meas tran isupply avg i(vsupply) from={2*tclk} to={3*tclk}
 
