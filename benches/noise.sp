@@ -27,9 +27,15 @@ bfb fb 0 v=0.55+2m*(v(xdet.y)-0.5*v(VDD))
 rfb fb vgn_node 1k
 cfb vgn_node 0 1e6
 
+* absolute temperature, for the charge that each cut of a detector gate leaves
+btemp tkelvin 0 v=temper+273.15
+rtemp tkelvin 0 1meg
+
 .control
 set num_threads=1
 op
+let kt = 1.380649e-23 * v(tkelvin)
+set kt = "$&kt"
 
 * kT/C left on the sampling capacitor, integrated over every frequency
 noise v(xs.topp,botp) vin dec 20 1 1e13
@@ -76,5 +82,6 @@ echo "gain1 = $gain1" >> values.txt
 echo "det_white_density = $det_white_density" >> values.txt
 echo "det_decision_v2 = $det_decision_v2" >> values.txt
 echo "cin_det = $cin_det" >> values.txt
+echo "kt = $kt" >> values.txt
 .endc
 .end

@@ -329,9 +329,31 @@ def test_white_noise_per_decision_lands_in_band_divided_by_the_osr():
 def test_chopped_white_noise_refers_by_the_gate_term():
     total, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=(200e-6) ** 2, osr=64, cs=1e-12,
                                         cg=150e-15, chopped=True, det_white_density=8e-9,
-                                        fold_densities=[8e-9] * 20)
+                                        fold_densities=[8e-9] * 20, kt=1e-30)
     assert parts["flicker"] == 0
     assert total == pytest.approx(1.3 * 200e-6 / 8, rel=1e-3)
+
+
+def test_gate_cuts_leave_kt_cg_twice_per_side():
+    # kT = 5.5e-21 J, cg = 175 fF, cs = 1 pF: 4 x kT cg / cs^2 / 64 is (7.76 uVrms)^2
+    kt = 5.5e-21
+    cg = 175e-15
+    _, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=1e-30, osr=64, cs=1e-12, cg=cg, chopped=True,
+                                    det_white_density=8e-9, fold_densities=[8e-9] * 20, kt=kt)
+    assert math.sqrt(parts["gate"]) == pytest.approx(7.76e-6, rel=2e-3)
+    _, halved = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=1e-30, osr=64, cs=2e-12, cg=cg, chopped=True,
+                                     det_white_density=8e-9, fold_densities=[8e-9] * 20, kt=kt)
+    assert halved["gate"] == pytest.approx(parts["gate"] / 4, rel=1e-9)
+    unchopped = dict(ktc_v2=1e-30, det_decision_v2=1e-30, osr=64, cs=1e-12, det_band_v2=1e-40,
+                     det_white_density=1e-30)
+    assert measure.inband_noise(**unchopped)[1]["gate"] == 0
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), -1e-9])
+def test_chopped_noise_rejects_a_missing_gate_figure(value):
+    with pytest.raises(MeasureError):
+        measure.inband_noise(ktc_v2=1e-20, det_decision_v2=1e-10, osr=64, cs=1e-12, cg=1e-13, chopped=True,
+                             det_white_density=8e-9, fold_densities=[8e-9] * 20, kt=value)
 
 
 def test_unchopped_flicker_counts_in_full():
@@ -351,7 +373,7 @@ def test_chopper_folds_the_flicker_at_odd_multiples_of_half_the_clock():
     residue = measure.chopper_residue(densities, 8e-9)
     assert residue == pytest.approx(2 * (40e3 - 78) * 36e-18, rel=1e-9)
     _, parts = measure.inband_noise(ktc_v2=1e-30, det_decision_v2=1e-12, osr=64, cs=1e-12, chopped=True,
-                                    det_white_density=8e-9, fold_densities=densities)
+                                    det_white_density=8e-9, fold_densities=densities, kt=1e-30)
     assert parts["flicker"] == pytest.approx(residue)
     # densities below the floor fold nothing
     assert measure.chopper_residue([7e-9] * 20, 8e-9) == 0
@@ -368,7 +390,7 @@ def test_noise_ktc_counts_both_sides_and_both_phases():
 @pytest.mark.parametrize("name", ["ktc_v2", "det_decision_v2", "osr", "cs"])
 def test_noise_rejects_a_missing_figure(name):
     args = dict(ktc_v2=1e-20, det_decision_v2=1e-10, osr=64, cs=1e-12, cg=1e-13, chopped=True,
-                det_white_density=8e-9, fold_densities=[8e-9] * 20)
+                det_white_density=8e-9, fold_densities=[8e-9] * 20, kt=1e-30)
     args[name] = float("nan")
     with pytest.raises(MeasureError):
         measure.inband_noise(**args)
@@ -391,7 +413,7 @@ def test_chopped_noise_needs_its_fold_densities():
 def noise_files(folder, densities=None, drop=None, raw=True):
     densities = densities or [8.5e-9] + [8.4e-9] * 19
     values = {"ktc_v2": 5e-9, "gain1": 5.5, "det_white_density": 8.4e-9, "det_decision_v2": (200e-6) ** 2,
-              "cin_det": 150e-15, "det_density_count": 20}
+              "cin_det": 150e-15, "kt": 5.5e-21, "det_density_count": 20}
     values.update({f"det_density_{2 * k + 1}": d for k, d in enumerate(densities)})
     if drop:
         del values[drop]
@@ -445,16 +467,19 @@ def test_noise_shares_reject_a_garbled_rawfile(tmp_path):
 def test_run_noise_known_answer(tmp_path):
     noise_files(tmp_path)
     figures = measure.run_noise(str(tmp_path))
-    # kT/C 4 x 5e-9 / 64, white (1.3 x 200 uV)^2 / 64, residue 2 x 39922 x (8.5^2 - 8.4^2) e-18
-    expected = 4 * 5e-9 / 64 + (1.3 * 200e-6) ** 2 / 64 + 2 * (40e3 - 78) * (8.5e-9 ** 2 - 8.4e-9 ** 2)
+    # kT/C 4 x 5e-9 / 64, white (1.3 x 200 uV)^2 / 64, residue 2 x 39922 x (8.5^2 - 8.4^2) e-18,
+    # gate cuts 4 x 5.5e-21 x 150e-15 / 1e-24 / 64
+    expected = (4 * 5e-9 / 64 + (1.3 * 200e-6) ** 2 / 64 + 2 * (40e3 - 78) * (8.5e-9 ** 2 - 8.4e-9 ** 2)
+                + 4 * 5.5e-21 * 150e-15 / 1e-24 / 64)
     assert figures["vn_inband_uv"] == pytest.approx(math.sqrt(expected) * 1e6, rel=1e-6)
     assert figures["det_decision_uv"] == pytest.approx(200.0)
     assert figures["chop_referral"] == pytest.approx(1.3)
+    assert figures["gate_reset_uv"] == pytest.approx(math.sqrt(4 * 5.5e-21 * 150e-15 / 64) * 1e18, rel=1e-6)
     assert figures["pair_share_pct"] == pytest.approx(72.0)
     assert os.path.isfile(os.path.join(tmp_path, "shares.csv"))
 
 
-@pytest.mark.parametrize("drop", ["cin_det", "det_density_39", "ktc_v2"])
+@pytest.mark.parametrize("drop", ["cin_det", "det_density_39", "ktc_v2", "kt"])
 def test_run_noise_missing_value_fails(tmp_path, drop):
     noise_files(tmp_path, drop=drop)
     with pytest.raises(MeasureError):

@@ -285,7 +285,7 @@ def chopper_residue(densities, white_density, band=(78.0, 40e3)):
 
 
 def inband_noise(ktc_v2, det_decision_v2, osr, cs, cg=0.0, chopped=False, det_band_v2=None,
-                 det_white_density=None, fold_densities=(), band=(78.0, 40e3)):
+                 det_white_density=None, fold_densities=(), band=(78.0, 40e3), kt=None):
     """Differential in-band noise at the input (Vrms) and its parts (V^2).
 
     ktc_v2 is the noise sampled on one side's cs; sampling and transfer each leave it once on each side. The
@@ -293,7 +293,9 @@ def inband_noise(ktc_v2, det_decision_v2, osr, cs, cg=0.0, chopped=False, det_ba
     1/osr of it lands in band. A threshold error refers to the input one to one in band. Without a chopper the
     detector's flicker noise (what det_band_v2 holds above the white density over the band) counts in full. With
     one, its white part refers by 1 + 2 cg / cs, and its flicker moves to fs/2, leaving only what the chopper
-    folds down from the odd multiples of fs/2 (fold_densities)."""
+    folds down from the odd multiples of fs/2 (fold_densities). The chopped detector's gates are also cut from
+    VCMI and later from the virtual ground once each per cycle. Each cut leaves a charge of rms sqrt(kt cg) on one
+    side, which refers to the input by 1/cs."""
     for name, value in (("ktc_v2", ktc_v2), ("det_decision_v2", det_decision_v2), ("osr", osr), ("cs", cs)):
         if not (math.isfinite(value) and value > 0):
             raise MeasureError(f"{name} must be positive, not {value}")
@@ -302,6 +304,9 @@ def inband_noise(ktc_v2, det_decision_v2, osr, cs, cg=0.0, chopped=False, det_ba
         gain = chopped_referral(cs, cg)
         white = gain ** 2 * det_decision_v2 / osr
         flicker = chopper_residue(fold_densities, det_white_density, band)
+        if kt is None or not (math.isfinite(kt) and kt > 0):
+            raise MeasureError(f"kt must be positive, not {kt}")
+        gate = 2 * 2 * kt * cg / cs ** 2 / osr
     else:
         for name, value in (("det_band_v2", det_band_v2), ("det_white_density", det_white_density)):
             if value is None or not (math.isfinite(value) and value > 0):
@@ -309,8 +314,9 @@ def inband_noise(ktc_v2, det_decision_v2, osr, cs, cg=0.0, chopped=False, det_ba
         low, high = band
         white = det_decision_v2 / osr
         flicker = max(det_band_v2 - det_white_density ** 2 * (high - low), 0.0)
-    parts = {"sampled": sampled, "white": white, "flicker": flicker}
-    return math.sqrt(sampled + white + flicker), parts
+        gate = 0.0
+    parts = {"sampled": sampled, "white": white, "flicker": flicker, "gate": gate}
+    return math.sqrt(sampled + white + flicker + gate), parts
 
 
 # noise contributions of each device, from an ascii rawfile of integrated noise
@@ -631,7 +637,8 @@ FOLD_ORDERS = range(1, 40, 2)
 
 
 def run_noise(folder):
-    names = ["ktc_v2", "gain1", "det_white_density", "det_decision_v2", "cin_det", "det_density_count"]
+    names = ["ktc_v2", "gain1", "det_white_density", "det_decision_v2", "cin_det", "kt",
+             "det_density_count"]
     names += [f"det_density_{k}" for k in FOLD_ORDERS]
     values = read_values(os.path.join(folder, "values.txt"), names)
     if int(values["det_density_count"]) != len(FOLD_ORDERS):
@@ -639,7 +646,7 @@ def run_noise(folder):
     densities = [values[f"det_density_{k}"] for k in FOLD_ORDERS]
     total, parts = inband_noise(values["ktc_v2"], values["det_decision_v2"], OSR, CS1, cg=values["cin_det"],
                                 chopped=True, det_white_density=values["det_white_density"],
-                                fold_densities=densities)
+                                fold_densities=densities, kt=values["kt"])
     shares = noise_shares(read_raw_point(os.path.join(folder, "detector_noise.raw")))
     with open(os.path.join(folder, "shares.csv"), "w") as handle:
         handle.write("instance,share\n")
@@ -650,6 +657,7 @@ def run_noise(folder):
         "ktc_inband_uv": math.sqrt(parts["sampled"]) * 1e6,
         "det_white_inband_uv": math.sqrt(parts["white"]) * 1e6,
         "chop_residue_uv": math.sqrt(parts["flicker"]) * 1e6,
+        "gate_reset_uv": math.sqrt(parts["gate"]) * 1e6,
         "det_decision_uv": math.sqrt(values["det_decision_v2"]) * 1e6,
         "gain1": values["gain1"],
         "cg_ff": values["cin_det"] * 1e15,

@@ -17,19 +17,21 @@ benches/noise.sp runs .noise on one side of the sampling network and on the dete
 
 - The kT/C left on each sampling capacitor, once in sampling and once in transfer on each side, is divided by the OSR of 64.
 - The detector's white noise per decision is the first stage's output noise from 1 MHz to 10 GHz referred back by its gain. It lands in band divided by the OSR and refers to the input by 1 + 2Cg/Cs1, with Cg the input capacitance (Miller part included) taken from the gate current at 10 MHz.
+- Each gate is cut from VCMI when EQ falls and from its virtual ground when EQ rises again. Each cut leaves a charge of rms sqrt(kT Cg) on one side, which refers to the input by 1/Cs1, so the two cuts on each side add 4kT Cg/Cs1^2 before the division by the OSR. The bench reads T from the simulation temperature.
 - The chopped flicker noise moves to fs/2. What the chopper leaves in band is twice the band width times the density above the white floor at the odd multiples of fs/2 from 2.56 to 99.84 MHz.
 
 Because the gates return to VCMI between transfers rather than carrying their charge from one virtual ground to the other, 1 + 2Cg/Cs1 is an upper bound for this detector (1 + Cg/Cs1 follows from charge conservation with the gate reset each cycle). Noise figures are .noise estimates. ngspice has no periodic noise analysis.
 
 ## Results
 
-Schematic, `signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125 --samples 0`, at 125 C.
+Schematic, `signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125 --schematic --samples 0`, at 125 C.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| In-band input-referred noise (noise row, at most 60 uVrms) | 37.9 uVrms | 37.0 uVrms | 39.8 uVrms |
+| In-band input-referred noise (noise row, at most 60 uVrms) | 38.7 uVrms | 37.8 uVrms | 40.5 uVrms |
 | kT/C in band | 17.3 uVrms | 16.0 uVrms | 18.5 uVrms |
 | Detector white noise in band | 33.8 uVrms | 33.3 uVrms | 35.2 uVrms |
+| Gate cuts in band | 7.8 uVrms | 7.9 uVrms | 7.6 uVrms |
 | Chopper residue in band | 0.63 uVrms | 0.69 uVrms | 0.65 uVrms |
 | White noise per decision (budget 200 uVrms) | 200 uVrms | 196 uVrms | 210 uVrms |
 | First-stage gain at the trip point | 5.49 | 5.84 | 5.08 |
