@@ -166,3 +166,15 @@ After the preset, the first stage's output common mode falls in the first 3 ns o
 ## Common-mode restore switches at ss_cold
 
 In the restore-step bench at ss_cold, a 25 mV charge step on the sink bias at the short coarse ramp had moved by less than 1 mV after ten transfers, so the restore was not working there. The restore's switches were plain NMOS devices of W=0.5 on SUM and VCMFB, which sit near VBNREF (0.8 V at ss_cold), and NMOS W=0.5 with PMOS W=1 on the sense capacitors, whose outputs sit near 0.9 V. At ss, 1.62 V, -40 C an nfet of W=0.5 is 1.3 Mohm at 0.8 V and 51 Mohm at 0.9 V, and a pfet of W=1 is 12 Mohm at 0.8 V, so SUM could not reach VBNREF within P. Every switch is now a transmission gate of an nfet_01v8_lvt of W=1 and a pfet_01v8_lvt of W=2, L=0.35, which is 32 and 33 kohm at 0.8 V for the two halves and at most 17 kohm over 0.5 to 1.3 V for the pair (0.8 V is the worst point). With them the step at ss_cold decays by 0.849 per transfer at the short ramp and 0.815 at the long one (`signoff sim signoff/rhizodelta.toml cmstep --corner ss_cold`, schematic), and the dc run at ss_cold spreads the end-of-transfer common mode by 30.0 mV against 43.4 mV before.
+
+## Kit cells listed but simulated from the kit's netlist
+
+The models configuration listed every kit logic cell with `parasitics = "c"`, but the benches still took their subcircuits from the kit's SPICE library, which was included ahead of the extracted cells, so the extracted cells were never simulated. `make kitcells` now extracts each kit cell that a block uses into build/kitcells.spice and fails if a used cell is missing from its list, and the configurations include that file first. ngspice keeps the first definition of a subcircuit, so the extracted cells win.
+
+## Dead band of the top-plate switches
+
+The switch bench swept the top-plate switches only over 0.45 to 0.65 V, around VCMI. The preset lifts one virtual ground to 1.2 to 1.3 V, and the top plate must follow it through the same switch, where at ss, 1.62 V, -40 C the standard-threshold NMOS is off and the PMOS of the first transmission gates conducted poorly. Both stages now use nfet_01v8_lvt with pfet_01v8_lvt in their top-plate transmission gates (W=4 and 16 in the first, W=3 and 12 in the second), and the bench sweeps them over 0.3 to 1.35 V. The worst gate resistance over that range at ss_cold is 2.08 kohm in the first stage and 3.06 kohm in the second (`signoff sim signoff/rhizodelta.toml switches --corner ss_cold --schematic --samples 0`).
+
+## Bench bits moved under the transfer
+
+The transfer, undershoot and restore-step benches changed V and VB at whole clock periods, where PH2D of the first stage is still high for about 3 ns, so the DAC bottom plates moved under the end of the transfer. The quantizer changes V a few ns after PH1D falls, and the benches now drive the bit 3 ns after mid-period.
