@@ -62,10 +62,24 @@ build/kit/%.spice:
 	    $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice; \
 	  printf '.temp %s\n.param vdd=%s\n.param vcm=0.9\n.param vref=0.8\n' $(call corner_field,$*,4) $(call corner_field,$*,3); } > $@
 
-# whole modulator at typical: dc accuracy and power, then the sine run
-sim: netlists kitcells
-	signoff sim signoff/rhizodelta.toml dc --corner tt
-	signoff sim signoff/rhizodelta.toml agree --corner tt
+# whole modulator at typical, the dc run and the sine run side by side, with a line a minute while they run
+SIM_BENCHES := dc agree
+sim: netlists kitcells layout
+	@mkdir -p build/sim
+	@echo "running $(SIM_BENCHES) at tt side by side, logs in build/sim/"
+	@for bench in $(SIM_BENCHES); do \
+	  signoff sim signoff/rhizodelta.toml $$bench --corner tt --samples 0 > build/sim/$$bench.log 2>&1 & \
+	  echo $$! > build/sim/$$bench.pid; \
+	done; \
+	minutes=0; \
+	while running=$$(for bench in $(SIM_BENCHES); do kill -0 $$(cat build/sim/$$bench.pid) 2>/dev/null && printf '%s ' $$bench; done); \
+	  [ -n "$$running" ]; do sleep 60; minutes=$$((minutes + 1)); echo "$$minutes min: still running $$running"; done; \
+	status=0; \
+	for bench in $(SIM_BENCHES); do \
+	  wait $$(cat build/sim/$$bench.pid) || status=1; \
+	  cat build/sim/$$bench.log; \
+	done; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

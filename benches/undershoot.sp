@@ -1,4 +1,4 @@
-rhizodelta first-integrator undershoot at nine output levels 0.2 V apart from -0.6 V, three transfers each
+rhizodelta first-integrator undershoot at nine output levels 0.2 V apart from -0.8 V, three transfers each
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 
@@ -15,11 +15,12 @@ vrefn refn 0 {vcm-vref/2}
 rrefn refn VREFN 10
 crefn VREFN 0 1n
 
-* y1 goes to -0.6 V in two transfers, then up in steps of 0.2 V, so that an input-referred offset of a few tens of mV
-* still leaves levels beyond +0.6 V; levels past +/-0.65 V are not read
+* y1 goes to the preset level, -0.8 V, in two transfers, then up in steps of 0.2 V, so that the drift of the held
+* levels by their mean undershoot (about 4 mV a transfer at ss_cold) still leaves levels beyond -0.6 and +0.6 V;
+* levels past +/-0.65 V are not read
 * each level is held for three transfers with the input equal to the dac (u = v)
 vinp inp_src 0 pwl(
-+ 0.0000n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.0)/2} 2734.3750n {vcm+(0.0)/2}
++ 0.0000n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.8)/2} 2734.3750n {vcm+(0.8)/2}
 + 2734.8750n {vcm+(-0.8)/2} 2929.6875n {vcm+(-0.8)/2} 2930.1875n {vcm+(-0.8)/2} 3125.0000n {vcm+(-0.8)/2} 3125.5000n {vcm+(-0.8)/2} 3320.3125n {vcm+(-0.8)/2}
 + 3320.8125n {vcm+(0.0)/2} 3515.6250n {vcm+(0.0)/2} 3516.1250n {vcm+(0.8)/2} 3710.9375n {vcm+(0.8)/2} 3711.4375n {vcm+(0.8)/2} 3906.2500n {vcm+(0.8)/2}
 + 3906.7500n {vcm+(0.8)/2} 4101.5625n {vcm+(0.8)/2} 4102.0625n {vcm+(0.0)/2} 4296.8750n {vcm+(0.0)/2} 4297.3750n {vcm+(0.8)/2} 4492.1875n {vcm+(0.8)/2}
@@ -35,7 +36,7 @@ vinp inp_src 0 pwl(
 rinp inp_src INP 100
 cinp INP 0 10p
 vinn inn_src 0 pwl(
-+ 0.0000n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(0.0)/2} 2734.3750n {vcm-(0.0)/2}
++ 0.0000n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(0.8)/2} 2734.3750n {vcm-(0.8)/2}
 + 2734.8750n {vcm-(-0.8)/2} 2929.6875n {vcm-(-0.8)/2} 2930.1875n {vcm-(-0.8)/2} 3125.0000n {vcm-(-0.8)/2} 3125.5000n {vcm-(-0.8)/2} 3320.3125n {vcm-(-0.8)/2}
 + 3320.8125n {vcm-(0.0)/2} 3515.6250n {vcm-(0.0)/2} 3516.1250n {vcm-(0.8)/2} 3710.9375n {vcm-(0.8)/2} 3711.4375n {vcm-(0.8)/2} 3906.2500n {vcm-(0.8)/2}
 + 3906.7500n {vcm-(0.8)/2} 4101.5625n {vcm-(0.8)/2} 4102.0625n {vcm-(0.0)/2} 4296.8750n {vcm-(0.0)/2} 4297.3750n {vcm-(0.8)/2} 4492.1875n {vcm-(0.8)/2}
