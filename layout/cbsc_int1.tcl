@@ -7,48 +7,64 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"
 set top [expr {[info exists env(LAYOUT_TOP)] ? $env(LAYOUT_TOP) : "cbsc_int1"}]
 file mkdir $out/probe
 
-# device sizes, as the schematics have them: model, width of one unit, length, units
+# device sizes, as the schematics have them: model, width of one unit, length, units or fingers,
+# and for resistors the model, length and upright segments
 set size {
-    int1.input_n   {nfet_01v8_lvt 4 0.15 1}
-    int1.input_p   {pfet_01v8_lvt 8 0.35 1}
-    int1.top       {nfet_01v8 2 0.15 1}
-    int1.dac_n     {nfet_01v8 4 0.15 1}
-    int1.dac_p     {pfet_01v8 6 0.15 2}
-    int1.reset     {nfet_01v8 0.5 0.15 1}
-    int1.cap       11.03
-    ramp.units     8
-    ramp.source_p  {pfet_01v8 4 1}
-    ramp.cascode_p {pfet_01v8 4 0.5}
-    ramp.coarse_p  {pfet_01v8 8 0.15}
-    ramp.fine_p    {pfet_01v8 1 0.15}
-    ramp.source_n  {nfet_01v8 2 1}
-    ramp.cascode_n {nfet_01v8 2 0.5}
-    ramp.coarse_n  {nfet_01v8 3 0.15}
-    ramp.fine_n    {nfet_01v8 0.5 0.15}
-    ramp.dump      {nfet_01v8 1 0.15}
-    ramp.fine_dump {nfet_01v8 0.42 0.15}
-    preset.n       {nfet_01v8 4 0.15}
-    preset.p       {pfet_01v8 8 0.15}
-    preset.p_units 4
-    cmr.sense_n    {nfet_01v8 0.5 0.15}
-    cmr.sense_p    {pfet_01v8 1 0.15}
-    cmr.sample     {nfet_01v8 0.5 0.15}
-    cmr.hold       {nfet_01v8 1 0.15}
-    cmr.sense_cap  3.4
-    cmr.hold_cap   22.21
-    seq.preset_r   {res_high_po_0p35 34}
-    seq.preset_c   8
-    det.pair       {pfet_01v8 10 0.15 1 +15}
-    det.pair_units 20
-    det.tail       {pfet_01v8 1 1}
-    det.tail_units 50
-    det.mirror     {pfet_01v8 1 1}
-    det.bias       {nfet_01v8 1 2}
-    det.bias_units 10
-    det.load       {nfet_01v8 2 0.5}
-    det.gain_n     {nfet_01v8 1.5 0.5}
-    det.gain_p     {pfet_01v8 1 0.25}
-    det.hold       {pfet_01v8 0.42 0.15}
+    int1.input_n       {nfet_01v8_lvt 4 0.15 1}
+    int1.input_p       {pfet_01v8_lvt 8 0.35 1}
+    int1.sample        {nfet_01v8 2 0.15 1}
+    int1.transfer      {nfet_01v8_lvt 4 0.15 1}
+    int1.transfer_p    {pfet_01v8_lvt 8 0.35 1}
+    int1.dac_n         {nfet_01v8 4 0.15 1}
+    int1.dac_p         {pfet_01v8 6 0.15 2}
+    int1.reset         {nfet_01v8 0.5 0.15 1}
+    int1.cap           11.03
+    ramp.units         8
+    ramp.source_p      {pfet_01v8 4 1}
+    ramp.cascode_p     {pfet_01v8 4 0.5}
+    ramp.coarse_p      {pfet_01v8 6 0.25 4}
+    ramp.fine_p        {pfet_01v8 2 0.25}
+    ramp.source_n      {nfet_01v8 2 1}
+    ramp.cascode_n     {nfet_01v8 2 0.5}
+    ramp.coarse_n      {nfet_01v8 3 0.15}
+    ramp.fine_n        {nfet_01v8 0.5 0.15}
+    ramp.dump          {nfet_01v8 1 0.15}
+    ramp.fine_dump     {nfet_01v8 0.42 0.15}
+    preset.n           {nfet_01v8 4 0.15}
+    preset.p           {pfet_01v8 8 0.15}
+    preset.p_units     4
+    cmr.sense_n        {nfet_01v8 0.5 0.15}
+    cmr.sense_p        {pfet_01v8 1 0.15}
+    cmr.sample         {nfet_01v8 0.5 0.15}
+    cmr.hold           {nfet_01v8 1 0.15}
+    cmr.sense_cap      3.4
+    cmr.hold_cap       22.21
+    seq.preset_r       {res_high_po_0p35 46 4}
+    seq.preset_c       8
+    seq.arm_r          {res_high_po_0p35 25 2}
+    seq.arm_c          8
+    seq.equaliser_r    {res_high_po_0p35 20 2}
+    seq.equaliser_c    8
+    seq.limit_r        {res_high_po_0p35 100 8}
+    seq.limit_c        20
+    seq.limit_reset    {nfet_01v8 1 0.15}
+    det.pair           {pfet_01v8_lvt 15 0.5 1 -15}
+    det.pair_units     10
+    det.chop           {nfet_01v8_lvt 3 0.15}
+    det.equalise       {nfet_01v8_lvt 1 0.15}
+    det.tail           {pfet_01v8 1 1}
+    det.tail_units     58
+    det.tail2_units    29
+    det.mirror         {pfet_01v8 1 1}
+    det.bias           {nfet_01v8 1 2}
+    det.bias_units     10
+    det.bias_mirror_units 2
+    det.load           {res_high_po_0p35 9.5}
+    det.second_p       {pfet_01v8_lvt 8 0.5}
+    det.second_n       {nfet_01v8_lvt 4 0.5}
+    det.clamp          {nfet_01v8_lvt 0.5 0.15}
+    det.third_n        {nfet_01v8_lvt 2 0.15}
+    det.third_p        {pfet_01v8 1 0.15}
 }
 
 proc size {key} { return [dict get $::size $key] }
@@ -175,12 +191,16 @@ proc put_labels {cell} {
 proc mag_rects {file} {
     set rects [dict create]
     set layer ""
+    set unit 0.01
     set chan [open $file]
     while {[gets $chan line] >= 0} {
+        if {[regexp {^magscale (\d+) (\d+)} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        }
         if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
         if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend rects $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] \
-                [expr {$c * 0.005}] [expr {$d * 0.005}]]
+            dict lappend rects $layer [list [expr {$a * $unit}] [expr {$b * $unit}] \
+                [expr {$c * $unit}] [expr {$d * $unit}]]
         }
     }
     close $chan
@@ -224,6 +244,9 @@ proc start {name} {
     set ::cell $name
     set ::net ""
     array unset ::shapes
+    array unset ::track
+    array unset ::span
+    array unset ::landed
 }
 
 proc place {cell x y {orient 0}} {
@@ -235,8 +258,10 @@ proc place {cell x y {orient 0}} {
 # absolute places: each of d and s a list of {x bottom top} metal1 strips, g the gate pads
 proc fet {model w l nf x y {side bottom} {cover 100}} {
     set polarity [string index $model 0]
+    lassign $cover source_cover drain_cover
+    if {$drain_cover eq ""} { set drain_cover $source_cover }
     set args [list w $w l $l nf $nf guard 0 topc [expr {$side eq "top"}] botc [expr {$side ne "top"}] \
-        viasrc $cover viadrn $cover]
+        viasrc $source_cover viadrn $drain_cover]
     lassign [device $model {*}$args] cell rects
     place $cell $x $y
 
@@ -258,12 +283,43 @@ proc fet {model w l nf x y {side bottom} {cover 100}} {
         if {$index % 2 == 0} { lappend drains $contact } else { lappend sources $contact }
         incr index
     }
-    set gates [lsort -real [lmap r [dict get $rects polycont] { expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0} }]]
-    set r [lindex [dict get $rects polycont] 0]
-    set gate_y [expr {$y + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    # with metal kept to opposite ends of the strips, the drain is the strip whose metal
+    # lies at the end that the drain cover names
+    if {$nf == 1 && $source_cover ne $drain_cover} {
+        lassign $contacts first second
+        set low [expr {[lindex $first 1] + [lindex $first 2] < [lindex $second 1] + [lindex $second 2]}]
+        if {([string index $drain_cover 0] eq "+") == $low} {
+            set drains [list $first]
+            set sources [list $second]
+        } else {
+            set drains [list $second]
+            set sources [list $first]
+        }
+    }
+    # short multi-finger devices have their gate pads on alternate sides
+    set pads [lmap r [dict get $rects polycont] {
+        list [expr {$x + ([lindex $r 0] + [lindex $r 2]) / 2.0}] [expr {$y + ([lindex $r 1] + [lindex $r 3]) / 2.0}]
+    }]
+    set pads [lsort -real -index 0 $pads]
+    set gates [lmap pad $pads { lindex $pad 0 }]
+    set levels [lsort -real -unique [lmap pad $pads { lindex $pad 1 }]]
+    set gate_y [expr {$side eq "top" ? [lindex $levels end] : [lindex $levels 0]}]
     set xs [lmap c $contacts { lindex $c 0 }]
-    return [dict create d $drains s $sources g $gates gy $gate_y \
+    return [dict create d $drains s $sources g $gates gy $gate_y pads $pads \
         left [lindex $xs 0] right [lindex $xs end] x $x y $y w $w]
+}
+
+# width of a device's diffusion
+proc fet_span {spec} {
+    lassign $spec model w l nf
+    if {$nf eq ""} { set nf 1 }
+    lassign [device $model w $w l $l nf $nf guard 0] - rects
+    set boxes {}
+    dict for {layer list} $rects {
+        if {[regexp {^[np](diff|diffc|mos|moslvt)$} $layer]} { lappend boxes {*}$list }
+    }
+    lassign [bounds $boxes] x1 - x2
+    return [expr {$x2 - $x1}]
 }
 
 # a drain or source strip brought to via1 near the end that faces the way out
@@ -278,13 +334,17 @@ proc contact_via {contact way} {
 proc gate_via {dev toward {reach 0.8}} {
     set y [dict get $dev gy]
     set gates [dict get $dev g]
-    if {$toward eq "right"} {
-        set x [expr {[dict get $dev right] + $reach}]
-        hwire m1 $y [expr {[lindex $gates 0] - 0.145}] [expr {$x + 0.13}] 0.23
-    } else {
-        set x [expr {[dict get $dev left] - $reach}]
-        hwire m1 $y [expr {$x - 0.13}] [expr {[lindex $gates end] + 0.145}] 0.23
+    set x [expr {$toward eq "right" ? [dict get $dev right] + $reach : [dict get $dev left] - $reach}]
+    set levels [lsort -real -unique [lmap pad [dict get $dev pads] { lindex $pad 1 }]]
+    foreach level $levels {
+        set xs [lmap pad [dict get $dev pads] { expr {[lindex $pad 1] == $level ? [lindex $pad 0] : [continue]} }]
+        if {$toward eq "right"} {
+            hwire m1 $level [expr {[lindex $xs 0] - 0.145}] [expr {$x + 0.13}] 0.23
+        } else {
+            hwire m1 $level [expr {$x - 0.13}] [expr {[lindex $xs end] + 0.145}] 0.23
+        }
     }
+    if {[llength $levels] > 1} { vwire m1 $x [lindex $levels 0] [lindex $levels end] 0.26 }
     via v1 $x $y
     return [list $x $y]
 }
@@ -415,8 +475,19 @@ proc tie {name net point} {
     lassign $point x y
     set ty [track_y $name $net]
     vwire m2 $x $y $ty 0.26
-    via v2 $x $ty
     reach $name $net $x
+
+    # a stub that lands next to another of its net's shares that one's via
+    if {[info exists ::landed($name,$net)]} {
+        foreach other $::landed($name,$net) {
+            if {abs($other - $x) < 0.6} {
+                rect m2 [expr {min($x, $other) - 0.14}] [expr {$ty - 0.19}] [expr {max($x, $other) + 0.14}] [expr {$ty + 0.19}]
+                return
+            }
+        }
+    }
+    via v2 $x $ty
+    lappend ::landed($name,$net) $x
 }
 
 # metal4 from x y to the net's track
@@ -462,6 +533,7 @@ proc row_fet {name spec x y toward near far gate up down} {
         lassign [dict get $dev d] left
         lassign [dict get $dev s] right
         if {$toward eq "right"} { set contacts [list $right $left] } else { set contacts [list $left $right] }
+        if {[llength $cover] == 2} { set contacts [list $left $right] }
         foreach contact $contacts route [list $near $far] {
             lassign $route net way
             on $net
@@ -510,9 +582,10 @@ proc build {x0 x1 items {y0 0.0}} {
         set rest [lassign $item kind]
         switch $kind {
             chan {
-                lassign $rest name nets
-                set height [expr {[llength $nets] * 0.8 + 0.6}]
-                channel $name [expr {$y + 0.3}] 0.8 $nets
+                lassign $rest name nets pitch
+                if {$pitch eq ""} { set pitch 0.8 }
+                set height [expr {[llength $nets] * $pitch + 0.6}]
+                channel $name [expr {$y + 0.3}] $pitch $nets
             }
             row {
                 set widest 0.42
@@ -568,7 +641,9 @@ proc build {x0 x1 items {y0 0.0}} {
                 set placed [dict merge $placed $row]
                 foreach {name pin net way} $pins {
                     on $net
-                    tie [expr {$way eq "up" ? $up : $down}] $net [cell_pin $row $name $pin]
+                    set point [cell_pin $row $name $pin]
+                    if {$way in {up both}} { tie $up $net $point }
+                    if {$way in {down both}} { tie $down $net $point }
                 }
                 # the cells' own well reaches the item's top, to join a well drawn next to the row
                 on ""
@@ -594,7 +669,7 @@ proc build {x0 x1 items {y0 0.0}} {
     set runs {}
     foreach well [lsort -real -index 0 $wells] {
         lassign $well low high net
-        if {[llength $runs] && [lindex $runs end 2] eq $net && $low - [lindex $runs end 1] < 4.0} {
+        if {[llength $runs] && [lindex $runs end 2] eq $net && $low - [lindex $runs end 1] < 6.0} {
             lset runs end 1 [expr {max([lindex $runs end 1], $high)}]
         } else {
             lappend runs [list $low $high $net]
@@ -612,6 +687,17 @@ proc build {x0 x1 items {y0 0.0}} {
 proc row_entries {row} {
     lassign $row start pitch toward entries
     if {$pitch eq "at"} { return $entries }
+    if {[string match pack:* $pitch]} {
+        set gap [lindex [split $pitch :] 1]
+        set placed {}
+        set x $start
+        foreach {name spec near far gate} $entries {
+            set span [fet_span $spec]
+            lappend placed $name $spec [expr {$x + $span / 2.0}] $near $far $gate
+            set x [expr {$x + $span + $gap}]
+        }
+        return $placed
+    }
     set placed {}
     set x $start
     foreach {name spec near far gate} $entries {
@@ -627,6 +713,12 @@ proc riser {name net x top} {
     pin_label $net m4 $x [expr {$top - 0.2}]
 }
 
+# metal4 from a channel's track down to the leaf's lower edge, labelled there
+proc drop {name net x} {
+    tie4 $name $net $x 0 0.4
+    pin_label $net m4 $x 0.2
+}
+
 # metal4 between the tracks of one net in two channels
 proc link {first second net x} {
     tie4 $first $net $x [track_y $second $net] 0.4
@@ -635,7 +727,7 @@ proc link {first second net x} {
 
 # int1_sc: capacitor array with a ring of dummies, switches and their kit cells
 
-proc draw_int1_sc {} {
+proc draw_int1_sc {{spread 0.8}} {
     start int1_sc
     set ports [dict create]
     set cap [size int1.cap]
@@ -666,7 +758,7 @@ proc draw_int1_sc {} {
 
     # lower channel, with the ports
     set lower_nets {VSS VDD INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N
-        PH1DB DNP DPPB DNN DPNB RST}
+        PH1DB DNP DPPB DNN DPNB RST PH2N}
     set row_y [expr {[channel lower 1.0 0.8 $lower_nets] + 0.6}]
 
     # switch row: the p side mirrors the n side about the middle of the array
@@ -678,7 +770,9 @@ proc draw_int1_sc {} {
 
     set input_n [lrange [size int1.input_n] 0 2]
     set input_p [lrange [size int1.input_p] 0 2]
-    set top_switch [lrange [size int1.top] 0 2]
+    set sample [lrange [size int1.sample] 0 2]
+    set transfer [lrange [size int1.transfer] 0 2]
+    set transfer_p [lrange [size int1.transfer_p] 0 2]
     set dac_n [lrange [size int1.dac_n] 0 2]
     set dac_p [lrange [size int1.dac_p] 0 2]
     set reset [lrange [size int1.reset] 0 2]
@@ -695,17 +789,20 @@ proc draw_int1_sc {} {
         set at [lmap offset {10 12.4 14.8 17.2 19.6 22} { expr {$middle + $sign * $offset} }]
         switch_row $row_y [list \
             input_n$suffix $input_n [lindex $at 0] [list $bottom up] [list $in down] {PH1D down} \
-            top_sample$suffix $top_switch [lindex $at 1] [list VCMI down] [list $top up] {PH1 down} \
-            top_transfer$suffix $top_switch [lindex $at 2] [list $vg up] [list $top up] {PH2 down} \
+            top_sample$suffix $sample [lindex $at 1] [list VCMI down] [list $top up] {PH1 down} \
+            top_transfer$suffix $transfer [lindex $at 2] [list $vg up] [list $top up] {PH2 down} \
             dac_n$suffix $dac_n [lindex $at 3] [list $bottom up] {VREFN down} [list $dn down] \
             reset_vg$suffix $reset [lindex $at 4] [list $vg up] {VCMI down} {RST down} \
             reset_out$suffix $reset [lindex $at 5] [list $out up] {VCMI down} {RST down} \
         ] $toward array lower
-        set pat [lmap offset {26.5 29.5 32.5} { expr {$middle + $sign * $offset} }]
+        # the transfer gate's pmos is two single fingers, so that both its terminals can leave upward
+        set pat [lmap offset {26.5 29.5 32.5 35.5 38.5} { expr {$middle + $sign * $offset} }]
         switch_row $row_y [list \
             input_p$suffix $input_p [lindex $pat 0] [list $bottom up] [list $in down] {PH1DB down} \
             dac_p$suffix $dac_p [lindex $pat 1] [list $bottom up] {VREFP down} [list $dpb down] \
             dac_pb$suffix $dac_p [lindex $pat 2] [list $bottom up] {VREFP down} [list $dpb down] \
+            transfer_p$suffix $transfer_p [lindex $pat 3] [list $vg up] [list $top up] {PH2N down} \
+            transfer_pb$suffix $transfer_p [lindex $pat 4] [list $vg up] [list $top up] {PH2N down} \
         ] $toward array lower
 
         # substrate tap under the nmos switches, n tap in the well of the pmos ones
@@ -720,16 +817,16 @@ proc draw_int1_sc {} {
         set high [expr {max([lindex $pat 0], [lindex $pat end]) + 1.3}]
         on VDD
         tap n $low $high [expr {$row_y + 0.3}]
-        set tx [expr {$middle + $sign * 33.5}]
+        set tx [expr {$middle + $sign * 39.5}]
         via v1 $tx [expr {$row_y + 0.3}]
         tie lower VDD [list $tx [expr {$row_y + 0.3}]]
         on ""
         rect nwell [expr {$low - 0.3}] [expr {$row_y - 0.3}] [expr {$high + 0.3}] [expr {$row_y + 1.65 + 8.0 + 0.4}]
     }
 
-    # kit cells in the middle: delayed phase inverse, dac decoders, reset inverse
-    set cells [cell_row [expr {$middle - 6.44}] [expr {$row_y + 1.6}] {
-        tap_left tapvpwrvgnd_1 x1 inv_1 x2 and2_1 x3 nand2_1 x4 and2_1 x5 nand2_1 x6 inv_1
+    # kit cells in the middle: delayed phase inverse, dac decoders, reset and transfer inverses
+    set cells [cell_row [expr {$middle - 7.13}] [expr {$row_y + 1.6}] {
+        tap_left tapvpwrvgnd_1 x1 inv_1 x2 and2_1 x3 nand2_1 x7 inv_2 x4 and2_1 x5 nand2_1 x6 inv_1
         tap_right tapvpwrvgnd_1
     }]
     foreach {name pin net} {
@@ -739,6 +836,7 @@ proc draw_int1_sc {} {
         x4 A PH2D x4 B VB x4 X DNN
         x5 A PH2D x5 B V x5 Y DPNB
         x6 A RST_N x6 Y RST
+        x7 A PH2 x7 Y PH2N
     } {
         on $net
         tie lower $net [cell_pin $cells $name $pin]
@@ -860,7 +958,7 @@ proc draw_int1_sc {} {
                 vwire m4 $tx [track_y lower VSS] $array_top $width
                 tie4 lower VSS $tx [track_y lower VSS]
             }
-            TOPP - TOPN {
+            TOPP - TOPN - VGP - VGN {
                 vwire m4 $tx [track_y array $net] $array_top $width
                 tie4 array $net $tx [track_y array $net]
             }
@@ -871,6 +969,14 @@ proc draw_int1_sc {} {
                 dict set ports $net [list m4 $tx]
             }
         }
+    }
+
+    # the virtual grounds leave at the middle, next to each other, straight down to the detector
+    foreach net {VGP VGN} sign {-1 1} {
+        set x [expr {$middle + $sign * $spread}]
+        tie4 array $net $x 0 0.4
+        pin_label $net m4 $x 0.2
+        dict set ports $net [list m4 $x]
     }
 
     # ports leave the lower channel on metal2, left of the switches
@@ -896,7 +1002,7 @@ proc draw_cbsc_ramp {} {
     set units [size ramp.units]
     set half [expr {$units / 2}]
     set pitch 2.8
-    set width [expr {($units + 3) * $pitch + 14.0}]
+    set width [expr {($units + 3) * $pitch + 10.0}]
 
     set source_p {}
     set cascode_p {}
@@ -929,10 +1035,10 @@ proc draw_cbsc_ramp {} {
     # the switches sit where their stubs clear the cascode rows' ones: a fine switch shares its
     # cascode's place, and each parking switch shares a contact's place with its switch
     set switches_p [list \
-        coarse_p [size ramp.coarse_p] 1.5 {cp_x up} {OUTP down} {E1B down} \
-        coarse_dump_p [size ramp.coarse_p] 4.6 {cp_x up} {cp_d down} {E1 down} \
-        fine_p [size ramp.fine_p] 7.78 {fp_x up} {OUTN down} {E2B down} \
-        fine_dump_p [size ramp.fine_p] 10.68 {fp_x up} {fp_d down} {E2 down} \
+        coarse_p [size ramp.coarse_p] 1.9 {cp_x up} {OUTP down} {E1B down} \
+        coarse_dump_p [size ramp.coarse_p] 5.6 {cp_x up} {cp_d down} {E1 down} \
+        fine_p [size ramp.fine_p] 8.4 {fp_x up} {OUTN down} {E2B down} \
+        fine_dump_p [size ramp.fine_p] 11.0 {fp_x up} {fp_d down} {E2 down} \
     ]
     set switches_n [list \
         park_cp [size ramp.dump] 4.16 {cp_d up} {VSS up} {EN up} \
@@ -954,7 +1060,7 @@ proc draw_cbsc_ramp {} {
         {chan sink_cascode {cn_x fn_x VBNC}} \
         [list row 0 at right $switches_n] \
         {tap p VSS up} \
-        {chan middle {OUTP OUTN cp_d fp_d cn_d fn_d E1 E1B E2 E2B EN VSS VDD}} \
+        {chan middle {OUTP OUTN cp_d fp_d cn_d fn_d VSS VDD E1 E1B E2 E2B EN} 1.0} \
         {tap n VDD down} \
         [list row 0 at right $switches_p] \
         {chan source_cascode {cp_x fp_x}} \
@@ -966,23 +1072,29 @@ proc draw_cbsc_ramp {} {
     ]]
     set height [expr {[dict get $stack height] + 0.5}]
 
-    # supplies between channels, then the ports up to the top edge
+    # supplies between channels, then the ports up to the top edge; the ramp controls end at the
+    # right edge, level with the sequencer's tracks of the same nets
     set x [expr {($units + 2) * $pitch + 1.0}]
     link middle bottom VSS $x
     link middle top VDD [expr {$x + 0.8}]
     set x [expr {$x + 2.0}]
     set ports [dict create]
     foreach {channel net} {
-        top VDD top VBP source VBPC middle OUTP middle OUTN middle E1 middle E1B middle E2
-        middle E2B middle EN sink_cascode VBNC sink VCMFB sink VBN bottom VSS
+        top VDD top VBP source VBPC middle OUTP middle OUTN sink_cascode VBNC sink VCMFB sink VBN bottom VSS
     } {
         riser $channel $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
     }
+    set sides [dict create]
+    foreach net {E1 E1B E2 E2B EN} {
+        reach middle $net [expr {$width - 0.3}]
+        dict set sides $net [track_y middle $net]
+        pin_label $net m3 [expr {$width - 0.2}] [track_y middle $net]
+    }
     foreach channel {bottom sink sink_cascode middle source_cascode source top} { finish $channel }
     on ""
-    return [dict create ports $ports width $width height $height]
+    return [dict create ports $ports sides $sides width $width height $height]
 }
 
 # cbsc_preset: outp to vrefn, outn to vrefp while p is high
@@ -996,7 +1108,7 @@ proc draw_cbsc_preset {} {
     }
     set width 14.0
     set stack [build 0 $width [list \
-        {chan low {VSS VREFN P}} \
+        {chan low {P VSS VREFN}} \
         {tap p VSS down} \
         [list row 1.5 2.4 right [list preset_n [size preset.n] {OUTP up} {VREFN down} {P down}]] \
         {chan middle {OUTP OUTN PB VREFP}} \
@@ -1008,14 +1120,22 @@ proc draw_cbsc_preset {} {
     set height [expr {[dict get $stack height] + 0.5}]
     set ports [dict create]
     set x 5.5
-    foreach {channel net} {top VDD middle OUTP middle OUTN middle PB middle VREFP low VSS low VREFN low P} {
+    foreach {channel net} {top VDD middle OUTP middle OUTN middle VREFP low VSS low VREFN} {
         riser $channel $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
     }
+
+    # the pulse and its inverse come from the sequencer below
+    set drops [dict create]
+    foreach {channel net} {low P middle PB} {
+        drop $channel $net $x
+        dict set drops $net $x
+        set x [expr {$x + 0.8}]
+    }
     foreach channel {low middle top} { finish $channel }
     on ""
-    return [dict create ports $ports width $width height $height]
+    return [dict create ports $ports drops $drops width $width height $height]
 }
 
 # a MIM capacitor centred at x y; returns where its plates can be met on metal4: the top
@@ -1097,49 +1217,87 @@ proc draw_cbsc_cmr {} {
     return [dict create ports $ports width $width height $height]
 }
 
-# cbsc_seq: the sequencer's kit cells in one row, the preset delay's resistor and capacitor at its start
+# a high-resistance poly resistor of equal upright segments in series, its top heads level
+# with top and its segments pitch apart from x; every segment is drawn into the current cell,
+# because Magic's GDS output drops the RPM layer of a subcell under parent paint. Returns the
+# via1 places of the two ends, both on top heads when the count is even.
+proc resistor {name model length segments x top pitch ends} {
+    set piece [expr {$length / double($segments)}]
+    lassign [device $model l [grid $piece] guard 0] cell rects
+    set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
+    set head [expr {([lindex $heads end 1] + [lindex $heads end 3]) / 2.0}]
+    set y [expr {$top - $head}]
+    set points {}
+    for {set index 0} {$index < $segments} {incr index} {
+        set sx [expr {$x + $index * $pitch}]
+        place $cell $sx $y
+        identify ${name}_$index
+        flatten -doinplace ${name}_$index
+        lappend points [list $sx [expr {$y + $head}]] [list $sx [expr {$y - $head}]]
+    }
+
+    # joins alternate between the lower and the upper heads
+    for {set index 0} {$index < $segments - 1} {incr index} {
+        on ${name}_n$index
+        set end [expr {$index % 2 == 0 ? $y - $head : $y + $head}]
+        hwire m1 $end [expr {$x + $index * $pitch - 0.15}] [expr {$x + ($index + 1) * $pitch + 0.15}] 0.3
+    }
+    lassign $ends first last
+    set start [lindex $points 0]
+    set finish [lindex $points [expr {2 * ($segments - 1) + ($segments % 2 == 0 ? 0 : 1)}]]
+    on $first
+    via v1 {*}$start
+    on $last
+    via v1 {*}$finish
+    return [list $start $finish]
+}
+
+# cbsc_seq: the sequencer's kit cells in one row; the control outputs leave on the channel above,
+# which the ramp's switches, the detector and the preset meet, and the delays lie below
 
 proc draw_cbsc_seq {} {
     start cbsc_seq
 
-    # cell, then each pin's net and the way it leaves; outputs of the nor and a21oi cells leave
-    # upward because they share a column with an input
+    # cell, then each pin's net and the way it leaves; where two pins share a column, the upper
+    # one leaves upward
     set logic {
+        xen1 inv_2 {A en_n down Y EN up}
+        xcoarse1 buf_4 {A e1_int up X E1 up}
+        xcoarse2 inv_4 {A e1_int both Y E1B up}
+        xran1 nand2_1 {A E1B up B ran_n down Y ran down}
+        xfine2 inv_2 {A e2_int up Y E2B up}
+        xfine1 buf_2 {A e2_int up X E2 up}
+        xfine0 nor2_1 {A e2_n down B e1_int down Y e2_int up}
+        xcoarse nor3_1 {A win_n down B cross down C DET down Y e1_int up}
+        xdetb inv_1 {A DET both Y det_n down}
+        xcrosss nand3_1 {A act down B act_d down C DET up Y cross_set_n down}
+        xen nand2_1 {A act down B s_n up Y en_n down}
+        xfine nand4_1 {A cross down B ran down C done_n down D done_set_n up Y e2_n down}
+        xdones a31oi_1 {A1 arm down A2 det_n down A3 act down B1 stop down Y done_set_n up}
+        xdone1 nand2_2 {A done_set_n up B done_n down Y done down}
+        xdone2 nand2_1 {A act down B done down Y done_n down}
+        xcross1 nand2_2 {A cross_set_n down B cross_n down Y cross down}
+        xcross2 nand2_1 {A act down B cross down Y cross_n down}
+        xran2 nand2_1 {A act down B ran down Y ran_n down}
+        xstop a21oi_1 {A1 cross down A2 ran_n down B1 done down Y s_n up}
+        xstop1 inv_2 {A s_n up Y S down}
+        xstop2 buf_2 {A s_n up X SB down}
+        xarm1 inv_1 {A arm_rc down Y arm_n down}
+        xarm2 inv_1 {A arm_n down Y arm down}
+        xwin nand3_1 {A act down B act_d down C stop_n down Y win_n down}
+        xlim1 inv_1 {A lim_rc down Y lim_n down}
+        xlim2 nor2_1 {A lim_n down B cross down Y stop up}
+        xlim3 inv_1 {A stop both Y stop_n down}
         xact nand2_1 {A PHT down B RST_N down Y act_n down}
         xactb inv_2 {A act_n down Y act down}
         xdly1 inv_1 {A dly down Y dly_n down}
         xdly2 inv_1 {A dly_n down Y act_d down}
+        xeq1 inv_1 {A eq_rc down Y eq_rc_n down}
+        xeq2 inv_1 {A eq_rc_n down Y act_e down}
+        xeq nand2_1 {A act down B act_e down Y EQ up}
         xpre nor2_1 {A act_n down B act_d down Y p_int up}
         xpre1 buf_2 {A p_int up X P up}
         xpre2 inv_2 {A p_int up Y PB up}
-        xwin nand2_1 {A act down B act_d down Y win_n down}
-        xcoarse nor3_1 {A win_n down B cross down C DET down Y e1_int up}
-        xcoarse1 buf_4 {A e1_int up X E1 up}
-        xcoarse2 inv_4 {A e1_int up Y E1B up}
-        xcrosss nand3_1 {A act down B act_d down C DET down Y cross_set_n down}
-        xcross1 nand2_2 {A cross_set_n down B cross_n down Y cross down}
-        xcross2 nand2_1 {A act down B cross down Y cross_n down}
-        xran1 nand2_1 {A E1B up B ran_n down Y ran down}
-        xran2 nand2_1 {A act down B ran down Y ran_n down}
-        xarm1 clkdlybuf4s50_1 {A cross down X arm1 down}
-        xarm2 clkdlybuf4s50_1 {A arm1 down X arm2 down}
-        xarm3 clkdlybuf4s50_1 {A arm2 down X arm3 down}
-        xarm4 clkdlybuf4s50_1 {A arm3 down X arm4 down}
-        xarm5 clkdlybuf4s50_1 {A arm4 down X arm5 down}
-        xarm6 clkdlybuf4s50_1 {A arm5 down X arm down}
-        xdetb inv_1 {A DET down Y det_n down}
-        xdones nand3_1 {A arm down B det_n down C act down Y done_set_n down}
-        xdone1 nand2_2 {A done_set_n down B done_n down Y done down}
-        xdone2 nand2_1 {A act down B done down Y done_n down}
-        xfine nand4_1 {A cross down B ran down C done_n down D done_set_n down Y e2_n down}
-        xfine0 nor2_1 {A e2_n down B e1_int down Y e2_int up}
-        xfine1 buf_2 {A e2_int up X E2 up}
-        xfine2 inv_2 {A e2_int up Y E2B up}
-        xstop a21oi_1 {A1 cross down A2 ran_n down B1 done down Y s_n up}
-        xstop1 inv_2 {A s_n up Y S up}
-        xstop2 buf_2 {A s_n up X SB up}
-        xen nand2_1 {A act down B s_n up Y en_n up}
-        xen1 inv_2 {A en_n up Y EN up}
     }
     set cells {}
     set pins {}
@@ -1147,210 +1305,346 @@ proc draw_cbsc_seq {} {
         lappend cells $name $cell
         foreach {pin net way} $routes { lappend pins $name $pin $net $way }
     }
-
     set tapped [with_taps $cells]
-    set start 4.0
+    set start 5.5
     set row_end $start
     foreach {name cell} $tapped {
         set row_end [expr {$row_end + [dict get [cell_pins sky130_fd_sc_hd__$cell] _width]}]
     }
+    set width [expr {$row_end + 1.0}]
 
-    # preset delay next to the delay inverters at the row's start: the capacitor under the row,
-    # the resistor beside it across the low channel, since the kit's high-resistance poly is
-    # drawn upright; the ports rise past the row's end
-    set side [size seq.preset_c]
-    set base [expr {$side + 4.0}]
-    set low_nets {VSS VDD PHT RST_N DET dly act act_n dly_n act_d win_n cross cross_set_n cross_n ran
-        ran_n arm1 arm2 arm3 arm4 arm5 arm det_n done_set_n done done_n e2_n e1_int}
-    set width [expr {$row_end + 13.0}]
+    # the delays' resistors and capacitors in a band under the low channel
+    set band [expr {[size seq.limit_c] + 3.0}]
+    set low_nets {VSS lim_rc arm_rc cross dly eq_rc act act_d act_n VDD PHT RST_N S SB en_n
+        ran_n ran e2_n e1_int win_n DET cross_set_n det_n done_n done arm stop cross_n arm_n
+        stop_n lim_n dly_n eq_rc_n act_e}
+    set high_nets {done_set_n s_n e1_int|stop e2_int|p_int E1 E1B E2 E2B EN DET EQ P PB}
     set stack [build 0 $width [list \
         [list chan low $low_nets] \
         [list cells $start $tapped $pins down] \
-        {chan high {p_int P PB e1_int E1 E1B e2_int E2 E2B s_n S SB en_n EN}} \
-    ] $base]
-    set height [expr {[dict get $stack height] + 0.5}]
+        [list chan high $high_nets 1.0] \
+    ] $band]
+    set height [expr {[dict get $stack height] + 0.3}]
+    set top [expr {$band - 0.6}]
 
-    lassign [size seq.preset_r] model length
-    lassign [device $model l $length guard 0] resistor rects
-    set heads [lsort -real -index 1 [dict get $rects xpolycontact]]
-    set head [expr {([lindex $heads end 1] + [lindex $heads end 3]) / 2.0}]
-    set rx 1.5
-    set ry [expr {$base + [llength $low_nets] * 0.4}]
-    # the resistor is drawn into this cell, because where paint of a parent overlaps the
-    # high-resistance poly of a subcell, Magic's GDS output leaves out its RPM layer
-    place $resistor $rx $ry
-    identify preset_r
-    flatten -doinplace preset_r
-    foreach y [list [expr {$ry - $head}] [expr {$ry + $head}]] net {dly act} {
-        on $net
-        via v1 $rx $y
-        tie low $net [list $rx $y]
+    # the nmos that empties the limit's capacitor between phases, at the band's start
+    set x [expr {$start + 1.6}]
+    row_fet limit_reset [size seq.limit_reset] $x [expr {$top - 2.2}] right {lim_rc up} {VSS up} {act_n up} low low
+    on VSS
+    tap p [expr {$x - 1.6}] [expr {$x + 0.8}] [expr {$top - 5.0}]
+    via v1 [expr {$x - 1.2}] [expr {$top - 5.0}]
+    tie low VSS [list [expr {$x - 1.2}] [expr {$top - 5.0}]]
+    set x [expr {$x + 2.5}]
+
+    # each delay's resistor lies under its capacitor, whose bottom plate is VSS
+    foreach {name node from} {limit lim_rc act_d arm arm_rc cross preset dly act equaliser eq_rc act} {
+        set side [size seq.${name}_c]
+        set cap [mim ${name}_c $side [expr {$x + $side / 2.0}] [expr {$band - 1.0 - $side / 2.0}]]
+        tie4 low $node [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
+        tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
+        lassign [size seq.${name}_r] model length segments
+        set rx [expr {$x + $side / 2.0 - ($segments - 1) * 0.8}]
+        lassign [resistor ${name}_r $model $length $segments $rx $top 1.6 [list $from $node]] first last
+        tie low $from $first
+        tie low $node $last
+        set x [expr {[dict get $cap right] + 2.5}]
     }
-    set cap [mim preset_c $side [expr {$start + 1.0 + $side / 2.0}] [expr {1.0 + $side / 2.0}]]
-    tie4 low dly [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
-    tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
-    link high low e1_int 1.0
+    set width [expr {max($width, $x)}]
 
+    # ports: supplies, phase, reset and the stop outputs rise at the left, past the row's start;
+    # the controls are met on their own tracks
     set ports [dict create]
-    set x [expr {$row_end + 1.0}]
-    foreach {channel net} {
-        low VDD low VSS low PHT low RST_N low DET high P high PB high E1 high E1B high E2 high E2B
-        high S high SB high EN
-    } {
-        riser $channel $net $x $height
+    set x 0.6
+    foreach net {VDD VSS PHT RST_N S SB} {
+        riser low $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
     }
+    set tracks [dict create]
+    foreach net {E1 E1B E2 E2B EN DET EQ P PB} {
+        if {$net in {E1 E1B E2 E2B EN}} { reach high $net 0.3 }
+        dict set tracks $net [track_y high $net]
+        pin_label $net m3 [lindex [dict get $::span(high) $net] 0] [track_y high $net]
+    }
     foreach channel {low high} { finish $channel }
+    dict for {net range} $::span(high) {
+        if {[dict exists $tracks $net]} { dict set tracks $net [list [track_y high $net] {*}$range] }
+    }
     on ""
-    return [dict create ports $ports width $width height $height]
+    return [dict create ports $ports tracks $tracks width $width height $height]
 }
+# cbsc_det_chop: kit cells and the chopper at the foot, next to the sequencer; above them the
+# third, second and bias stages, the second stage's pair in its own well, the interdigitated
+# input pair and the tail of unit fingers at the top
 
-# cbsc_det: interdigitated input pair in its own well, tail and bias mirrors of unit fingers,
-# second and third stages and the output inverter
+proc draw_cbsc_det_chop {} {
+    start cbsc_det_chop
 
-proc draw_cbsc_det {} {
-    start cbsc_det
-
-    # input pair ABBA, every unit one finger; the pair's well is its common source
+    # input pair ABBA, every unit one finger; drains and sources leave upward, where metal1 covers
+    # each strip only at its upper end, and the gates leave downward from their own pads
     set pair {}
     set pattern {}
     for {set index 0} {$index < [size det.pair_units] / 2} {incr index} { lappend pattern a b b a }
     set index 0
     foreach unit $pattern {
         if {$unit eq "a"} {
-            lappend pair pair_a$index [size det.pair] {S down} {A1 down} {INN up pad}
+            lappend pair pair_a$index [size det.pair] {A1 up} {S up} {GA down pad}
         } else {
-            lappend pair pair_b$index [size det.pair] {S down} {B1 down} {INP up pad}
+            lappend pair pair_b$index [size det.pair] {B1 up} {S up} {GB down pad}
         }
         incr index
     }
 
-    # bias mirror: the reference's ten unit fingers either side of the mirror's one
-    set bias {}
-    set half [expr {[size det.bias_units] / 2}]
-    for {set index 0} {$index < [size det.bias_units] + 1} {incr index} {
-        if {$index == $half} {
-            lappend bias bias_mirror [size det.bias] {PB up} {VSS down} {IBIAS up}
-        } else {
-            lappend bias bias_ref$index [size det.bias] {IBIAS up} {VSS down} {IBIAS up}
-        }
-    }
-
-    # tail: unit fingers of the mirror's size in two devices
-    set fingers [expr {[size det.tail_units] / 2}]
+    # tail and second-stage tail of unit fingers, with the bias mirror's own finger among them
     lassign [size det.tail] model w l
-    set tail_span [expr {$fingers * ($l + 0.44)}]
-    set tail_a [list tail_a [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down}]
-    set tail_b [list tail_b [list $model $w $l $fingers] [expr {1.5 + $tail_span / 2.0}] {S up} {VDD down} {PB down} \
-        tail_mirror [size det.mirror] [expr {$tail_span + 4.0}] {PB down} {VDD down} {PB down}]
+    set fingers [size det.tail_units]
+    set half [expr {$fingers / 4}]
+    set tail_a [list tail_a [list $model $w $l [expr {$fingers / 2}]] {S down} {VDD up} {PB down}]
+    set tail_b [list \
+        tail_b [list $model $w $l $half] {S down} {VDD up} {PB down} \
+        bias_p [size det.mirror] {PB down} {VDD up} {PB down} \
+        tail_c [list $model $w $l [expr {$fingers / 2 - $half}]] {S down} {VDD up} {PB down}]
+    set tail_2 [list tail_2 [list $model $w $l [size det.tail2_units]] {S2 down} {VDD up} {PB down}]
+    set span [fet_span [list $model $w $l [expr {$fingers / 2}]]]
 
-    set width [expr {max(1.5 + [llength $pattern] * 1.1 + 2.0, $tail_span + 8.0) + 10.0}]
+    # bias reference around its mirror, fingers of one size, then the second stage's nmos
+    lassign [size det.bias] model w l
+    set units [size det.bias_units]
+    set bias [list \
+        bias_ref_a [list $model $w $l [expr {$units / 2}]] {IBIAS up} {VSS down} {IBIAS up} \
+        bias_mirror [list $model $w $l [size det.bias_mirror_units]] {PB up} {VSS down} {IBIAS up} \
+        bias_ref_b [list $model $w $l [expr {$units / 2}]] {IBIAS up} {VSS down} {IBIAS up} \
+        second_m [size det.second_n] {M up} {VSS down} {M up} \
+        second_x [size det.second_n] {X up} {VSS down} {M up} \
+    ]
+
+    set width [expr {max($span + 6.0, 1.5 + [llength $pattern] * 1.45 + 2.0)}]
     set stack [build 0 $width [list \
-        {chan c0 {VSS}} \
-        {tap p VSS down} \
-        [list row 1.5 3.8 right $bias] \
-        {chan c1 {IBIAS PB VSS}} \
-        [list row 1.5 2.8 right [list \
-            load_a [size det.load] {A1 up} {VSS down} {A1 up} \
-            load_b [size det.load] {B1 up} {VSS down} {B1 up} \
-            gain_m [size det.gain_n] {M up} {VSS down} {A1 up} \
-            gain_x [size det.gain_n] {X up} {VSS down} {B1 up} \
-            gain_y [size det.gain_n] {Y up} {VSS down} {A1 up} \
+        {chan c0 {VSS EQ OUT CHOP CHOPB GCM GX VDD}} \
+        [list cells 1.0 {left tapvpwrvgnd_1 xout xnor2_2 xeqb inv_1 xgs nor3_1 xgx nor3_1 xgcm nor3_1 right tapvpwrvgnd_1} {
+            xout A Y up xout B CHOPB down xout Y OUT down
+            xeqb A EQ down xeqb Y EQB up
+            xgs A EQ down xgs B CHOP down xgs C GCM down xgs Y GS up
+            xgx A EQ down xgx B CHOPB down xgx C GCM down xgx Y GX up
+            xgcm A EQB up xgcm B GS up xgcm C GX down xgcm Y GCM up
+        } down] \
+        {chan c1 {EQB Y GS GX GCM VSS}} \
+        [list row 1.5 2.4 right [list \
+            chop_sa [size det.chop] {GA up} {INP up} {GS down} \
+            chop_xa [size det.chop] {GA up} {INN up} {GX down} \
+            equalise_a [size det.equalise] {GA up} {VCMI up} {GCM down} \
+            equalise_b [size det.equalise] {GB up} {VCMI up} {GCM down} \
+            chop_xb [size det.chop] {GB up} {INP up} {GX down} \
+            chop_sb [size det.chop] {GB up} {INN up} {GS down} \
+            clamp [size det.clamp] {X up} {VSS down} {GCM down} \
+            third_n [size det.third_n] {Y up} {VSS down} {X up} \
         ]] \
         {tap p VSS up} \
-        {chan c2 {A1 B1 M X Y EN OUT VDD VSS}} \
-        [list cells 17.0 {left tapvpwrvgnd_1 xout inv_1 right tapvpwrvgnd_1} {xout A Y down xout Y OUT down} down] \
-        {tap n VDD down right} \
-        [list row 1.5 2.8 right [list \
-            mirror_m [size det.gain_p] {M down} {VDD down} {M down} \
-            gain_xp [size det.gain_p] {X down} {VDD down} {M down} \
-            hold_x [size det.hold] {X down} {VDD down} {EN down} \
-            gain_yp [size det.gain_p] {Y down} {VDD down} {X down} \
-            hold_y [size det.hold] {Y down} {VDD down} {EN down} \
-        ]] \
-        {chan c3 {PB VDD}} \
-        [list row 0 at right $tail_a] \
-        {chan c3b {S PB VDD}} \
-        {tap n VDD down right} \
-        [list row 0 at right $tail_b] \
-        {chan c4 {S A1 B1}} \
-        {tap n S down} \
-        [list row 1.5 1.1 right $pair S] \
-        {chan c5 {INP INN}} \
+        {chan c2 {INP INN VCMI GA GB X Y VSS}} \
+        [list row 20.0 2.4 right [list third_p [size det.third_p] {Y down} {VDD up} {X down}]] \
+        {tap n VDD up} \
+        {chan c3 {VDD VSS M X}} \
+        [list row 1.0 pack:1.4 right $bias] \
+        {tap p VSS up} \
+        {chan c4 {VSS IBIAS PB M X}} \
+        [list row 0 at right [list \
+            second_a [size det.second_p] 16.0 {M down} {S2 up} {A1 up} \
+            second_b [size det.second_p] 20.0 {X down} {S2 up} {B1 up} \
+        ] S2] \
+        {tap n S2 up} \
+        {chan c5 {S2 A1 B1 VDD GA GB}} \
+        {tap n VDD down} \
+        [list row 1.5 1.45 right $pair] \
+        {tap n VDD up} \
+        {chan c6 {A1 B1 S PB S2 VDD}} \
+        [list row 1.0 pack:1.4 right $tail_a] \
+        {chan c7 {VDD S PB}} \
+        [list row 1.0 pack:1.4 right $tail_b] \
+        {chan c8 {VDD PB S2}} \
+        [list row 1.0 pack:1.4 right $tail_2] \
+        {tap n VDD up} \
+        {chan c9 {VDD}} \
     ]]
     set height [expr {[dict get $stack height] + 0.5}]
 
-    # nets that two channels carry; the first stage's outputs cross next to their loads
-    link c4 c2 A1 15.2
-    link c4 c2 B1 16.0
-    set x [expr {$width - 9.5}]
-    foreach {first second net} {c1 c0 VSS c2 c1 VSS c3 c1 PB c3b c3 PB c3b c3 VDD c2 c3 VDD c4 c3b S} {
-        link $first $second $net $x
-        set x [expr {$x + 0.8}]
+    # first-stage loads, upright beside the second stage and clear of its well
+    lassign [size det.load] model length
+    set rx [expr {$width + 1.6}]
+    set ry [expr {([track_y c4 VSS] + [track_y c5 A1]) / 2.0}]
+    foreach net {A1 B1} {
+        lassign [resistor load_$net $model $length 1 $rx [expr {[track_y c5 A1] - 1.0}] 1.6 [list $net VSS]] first last
+        tie c5 $net $first
+        tie c4 VSS $last
+        set rx [expr {$rx + 1.6}]
     }
+
+    # nets that two channels carry
+    set x [expr {$width - 1.2}]
+    foreach {first second net} {
+        c6 c5 A1 c6 c5 B1 c1 c0 GCM c1 c0 GX c1 c2 Y c2 c3 X c3 c4 X c4 c3 M c2 c5 GA c2 c5 GB
+        c4 c6 PB c6 c7 PB c7 c8 PB c6 c7 S c5 c8 S2
+        c0 c1 VSS c1 c2 VSS c2 c3 VSS c3 c4 VSS c3 c5 VDD c5 c6 VDD c6 c7 VDD c7 c8 VDD c8 c9 VDD c0 c3 VDD
+    } {
+        link $first $second $net $x
+        set x [expr {$x - 0.8}]
+    }
+
+    # ports: the supplies, inputs, bias and chop state rise past the loads; the decision and the
+    # equaliser window leave downward to the sequencer
     set ports [dict create]
-    foreach {channel net} {c3 VDD c0 VSS c5 INP c5 INN c2 EN c2 OUT c1 IBIAS} {
+    set x [expr {$rx + 1.0}]
+    foreach {channel net} {c9 VDD c2 INP c0 VSS c2 INN c2 VCMI c4 IBIAS c0 CHOP c0 CHOPB} {
         riser $channel $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
     }
-    foreach channel {c0 c1 c2 c3 c3b c4 c5} { finish $channel }
+    set drops [dict create]
+    foreach net {OUT EQ} {
+        lassign [dict get $::span(c0) $net] low high
+        set at [expr {$net eq "OUT" ? $low : $high}]
+        drop c0 $net $at
+        dict set drops $net $at
+    }
+    foreach channel {c0 c1 c2 c3 c4 c5 c6 c7 c8 c9} { finish $channel }
     on ""
-    return [dict create ports $ports width $width height $height]
+    return [dict create ports $ports drops $drops width [expr {$x + 0.5}] height $height]
+}
+# cbsc_int1: the sequencer in the middle of the core, with the ramp's switches on its left, the
+# detector's foot and the preset on top of its control tracks and the restore on its right;
+# int1_sc above one joining channel
+
+# metal4 from a leaf's port at x y down or up to a sequencer track, which is stretched to reach it
+proc meet {net x y track} {
+    on $net
+    lassign $track ty low high
+    vwire m4 $x $ty $y 0.4
+    via v3 $x $ty
+    rect m3 [expr {$x - 0.3}] [expr {$ty - 0.2}] [expr {$x + 0.3}] [expr {$ty + 0.2}]
+    if {$x > $high} { hwire m3 $ty [expr {$high - 0.3}] [expr {$x + 0.3}] 0.4 }
+    if {$x < $low} { hwire m3 $ty [expr {$x - 0.3}] [expr {$low + 0.3}] 0.4 }
 }
 
-# cbsc_int1: int1_sc over one channel that joins it to the cbsc core drawn side by side below
-
 proc draw_cbsc_int1 {} {
-    set core {cbsc_cmr xcmr cbsc_ramp xramp cbsc_det xdet cbsc_preset xpreset cbsc_seq xseq}
-    set drawn [dict create int1_sc [draw_int1_sc]]
-    foreach {leaf instance} $core { dict set drawn $leaf [draw_$leaf] }
-
-    # leaf port -> net of the level above, where the two differ
-    set renamed {
-        cbsc_det {INP VGP INN VGN OUT DET}
-        cbsc_cmr {PHTB PH2B}
-        cbsc_seq {PHT PH2}
-    }
+    set ramp [draw_cbsc_ramp]
+    set seq [draw_cbsc_seq]
+    set det [draw_cbsc_det_chop]
+    set preset [draw_cbsc_preset]
+    set cmr [draw_cbsc_cmr]
+    set spread [expr {([dict get $det ports INN] - [dict get $det ports INP]) / 2.0}]
+    set upper [draw_int1_sc $spread]
 
     start cbsc_int1
-    set nets {VDD VSS VGP VGN OUTP OUTN INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
-        VBP VBPC VBN VBNC VBNREF IBIAS S SB EN DET P PB E1 E1B E2 E2B VCMFB}
-    set x 0.0
-    set tallest 0.0
-    set below {}
-    foreach {leaf instance} $core {
-        place $leaf $x 0
-        identify $instance
-        set shape [dict get $drawn $leaf]
+
+    # core placement
+    set seq_x [expr {[dict get $ramp width] + 1.0}]
+    place cbsc_seq $seq_x 0
+    identify xseq
+    set ramp_y [expr {[lindex [dict get $seq tracks E1] 0] - [dict get $ramp sides E1]}]
+    place cbsc_ramp 0 $ramp_y
+    identify xramp
+    set det_x [expr {$seq_x + 6.0}]
+    set det_y [expr {[dict get $seq height] + 0.5}]
+    place cbsc_det_chop $det_x $det_y
+    identify xdet
+    set preset_x [expr {$det_x + [dict get $det width] + 1.0}]
+    place cbsc_preset $preset_x $det_y
+    identify xpreset
+    set cmr_x [expr {max($seq_x + [dict get $seq width] + 1.5, $preset_x + [dict get $preset width] + 1.0)}]
+    set p_track [dict get $seq tracks P]
+    set cmr_y [expr {[lindex $p_track 0] - 1.0 - [dict get $cmr height]}]
+    place cbsc_cmr $cmr_x $cmr_y
+    identify xcmr
+
+    # sequencer tracks in the top cell's coordinates
+    set tracks [dict create]
+    dict for {net track} [dict get $seq tracks] {
+        lassign $track ty low high
+        dict set tracks $net [list $ty [expr {$seq_x + $low}] [expr {$seq_x + $high}]]
+    }
+
+    # ramp controls straight across to the sequencer
+    dict for {net ty} [dict get $ramp sides] {
+        on $net
+        hwire m3 [expr {$ramp_y + $ty}] [expr {[dict get $ramp width] - 0.2}] [expr {$seq_x + 0.4}] 0.4
+    }
+
+    # detector decision and equaliser window, preset pulses, and the restore's pulse input
+    foreach {port net} {OUT DET EQ EQ} {
+        meet $net [expr {$det_x + [dict get $det drops $port]}] $det_y [dict get $tracks $net]
+    }
+    foreach net {P PB} {
+        meet $net [expr {$preset_x + [dict get $preset drops $net]}] $det_y [dict get $tracks $net]
+    }
+    meet P [expr {$cmr_x + [dict get $cmr ports P]}] [expr {$cmr_y + [dict get $cmr height]}] [dict get $tracks P]
+
+    # joining channel over the core, with the chop flip-flop under it
+    set tops [list [expr {$ramp_y + [dict get $ramp height]}] [expr {$det_y + [dict get $det height]}] \
+        [expr {$det_y + [dict get $preset height]}] [expr {$cmr_y + [dict get $cmr height]}]]
+    set ff_y [expr {[tcl::mathfunc::max {*}$tops] + 1.0}]
+    set join_y [expr {$ff_y + 4.0}]
+    set nets {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        VBP VBPC VBN VBNC VBNREF IBIAS OUTP OUTN S SB VCMFB CHOP CHOPB}
+    set top_y [channel join $join_y 0.8 $nets]
+
+    # the flip-flop's own metal1 leaves room for a pin's via only at these places, with the via's
+    # metal1 stretched sideways; RESET_B has its contact already
+    set ff [cell_row $preset_x $ff_y {chop_tap_left tapvpwrvgnd_1 xchop dfrbp_1 chop_tap_right tapvpwrvgnd_1}]
+    set fx [lindex [dict get $ff xchop] 1]
+    foreach {net px py contact} {PH1 0.24 1.53 1 CHOPB 1.61 1.53 1 RST_N 7.49 0.85 0 CHOP 8.84 1.18 1 CHOPB 10.34 1.19 1} {
+        on $net
+        set x [expr {$fx + $px}]
+        set y [expr {$ff_y + $py}]
+        if {$contact} {
+            square $x $y 0.085
+            paint mcon
+            rect m1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+        }
+        square $x $y 0.13
+        paint via1
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect m2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        tie join $net [list $x $y]
+    }
+    on VSS
+    via v1 [expr {$preset_x + 0.23}] $ff_y
+    tie join VSS [list [expr {$preset_x + 0.23}] $ff_y]
+    on VDD
+    lassign [dict get $ff chop_tap_right] - cx cy
+    via v1 [expr {$cx + 0.23}] [expr {$cy + 2.72}]
+    tie join VDD [list [expr {$cx + 0.23}] [expr {$cy + 2.72}]]
+    on ""
+    rect nwell [expr {$preset_x - 0.2}] [expr {$ff_y + 1.305}] [expr {[dict get $ff _end] + 0.2}] [expr {$ff_y + 2.91}]
+
+    # leaf ports up to the joining channel; leaf port -> net of the level above, where they differ
+    set renamed {
+        cbsc_det_chop {INP VGP INN VGN}
+        cbsc_cmr {PHTB PH2B}
+        cbsc_seq {PHT PH2D}
+    }
+    foreach {leaf shape x y} [list cbsc_ramp $ramp 0 $ramp_y cbsc_seq $seq $seq_x 0 cbsc_det_chop $det $det_x $det_y \
+            cbsc_preset $preset $preset_x $det_y cbsc_cmr $cmr $cmr_x $cmr_y] {
+        set edge [expr {$y + [dict get $shape height]}]
         dict for {port px} [dict get $shape ports] {
             set net $port
             if {[dict exists $renamed $leaf $port]} { set net [dict get $renamed $leaf $port] }
-            lappend below $net [expr {$x + $px}] [dict get $shape height]
+            if {$net in {VGP VGN}} { set ground($net) [list [expr {$x + $px}] $edge]; continue }
+            if {$leaf eq "cbsc_cmr" && $net eq "P"} { continue }
+            tie4 join $net [expr {$x + $px}] $edge 0.4
         }
-        set tallest [expr {max($tallest, [dict get $shape height])}]
-        set x [expr {$x + [dict get $shape width] + 3.0}]
     }
-    set width $x
-    set top_y [channel join [expr {$tallest + 1.0}] 0.8 $nets]
 
-    # int1_sc over the core, placed so that both virtual grounds run equally far to the detector
-    set upper [dict get $drawn int1_sc]
-    foreach {net px height} $below { set at($net) $px }
-    set grounds [expr {([lindex [dict get $upper ports VGP] 1] + [lindex [dict get $upper ports VGN] 1]) / 2.0}]
-    set ux [expr {($at(VGP) + $at(VGN)) / 2.0 - $grounds}]
+    # int1_sc over the channel, placed so that its virtual grounds fall straight onto the detector's inputs
+    set ux [expr {[lindex $ground(VGP) 0] - [lindex [dict get $upper ports VGP] 1]}]
     set uy [expr {$top_y + 1.0}]
     place int1_sc $ux $uy
     identify xsc
-
-    foreach {net px height} $below {
-        tie4 join $net $px $height 0.4
-    }
     dict for {net port} [dict get $upper ports] {
         lassign $port layer px
         if {$net in {BOTP BOTN}} { continue }
-        if {$layer eq "m4"} {
+        if {$net in {VGP VGN}} {
+            on $net
+            vwire m4 [expr {$ux + $px}] [lindex $ground($net) 1] [expr {$uy + 0.4}] 0.4
+        } elseif {$layer eq "m4"} {
             tie4 join $net [expr {$ux + $px}] $uy
         } else {
             on $net
@@ -1368,12 +1662,11 @@ proc draw_cbsc_int1 {} {
         pin_label $net m3 [lindex $range 0] [track_y join $net] [expr {$net in $ports}]
     }
 
-    # the sequencer holds the resistor, so it is drawn into this cell for the reason given there
+    # the sequencer and the detector hold high-resistance poly, so they are drawn into this cell
     flatten -nosubcircuits -doinplace xseq
+    flatten -nosubcircuits -doinplace xdet
     on ""
-    return [dict create width [expr {max($width, $ux + [dict get $upper width])}] height [expr {$uy + [dict get $upper height]}]]
 }
-
 # top
 
 # a Tcl error, a short or a rule error leaves no layout behind; the failed one is kept aside
