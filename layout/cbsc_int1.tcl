@@ -33,17 +33,15 @@ set size {
     preset.n           {nfet_01v8 4 0.15}
     preset.p           {pfet_01v8 8 0.15}
     preset.p_units     4
-    cmr.sense_n        {nfet_01v8 0.5 0.15}
-    cmr.sense_p        {pfet_01v8 1 0.15}
-    cmr.sample         {nfet_01v8 0.5 0.15}
-    cmr.hold           {nfet_01v8 1 0.15}
+    cmr.switch_n       {nfet_01v8_lvt 1 0.15}
+    cmr.switch_p       {pfet_01v8_lvt 2 0.35}
     cmr.sense_cap      3.4
     cmr.hold_cap       22.21
     seq.preset_r       {res_high_po_0p35 46 4}
     seq.preset_c       8
     seq.arm_r          {res_high_po_0p35 25 2}
     seq.arm_c          8
-    seq.equaliser_r    {res_high_po_0p35 20 2}
+    seq.equaliser_r    {res_high_po_0p35 15 2}
     seq.equaliser_c    8
     seq.limit_r        {res_high_po_0p35 100 8}
     seq.limit_c        20
@@ -1166,25 +1164,31 @@ proc draw_cbsc_cmr {} {
     set side_n [mim sense_cap_n $sense $x [expr {1.0 + $hold - $sense / 2.0}]]
     set width [expr {[dict get $side_n right] + 1.0}]
 
+    set switch_n [size cmr.switch_n]
+    set switch_p [size cmr.switch_p]
     set stack [build 0 $width [list \
         {chan bottom {VSS VDD PHTB}} \
         {tap p VSS down} \
-        [list cells 13.0 {left tapvpwrvgnd_1 x1 nor2_1 x2 inv_1 x3 inv_1 right tapvpwrvgnd_1} \
-            {x1 A P up x1 B PHTB down x1 Y SENSEB up x2 A SENSEB up x2 Y SENSE up x3 A RST_N up x3 Y RST up} down] \
-        {chan low {P SENSEB SENSE RST_N RST PHTB}} \
+        [list cells 13.0 {left tapvpwrvgnd_1 x1 nor2_1 x2 inv_1 x3 inv_1 x4 inv_1 x5 inv_1 right tapvpwrvgnd_1} \
+            {x1 A P up x1 B PHTB down x1 Y SENSEB up x2 A SENSEB up x2 Y SENSE up x3 A RST_N up x3 Y RST up
+             x4 A P up x4 Y PN up x5 A PHTB down x5 Y PHT up} down] \
+        {chan low {P SENSEB SENSE RST_N RST PHTB PN PHT}} \
         [list row 1.5 2.4 right [list \
-            sense_n [size cmr.sense_n] {SIDEP up} {OUTP up} {SENSE down} \
-            sense_nn [size cmr.sense_n] {SIDEN up} {OUTN up} {SENSE down} \
-            sample [size cmr.sample] {SUM up} {VBNREF up} {P down} \
-            share [size cmr.sample] {SUM up} {VCMFB up} {PHTB down} \
-            hold [size cmr.hold] {VCMFB up} {VBNREF up} {RST down} \
+            sense_n $switch_n {SIDEP up} {OUTP up} {SENSE down} \
+            sense_nn $switch_n {SIDEN up} {OUTN up} {SENSE down} \
+            sample $switch_n {SUM up} {VBNREF up} {P down} \
+            share $switch_n {SUM up} {VCMFB up} {PHTB down} \
+            hold $switch_n {VCMFB up} {VBNREF up} {RST down} \
         ]] \
         {tap p VSS up right} \
-        {chan middle {OUTP OUTN SIDEP SIDEN SUM VBNREF VCMFB SENSEB VDD VSS}} \
+        {chan middle {OUTP OUTN SIDEP SIDEN SUM VBNREF VCMFB SENSEB PN PHT RST_N VDD VSS}} \
         {tap n VDD down} \
         [list row 14.0 2.4 right [list \
-            sense_p [size cmr.sense_p] {SIDEP down} {OUTP down} {SENSEB down} \
-            sense_pn [size cmr.sense_p] {SIDEN down} {OUTN down} {SENSEB down} \
+            sense_p $switch_p {SIDEP down} {OUTP down} {SENSEB down} \
+            sense_pn $switch_p {SIDEN down} {OUTN down} {SENSEB down} \
+            sample_p $switch_p {SUM down} {VBNREF down} {PN down} \
+            share_p $switch_p {SUM down} {VCMFB down} {PHT down} \
+            hold_p $switch_p {VCMFB down} {VBNREF down} {RST_N down} \
         ]] \
         {chan top {VDD}} \
     ] [expr {$hold + 3.0}]]
@@ -1201,6 +1205,13 @@ proc draw_cbsc_cmr {} {
     set x 8.2
     foreach {first second net} {middle bottom VSS middle bottom VDD middle top VDD low bottom PHTB middle low SENSEB} {
         link $first $second $net $x
+        set x [expr {$x + 0.8}]
+    }
+
+    # the pmos gates' links pass right of the hold capacitor's top-plate riser
+    set x 14.0
+    foreach net {PN PHT RST_N} {
+        link middle low $net $x
         set x [expr {$x + 0.8}]
     }
     set ports [dict create]
@@ -1284,10 +1295,9 @@ proc draw_cbsc_seq {} {
         xstop2 buf_2 {A s_n up X SB down}
         xarm1 inv_1 {A arm_rc down Y arm_n down}
         xarm2 inv_1 {A arm_n down Y arm down}
-        xwin nand3_1 {A act down B act_d down C stop_n down Y win_n down}
+        xwin nand3_1 {A act down B act_d down C s_n up Y win_n down}
         xlim1 inv_1 {A lim_rc down Y lim_n down}
         xlim2 nor2_1 {A lim_n down B cross down Y stop up}
-        xlim3 inv_1 {A stop both Y stop_n down}
         xact nand2_1 {A PHT down B RST_N down Y act_n down}
         xactb inv_2 {A act_n down Y act down}
         xdly1 inv_1 {A dly down Y dly_n down}
@@ -1317,7 +1327,7 @@ proc draw_cbsc_seq {} {
     set band [expr {[size seq.limit_c] + 3.0}]
     set low_nets {VSS lim_rc arm_rc cross dly eq_rc act act_d act_n VDD PHT RST_N S SB en_n
         ran_n ran e2_n e1_int win_n DET cross_set_n det_n done_n done arm stop cross_n arm_n
-        stop_n lim_n dly_n eq_rc_n act_e}
+        lim_n dly_n eq_rc_n act_e}
     set high_nets {done_set_n s_n e1_int|stop e2_int|p_int E1 E1B E2 E2B EN DET EQ P PB}
     set stack [build 0 $width [list \
         [list chan low $low_nets] \
@@ -1337,19 +1347,23 @@ proc draw_cbsc_seq {} {
     set x [expr {$x + 2.5}]
 
     # each delay's resistor lies under its capacitor, whose bottom plate is VSS
-    foreach {name node from} {limit lim_rc act_d arm arm_rc cross preset dly act equaliser eq_rc act} {
+    # the equaliser's resistor stands 0.8 um left of its capacitor's middle, to clear the stub of xeq1
+    foreach {name node from shift} {limit lim_rc act_d 0 arm arm_rc cross 0 preset dly act 0 equaliser eq_rc act -0.8} {
         set side [size seq.${name}_c]
         set cap [mim ${name}_c $side [expr {$x + $side / 2.0}] [expr {$band - 1.0 - $side / 2.0}]]
         tie4 low $node [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
         tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
         lassign [size seq.${name}_r] model length segments
-        set rx [expr {$x + $side / 2.0 - ($segments - 1) * 0.8}]
+        set rx [expr {$x + $side / 2.0 - ($segments - 1) * 0.8 + $shift}]
         lassign [resistor ${name}_r $model $length $segments $rx $top 1.6 [list $from $node]] first last
         tie low $from $first
         tie low $node $last
         set x [expr {[dict get $cap right] + 2.5}]
     }
     set width [expr {max($width, $x)}]
+
+    # the limit's stop leaves xlim2 upward, and the done-set gate takes it from below
+    link high low stop [expr {[lindex [dict get [dict get $stack cells] xlim2] 1] + 1.0}]
 
     # ports: supplies, phase, reset and the stop outputs rise at the left, past the row's start;
     # the controls are met on their own tracks
