@@ -913,7 +913,7 @@ proc draw_int1_sc {{spread 0.8}} {
             lassign [dict get $bottom_lanes $key] lane low high side
             dict set bottom_lanes $key [list $lane [expr {min($low, $x)}] [expr {max($high, $x)}] $side]
             on $bottom_net
-            via v2 [expr {$x + $cap_right + 0.4}] [expr {$y + $lane}]
+            stack [expr {$x + $cap_right + 0.4}] [expr {$y + $lane}] 1 3
         }
 
         # lanes out to the trunks
@@ -936,11 +936,11 @@ proc draw_int1_sc {{spread 0.8}} {
             set ly [expr {$y + $offset}]
             set tx $trunk($side,$net)
             if {$side eq "left"} {
-                hwire m2 $ly $tx [expr {$high + $cap_right + 0.6}] 0.5
+                hwire m1 $ly $tx [expr {$high + $cap_right + 0.6}] 0.3
             } else {
-                hwire m2 $ly [expr {$low + $cap_right + 0.2}] $tx 0.5
+                hwire m1 $ly [expr {$low + $cap_right + 0.2}] $tx 0.3
             }
-            stack $tx $ly 2 4
+            stack $tx $ly 1 4
         }
     }
 
@@ -1596,8 +1596,8 @@ proc draw_cbsc_int1 {} {
         [expr {$det_y + [dict get $preset height]}] [expr {$cmr_y + [dict get $cmr height]}]]
     set ff_y [expr {[tcl::mathfunc::max {*}$tops] + 1.0}]
     set join_y [expr {$ff_y + 4.0}]
-    set nets {VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
-        VBP VBPC VBN VBNC VBNREF IBIAS OUTP OUTN S SB VCMFB CHOP CHOPB}
+    set nets {OUTP VDD VSS INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
+        S SB CHOP CHOPB VBP VBPC VBN VBNC IBIAS VCMFB VBNREF OUTN}
     set top_y [channel join $join_y 0.8 $nets]
 
     # the flip-flop's own metal1 leaves room for a pin's via only at these places, with the via's
