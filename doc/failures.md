@@ -166,3 +166,12 @@ After the preset, the first stage's output common mode falls in the first 3 ns o
 ## Common-mode restore switches at ss_cold
 
 In the restore-step bench at ss_cold, a 25 mV charge step on the sink bias at the short coarse ramp had moved by less than 1 mV after ten transfers, so the restore was not working there. The restore's switches were plain NMOS devices of W=0.5 on SUM and VCMFB, which sit near VBNREF (0.8 V at ss_cold), and NMOS W=0.5 with PMOS W=1 on the sense capacitors, whose outputs sit near 0.9 V. At ss, 1.62 V, -40 C an nfet of W=0.5 is 1.3 Mohm at 0.8 V and 51 Mohm at 0.9 V, and a pfet of W=1 is 12 Mohm at 0.8 V, so SUM could not reach VBNREF within P. Every switch is now a transmission gate of an nfet_01v8_lvt of W=1 and a pfet_01v8_lvt of W=2, L=0.35, which is 32 and 33 kohm at 0.8 V for the two halves and at most 17 kohm over 0.5 to 1.3 V for the pair (0.8 V is the worst point). With them the step at ss_cold decays by 0.849 per transfer at the short ramp and 0.815 at the long one (`signoff sim signoff/rhizodelta.toml cmstep --corner ss_cold`, schematic), and the dc run at ss_cold spreads the end-of-transfer common mode by 30.0 mV against 43.4 mV before.
+
+## Transfer time of the drawn first integrator
+
+The redrawn cbsc_int1 (sequencer at the foot of the core, control nets of 12 to 19 fF) matches its schematics, but the transfer bench at ss_cold on its extraction gives 88.6 ns against the 80 ns of the specification, and the two full-scale steps do not finish within the phase. The same bench on the schematic gives 43.6 ns. The coarse ramp of y1 is a third slower (35 against 56 mV/ns), the crossing-to-E1 delay is 3.6 to 6.6 ns against 2.2 to 3.1 ns, and the fine ramp, which returns the coarse ramp's overshoot at an eighth of its slope, takes 26 to 32 ns against 4.5 to 12.9 ns.
+
+- First attempt: the array's bottom-plate lanes moved from metal2 (0.5 um) to metal1 (0.3 um), and OUTP and OUTN were put at the two ends of the joining channel, away from S and SB. The coupling between OUTP and OUTN fell from 121 to 81 fF and the coarse ramps ended 0.2 to 1.7 ns sooner, but the figure stayed at 88.6 ns.
+- The detector's delay was traced in its block testbench at ss_cold: the extracted cbsc_det_chop takes 3.7 to 4.9 ns on a fine crossing against 1.8 to 2.5 ns on its schematic. Removing all wiring capacitance of A1 and B1 from the extracted netlist gains 0.45 ns, and removing that of the chopper and gate nets changes the fine delay little but removes a 1.3 ns difference in the coarse delay between the two chop states. The larger cause is the pair's drain junction: its 20 single-finger units give A1 and B1 twice the drain area and perimeter of the schematic's nf = 10 devices.
+
+The fix still to be drawn is an input pair whose neighbouring fingers of one side share their drains, and bottom-plate lanes in the gaps between the array's rows.
