@@ -178,3 +178,12 @@ The switch bench swept the top-plate switches only over 0.45 to 0.65 V, around V
 ## Bench bits moved under the transfer
 
 The transfer, undershoot and restore-step benches changed V and VB at whole clock periods, where PH2D of the first stage is still high for about 3 ns, so the DAC bottom plates moved under the end of the transfer. The quantizer changes V a few ns after PH1D falls, and the benches now drive the bit 3 ns after mid-period.
+
+## Transfer time of the drawn first integrator
+
+The redrawn cbsc_int1 (sequencer at the foot of the core, control nets of 12 to 19 fF) matches its schematics, but the transfer bench at ss_cold on its extraction gives 88.6 ns against the 80 ns of the specification, and the two full-scale steps do not finish within the phase. The same bench on the schematic gives 43.6 ns. The coarse ramp of y1 is a third slower (35 against 56 mV/ns), the crossing-to-E1 delay is 3.6 to 6.6 ns against 2.2 to 3.1 ns, and the fine ramp, which returns the coarse ramp's overshoot at an eighth of its slope, takes 26 to 32 ns against 4.5 to 12.9 ns.
+
+- First attempt: the array's bottom-plate lanes moved from metal2 (0.5 um) to metal1 (0.3 um), and OUTP and OUTN were put at the two ends of the joining channel, away from S and SB. The coupling between OUTP and OUTN fell from 121 to 81 fF and the coarse ramps ended 0.2 to 1.7 ns sooner, but the figure stayed at 88.6 ns.
+- The detector's delay was traced in its block testbench at ss_cold: the extracted cbsc_det_chop takes 3.7 to 4.9 ns on a fine crossing against 1.8 to 2.5 ns on its schematic. Removing all wiring capacitance of A1 and B1 from the extracted netlist gains 0.45 ns, and removing that of the chopper and gate nets changes the fine delay little but removes a 1.3 ns difference in the coarse delay between the two chop states. The larger cause is the pair's drain junction: its 20 single-finger units give A1 and B1 twice the drain area and perimeter of the schematic's nf = 10 devices.
+
+The fix still to be drawn is an input pair whose neighbouring fingers of one side share their drains, and bottom-plate lanes in the gaps between the array's rows.
