@@ -3,7 +3,7 @@ rhizodelta overload at -1.5 FS for 40 cycles, then recovery at -0.5 FS
 .include $ROOT/spice/cbsc_int2.spice
 .include $ROOT/spice/rhizodelta.spice
 
-.param period=195.3125n reset_cycles=12 overload=40 after=96 over=-1.5 level=-0.5
+.param period=195.3125n reset_cycles=12 overload=40 after=160 over=-1.5 level=-0.5
 .param tstep={(reset_cycles+overload)*period-period/4}
 .param tstop={(reset_cycles+overload+after+1)*period+2n}
 
@@ -47,7 +47,7 @@ run
 let period = 195.3125e-9
 let vdd_now = v(supply)[0]
 let first = 12
-let cycles = 40 + 96
+let cycles = 40 + 160
 echo "cycle,bs,y1,y2,e1a,e1a_end,e2a_end,e1b,e1b_end,e2b_end" > samples.csv
 let k = 0
 while k < cycles
@@ -86,7 +86,7 @@ while k < cycles
 end
 echo "vdd = $&vdd_now" > values.txt
 echo "overload = 40" >> values.txt
-echo "after = 96" >> values.txt
+echo "after = 160" >> values.txt
 echo "level = -0.5" >> values.txt
 .endc
 .end

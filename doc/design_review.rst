@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names, except those given with a block testbench, which come from `make blocks` on the schematics at the corner named.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names, except those given with a block testbench, which come from `make blocks` on the schematics at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,113 @@ The plan was reviewed before design work by working concrete cases through it at
      - serious
      - The noise measurement integrates the detector's noise from 78 Hz to 40 kHz in full and divides only the white part per decision by the OSR.
      - tests/test_measure.py (flicker counts in full, white divides by the OSR); noise bench at 125 C.
+   * - R3-1
+     - The noise bench referred the detector's threshold error to the input by (Cs1 + Cf1 + Cp)/Cs1, about 5.3. The error that a threshold leaves on Cf1 is taken back at the next transfer, so it refers as (a - b z^-1) with a - b = 1 in band, and the 699 uVrms figure at tt, 125 C was 5.3 times too high.
+     - serious
+     - tools/measure.py refers a threshold error one to one in band, and by 1 + 2Cg/Cs1 once chopped (R3-12).
+     - tests/test_measure.py (a constant error refers one to one, white noise per decision lands in band divided by the OSR, the chopped gate term). Row chopped_offset of the project's configuration: the offset bench puts 20 mV in series with one detector input and compares the mean y1 step over both chop states with (Cs1/Cf1) times it.
+   * - R3-2
+     - The first detector's first stage had a gain of 1.3 with NMOS diode loads, so its loads and second stage dominated: 433 uVrms per decision and 125 uVrms of flicker in band at 125 C, 137 uVrms at the input against the 60 uVrms row.
+     - serious
+     - cbsc_det_chop: lvt PMOS pair W=150 L=0.5 with poly loads of about 10 kohm (first-stage gain 5.1 to 5.8), chopped at its inputs and swapped back in logic after the third stage. Integrator 2 keeps cbsc_det.
+     - noise row at 125 C: 38.7, 37.8 and 40.5 uVrms at tt, ss_cold and ff_hot on the schematic, with the share of each device in doc/detector_noise.md (input pair 59 to 67%).
+   * - R3-3
+     - A target near the preset level was crossed while the detector still recovered from the preset's overdrive, so the fine ramp overran: 90.2 ns at ss_cold against 80.
+     - serious
+     - The detector is equalised through PH1 and early in P, and released at least 2 ns before P ends (R3-8). The transfer bench holds a target 0.1 V from the preset level in both chop states.
+     - transfer_time at ss_cold: 43.6 ns on the schematic. The figure on the extraction is in doc/layout.md.
+   * - R3-4
+     - At ff_hot the end-of-transfer output CM fell by 4.8 mV per ns of coarse ramp and extrapolated to 41 mV above the preset centre at zero ramp length, and the CM spread was 154 mV against 50.
+     - serious
+     - The kick was the top-plate switch on the OUTN side, which the preset lifts out of its NMOS range, and DAC bottom plates that floated at the start of P (doc/failures.md). The sequencers start on the delayed phases, and the top-plate switches are low-threshold transmission gates. The restore's switches are transmission gates.
+     - cm_restore at every corner in the dc run. The restore-step bench (cmstep) prints the gain per cycle at the short and the long ramp at each corner (rows cm_restore_ratio_low and cm_restore_ratio_high).
+   * - R3-5
+     - The undershoot varied by 8.3 mV at tt and 22.7 mV at ff_hot against 1 mV.
+     - serious
+     - Two causes were found (doc/failures.md): the virtual-ground common mode was still settling from the reset, and at ff_hot the ramp's PMOS steering switches leaked after the transfer. The bench now resets for 12 cycles and holds each level, and the PMOS steering switches are L=0.25.
+     - undershoot_var at every corner, on the extraction through the drawn first integrator.
+   * - R3-6
+     - `.ci/run` installed pytest with pip, which a distribution's own Python refuses as an externally managed environment.
+     - moderate
+     - The test dependencies are installed into a virtual environment under build/, with python3-venv from the distribution where the module is missing.
+     - `.ci/run` on a clean clone with an empty HOME and the distribution's python3 first on PATH (README).
+   * - R3-7
+     - The whole modulator cost 5.1 s of CPU per cycle, and CI took 45 to 51 minutes.
+     - moderate
+     - The clock generator's delays are RC sections instead of chains of kit cells (46 transistors against 194), which cut the CPU time of a whole-modulator slice by 39%.
+     - CPU minutes of each bench from the CI run, in the README.
+   * - R3-8
+     - If the equaliser lets go when P ends, the level test at the end of P reads a balanced detector.
+     - serious
+     - The equaliser is released by an RC window of the same kind as the preset's (cbsc_seq R3, C3), 2.97, 4.24 and 2.42 ns before P ends at tt, ss_cold and ff_hot (cbsc_seq block testbench, eq_margin).
+     - dc_accuracy_mismatch over its 8 seeds, and the overload bench, which counts transfers held at the preset and ramps that reach the phase edge.
+   * - R3-9
+     - Swap-back switches at first-stage outputs near 0.85 to 1.0 V would sit in the dead band at ss, 1.62 V, -40 C.
+     - serious
+     - The swap back is made in logic, by an xnor2 after the third stage, so no switch is in the signal path after the input.
+     - switch bench: the chopper and equaliser switches at every corner (row chopper_switch_resistance).
+   * - R3-10
+     - Two 5 kohm input switches would add 180 to 260 uVrms per decision and up to 0.75 ns of loop delay.
+     - moderate
+     - Chopper switches nfet_01v8_lvt W=3, at most 0.85 kohm over 0.45 to 0.65 V at ss_cold.
+     - row chopper_switch_resistance (at most 1 kohm): 0.85, 0.43 and 0.37 kohm at ss_cold, tt and ff_hot. The noise bench keeps the switches in the detector's .noise (21 to 33% of its first-stage noise).
+   * - R3-11
+     - With the offset chopped, y1 steps alternate by about ±2.4 Vos, so one transfer per level puts 2 Vos into the undershoot figure.
+     - moderate
+     - The undershoot and offset benches take each reading over both chop states and drop the first transfer after a change. The model's chop state is the next release's.
+     - undershoot and offset benches.
+   * - R3-12
+     - Swapping the inputs moves the gates' charge between the virtual grounds at each toggle, so an unchopped error refers by 1 + 2Cg/Cs1.
+     - minor
+     - The referral includes Cg from the noise bench (175 fF at tt, so 1.35). Because the gates return to VCMI between transfers, the term is an upper bound here.
+     - tests/test_measure.py (the referral with Cg); noise bench.
+   * - R4-1
+     - The switch bench swept the top-plate switches only around VCMI, while the preset lifts one virtual ground to 1.2 to 1.3 V. At ss_cold the first transmission gates had a dead band there, and the undershoot levels at ss_cold did not span ±0.6 V.
+     - serious
+     - Low-threshold transmission gates on the top plates of both stages (nfet_01v8_lvt with pfet_01v8_lvt), swept over 0.3 to 1.35 V.
+     - row switch_resistance: r_top_gate1 2.08 kohm and r_top_gate2 3.06 kohm at ss_cold, the worst over the range; undershoot bench at ss_cold.
+   * - R4-2
+     - The drawn first integrator no longer matched its schematics (chopped detector, sequencer timers, transmission gates), so LVS failed and no row ran on its extraction.
+     - serious
+     - cbsc_int1 redrawn from the current schematics (doc/layout.md).
+     - `signoff run signoff/cbsc_int1.toml`: lvs, drc, pex and transfer_time on the extraction.
+   * - R4-3
+     - The kit logic cells were listed with `parasitics = "c"`, but the benches took their subcircuits from the kit's library, so no extracted kit cell was simulated.
+     - moderate
+     - `make kitcells` extracts every kit cell that a block uses into build/kitcells.spice, which both configurations include first, and fails if a used cell is not listed.
+     - every bench of both configurations; the Makefile check on a cell used but not listed.
+   * - R4-4
+     - The transfer, undershoot and restore-step benches moved the bit at whole periods, about 3 ns before PH2D of the first stage falls, so the DAC bottom plates moved under the end of the transfer.
+     - moderate
+     - The benches drive the bit 3 ns after mid-period, after PH1D falls, as the quantizer does.
+     - transfer, undershoot and cmstep benches at every corner.
+   * - R4-5
+     - The transfer to a target near the preset level took 38 ns at ss_cold, most of it in the fine ramp, and the row held 50.8 ns with little margin for the extraction.
+     - moderate
+     - No change to the ramps. The row is judged on the extraction.
+     - transfer_time at ss_cold: 43.6 ns on the schematic; the extracted figure is in doc/layout.md.
+   * - R4-6
+     - The chopper switches exceed 1 kohm above about 0.7 V, which the virtual grounds reach after the preset and after a reset, while the bench swept 0.45 to 0.65 V.
+     - minor
+     - None. The detector decides only near VCMI, where the switches are at most 0.85 kohm at ss_cold. Above 0.7 V a higher resistance only slows the gates' approach while the detector output is saturated, and the loop delay at the crossing is set by the resistance at VCMI.
+     - row chopper_switch_resistance over 0.45 to 0.65 V; transfer_time at ss_cold, whose loop delays include the switches.
+   * - R4-7
+     - The noise estimate left out the charge that each cut of a detector gate leaves (rms sqrt(kT Cg) per cut), about 8 uVrms in band.
+     - minor
+     - tools/measure.py adds 4kT Cg/Cs1^2 divided by the OSR, with T read from the simulation.
+     - tests/test_measure.py (known answer 7.76 uVrms for 175 fF and 1 pF); noise row at 125 C, gate_reset_uv 7.6 to 7.9 uVrms.
+   * - R4-8
+     - The equaliser was released 2.05 ns before P ended at ff_hot, against the 2 ns that the level test needs.
+     - minor
+     - The equaliser's RC resistor went from 20 to 15 um.
+     - cbsc_seq block testbench, eq_margin: 2.97, 4.24 and 2.42 ns at tt, ss_cold and ff_hot.
+   * - R4-9
+     - The clock generator testbench took the phase-2 fall of the cycle before, so gap21 and ph2width read about 198 and -101 ns.
+     - minor
+     - The phase-2 edges are counted within one cycle.
+     - clkgen block testbench at tt: gap21 2.97 ns, ph2width 94.5 ns.
+   * - R4-10
+     - The sequencer testbench sampled its states in fixed windows, which a slower preset (extracted cells, ss_cold) moves past.
+     - minor
+     - The windows that open after the preset start 1 ns after its measured end.
+     - cbsc_seq block testbench: every case passes at tt, ss_cold and ff_hot.

@@ -6,7 +6,7 @@ from tools.measure import MeasureError
 VDD = 1.8
 
 
-def write_run(folder, rows, overload=40, after=96, level=-0.5):
+def write_run(folder, rows, overload=40, after=160, level=-0.5):
     lines = ["cycle,bs,y1,y2,e1a,e1a_end,e2a_end,e1b,e1b_end,e2b_end"]
     for k, row in enumerate(rows):
         lines.append(",".join(str(value) for value in (k,) + tuple(row)))
@@ -23,14 +23,31 @@ def held_cycle():
 
 
 def ideal_rows(held_after_step):
-    bits = measure.ideal_loop([-1.0] * 40 + [-0.5] * 96)
+    bits = measure.ideal_loop([-1.0] * 40 + [-0.5] * 160)
     rows = [held_cycle() for _ in range(40)]
-    rows += [held_cycle() if k < held_after_step else normal_cycle(bits[40 + k]) for k in range(96)]
+    rows += [held_cycle() if k < held_after_step else normal_cycle(bits[40 + k]) for k in range(160)]
     # the error window must see the -0.5 FS loop's bits
-    settled = measure.ideal_loop([-0.5] * 200)[-96:]
-    for k in range(32, 96):
+    settled = measure.ideal_loop([-0.5] * 300)[-160:]
+    for k in range(32, 160):
         rows[40 + k] = normal_cycle(settled[k])
     return rows
+
+
+def test_error_window_is_128_cycles_after_the_allowance(tmp_path):
+    # 16 ones in the first 64 cycles of the window and 32 in the next 64: -0.25 FS over 128, -0.5 over the first 64
+    rows = ideal_rows(held_after_step=0)
+    pattern = [1, -1, -1, -1] * 16 + [1, -1] * 32
+    for k, bit in enumerate(pattern):
+        rows[40 + 32 + k] = normal_cycle(bit)
+    write_run(tmp_path, rows)
+    assert measure.run_overload(str(tmp_path))["err_fs"] == pytest.approx(0.25)
+
+
+def test_an_offset_loop_stays_inside_the_error(tmp_path):
+    bits = measure.ideal_loop([-1.0] * 40 + [-0.49] * 160)
+    rows = [held_cycle() for _ in range(40)] + [normal_cycle(bit) for bit in bits[40:]]
+    write_run(tmp_path, rows)
+    assert measure.run_overload(str(tmp_path))["err_fs"] < 0.025
 
 
 def test_recovery_known_answer(tmp_path):

@@ -739,7 +739,7 @@ def recovery_cycles(normal, step):
 
 OVERLOAD_SWING = 0.6
 RECOVERY_ALLOWANCE = 32
-ERROR_WINDOW = 64
+ERROR_WINDOW = 128
 
 
 def run_overload(folder):

@@ -88,7 +88,6 @@ bvd3 vd3 0 v=v(inp3)-v(inn3)
 .meas tran tfine_rise1 trig v(vd1) val=0 rise=1 td=98n targ v(out1) val={0.5*vdd} rise=1 td=98n
 .meas tran tfine_rise2 trig v(vd2) val=0 rise=1 td=98n targ v(out2) val={0.5*vdd} rise=1 td=98n
 .meas tran tfine_rise3 trig v(vd3) val=0 rise=1 td=98n targ v(out3) val={0.5*vdd} rise=1 td=98n
-.meas tran tfine_fall_spread param='max(max(tfine_fall1,tfine_fall2),tfine_fall3)-min(min(tfine_fall1,tfine_fall2),tfine_fall3)'
 
 * supply current, settled between the crossings, over the whole enabled phase, and disabled
 .meas tran ion1 avg i(vdd1) from=28n to=38n

@@ -187,3 +187,11 @@ The redrawn cbsc_int1 (sequencer at the foot of the core, control nets of 12 to 
 - The detector's delay was traced in its block testbench at ss_cold: the extracted cbsc_det_chop takes 3.7 to 4.9 ns on a fine crossing against 1.8 to 2.5 ns on its schematic. Removing all wiring capacitance of A1 and B1 from the extracted netlist gains 0.45 ns, and removing that of the chopper and gate nets changes the fine delay little but removes a 1.3 ns difference in the coarse delay between the two chop states. The larger cause is the pair's drain junction: its 20 single-finger units give A1 and B1 twice the drain area and perimeter of the schematic's nf = 10 devices.
 
 The fix still to be drawn is an input pair whose neighbouring fingers of one side share their drains, and bottom-plate lanes in the gaps between the array's rows.
+
+## Measure parameter printed twice
+
+The unchopped detector's block testbench computed the spread of its three fine-crossing delays with `.meas tran ... param=`. In batch mode ngspice printed the figure and then the same name once more as "failed", and the crossings table stopped on that line. The parameter is gone; the three delays are printed on their own.
+
+## Overload error over a 64-cycle window
+
+The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an error of 0.0625 FS against the 0.05 FS row, over a plain average of the 64 bits that follow the 32-cycle allowance. A plain average of a second-order loop's bits misses the input by four times the change of y1 across the window, in units of the reference, and the ideal loop of tests/test_measure.py already reaches 0.041 FS over 64 cycles at -0.49 FS. The window is now 128 cycles, as in the dc row, which bounds the ideal loop's error at 0.021 FS, and the bench runs 160 cycles after the step.
