@@ -194,4 +194,4 @@ The unchopped detector's block testbench computed the spread of its three fine-c
 
 ## Overload error over a 64-cycle window
 
-The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an error of 0.0625 FS against the 0.05 FS row, over a plain average of the 64 bits that follow the 32-cycle allowance. A plain average of a second-order loop's bits misses the input by four times the change of y1 across the window, in units of the reference, and the ideal loop of tests/test_measure.py already reaches 0.041 FS over 64 cycles at -0.49 FS. The window is now 128 cycles, as in the dc row, which bounds the ideal loop's error at 0.021 FS, and the bench runs 160 cycles after the step.
+The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an error of 0.0625 FS against the 0.05 FS row, over a plain average of the 64 bits that follow the 32-cycle allowance. A plain average of N bits misses the input by 4 Δy1 / N, where Δy1 is the change of y1 across the window in units of the reference, and the ideal loop of tests/test_measure.py already reaches 0.041 FS over 64 cycles at -0.49 FS. The window is now 128 cycles, as in the dc row, which bounds the ideal loop's error at 0.021 FS, and the bench runs 160 cycles after the step.
