@@ -538,19 +538,33 @@ proc row_fet {name spec x y toward near far gate up down} {
             tie [expr {$way eq "up" ? $up : $down}] $net [contact_via $contact $way]
         }
     } else {
+        set same [expr {[lindex $near 1] eq [lindex $far 1]}]
         foreach term {d s} route [list $near $far] {
             lassign $route net way
             on $net
             set strips [dict get $dev $term]
             lassign [lindex $strips 0] - bottom top
             set sy [expr {$way eq "up" ? $top - 0.18 : $bottom + 0.18}]
+
+            # a two-finger device whose terminals leave the same way: the outer strips are strapped
+            # further in and tied from the first of them, clear of the middle strip's stub
+            if {$same && $term eq "d"} {
+                set sy [expr {$way eq "up" ? $sy - 0.9 : $sy + 0.9}]
+                set xs [strap $dev $term $sy]
+                tie [expr {$way eq "up" ? $up : $down}] $net [list [lindex $xs 0] $sy]
+                continue
+            }
             set xs [strap $dev $term $sy]
             tie [expr {$way eq "up" ? $up : $down}] $net [list [lindex $xs [expr {[llength $xs] / 2}]] $sy]
         }
     }
     on $gate_net
     if {$gate_at eq "pad"} {
-        set point [list [lindex [dict get $dev g] 0] [dict get $dev gy]]
+        set gates [dict get $dev g]
+        set point [list [lindex $gates 0] [dict get $dev gy]]
+        if {[llength $gates] > 1} {
+            hwire m1 [dict get $dev gy] [expr {[lindex $gates 0] - 0.2}] [expr {[lindex $gates end] + 0.2}] 0.23
+        }
         via v1 {*}$point
     } else {
         set point [gate_via $dev $toward]
@@ -619,6 +633,7 @@ proc build {x0 x1 items {y0 0.0}} {
                 if {$well eq ""} { set well VDD }
                 foreach {name spec x near far gate} [row_entries $rest] {
                     if {$name eq "-"} { continue }
+                    set ::placed_at($name) [list [expr {$x0 + $x}] $middle]
                     row_fet $name $spec [expr {$x0 + $x}] $middle $toward $near $far $gate $up $down
                     if {[string index [lindex $spec 0] 0] eq "p"} { lappend wells [list $y [expr {$y + $height}] $well] }
                 }
@@ -1394,20 +1409,31 @@ proc draw_cbsc_seq {} {
 proc draw_cbsc_det_chop {} {
     start cbsc_det_chop
 
-    # input pair ABBA, every unit one finger; drains and sources leave upward, where metal1 covers
-    # each strip only at its upper end, and the gates leave downward from their own pads
+    # input pair A BB AA BB ... AA BB A: each two-finger unit shares its drain strip between
+    # fingers of one side, as the schematic's nf=10 devices do, and the end units of A keep both
+    # centroids in the middle. The end units are two half-width fingers rather than one, because
+    # a lone finger's drain strip would give A1 a fifth more junction than B1. Drains and sources
+    # leave upward, where metal1 covers each strip only at its upper end, and the gates leave
+    # downward from their own pads.
+    lassign [size det.pair] model w l - cover
+    set single [list $model [expr {$w / 2.0}] $l 2 $cover]
+    set double [list $model $w $l 2 $cover]
+    set pattern [list a1]
+    for {set index 1} {$index < [size det.pair_units] / 2} {incr index} { lappend pattern b2 a2 }
+    lappend pattern b2 a1
     set pair {}
-    set pattern {}
-    for {set index 0} {$index < [size det.pair_units] / 2} {incr index} { lappend pattern a b b a }
     set index 0
+    set x 1.5
     foreach unit $pattern {
-        if {$unit eq "a"} {
-            lappend pair pair_a$index [size det.pair] {A1 up} {S up} {GA down pad}
-        } else {
-            lappend pair pair_b$index [size det.pair] {B1 up} {S up} {GB down pad}
-        }
+        set gate [expr {[string index $unit 0] eq "a" ? "GA" : "GB"}]
+        set drain [expr {$gate eq "GA" ? "A1" : "B1"}]
+        set spec [expr {[string index $unit 1] eq "1" ? $single : $double}]
+        set span [fet_span $spec]
+        lappend pair pair_$unit$index $spec [expr {$x + $span / 2.0}] {S up} [list $drain up] [list $gate down pad]
+        set x [expr {$x + $span + 0.37}]
         incr index
     }
+    set pair_end $x
 
     # tail and second-stage tail of unit fingers, with the bias mirror's own finger among them
     lassign [size det.tail] model w l
@@ -1430,9 +1456,27 @@ proc draw_cbsc_det_chop {} {
         bias_ref_b [list $model $w $l [expr {$units / 2}]] {IBIAS up} {VSS down} {IBIAS up} \
         second_m [size det.second_n] {M up} {VSS down} {M up} \
         second_x [size det.second_n] {X up} {VSS down} {M up} \
+        clamp [size det.clamp] {X up} {VSS down} {GCM down} \
+        third_n [size det.third_n] {Y down} {VSS down} {X up} \
     ]
 
-    set width [expr {max($span + 6.0, 1.5 + [llength $pattern] * 1.45 + 2.0)}]
+    set width [expr {max($span + 6.0, $pair_end + 2.0)}]
+
+    # the third stage's pmos stands over its nmos, which sits next to the second stage's mirror
+    set third_x [expr {[lindex [row_entries [list 1.0 pack:1.4 right $bias]] end-3] + 0.6}]
+
+    # chopper and equaliser switches in the pair's row, right of its well, so that the gates and
+    # the virtual grounds stay in the channel under the pair
+    set x [expr {$width + 2.5}]
+    foreach {name gate in via} {
+        chop_sa GA INP GS chop_xa GA INN GX equalise_a GA VCMI GCM
+        equalise_b GB VCMI GCM chop_xb GB INP GX chop_sb GB INN GS
+    } {
+        set spec [size [expr {[string match equalise* $name] ? "det.equalise" : "det.chop"}]]
+        lappend pair $name $spec $x [list $gate down] [list $in down] [list $via up]
+        set x [expr {$x + 2.4}]
+    }
+    set switches_end $x
     set stack [build 0 $width [list \
         {chan c0 {VSS EQ OUT CHOP CHOPB GCM GX VDD}} \
         [list cells 1.0 {left tapvpwrvgnd_1 xout xnor2_2 xeqb inv_1 xgs nor3_1 xgx nor3_1 xgcm nor3_1 right tapvpwrvgnd_1} {
@@ -1443,21 +1487,9 @@ proc draw_cbsc_det_chop {} {
             xgcm A EQB up xgcm B GS up xgcm C GX down xgcm Y GCM up
         } down] \
         {chan c1 {EQB Y GS GX GCM VSS}} \
-        [list row 1.5 2.4 right [list \
-            chop_sa [size det.chop] {GA up} {INP up} {GS down} \
-            chop_xa [size det.chop] {GA up} {INN up} {GX down} \
-            equalise_a [size det.equalise] {GA up} {VCMI up} {GCM down} \
-            equalise_b [size det.equalise] {GB up} {VCMI up} {GCM down} \
-            chop_xb [size det.chop] {GB up} {INP up} {GX down} \
-            chop_sb [size det.chop] {GB up} {INN up} {GS down} \
-            clamp [size det.clamp] {X up} {VSS down} {GCM down} \
-            third_n [size det.third_n] {Y up} {VSS down} {X up} \
-        ]] \
-        {tap p VSS up} \
-        {chan c2 {INP INN VCMI GA GB X Y VSS}} \
-        [list row 20.0 2.4 right [list third_p [size det.third_p] {Y down} {VDD up} {X down}]] \
+        [list row $third_x 2.4 right [list third_p [size det.third_p] {Y up} {VDD up} {X up}]] \
         {tap n VDD up} \
-        {chan c3 {VDD VSS M X}} \
+        {chan c3 {VDD VSS Y X GCM}} \
         [list row 1.0 pack:1.4 right $bias] \
         {tap p VSS up} \
         {chan c4 {VSS IBIAS PB M X}} \
@@ -1466,12 +1498,13 @@ proc draw_cbsc_det_chop {} {
             second_b [size det.second_p] 20.0 {X down} {S2 up} {B1 up} \
         ] S2] \
         {tap n S2 up} \
-        {chan c5 {S2 A1 B1 VDD GA GB}} \
+        {chan c5 {S2 A1 B1 VDD GA GB INP INN VCMI VSS}} \
         {tap n VDD down} \
-        [list row 1.5 1.45 right $pair] \
+        [list row 0 at right $pair] \
         {tap n VDD up} \
-        {chan c6 {A1 B1 S PB S2 VDD}} \
+        {chan c6 {A1 B1 S PB S2 VDD GS GX GCM}} \
         [list row 1.0 pack:1.4 right $tail_a] \
+        {tap n VDD up} \
         {chan c7 {VDD S PB}} \
         [list row 1.0 pack:1.4 right $tail_b] \
         {chan c8 {VDD PB S2}} \
@@ -1480,6 +1513,14 @@ proc draw_cbsc_det_chop {} {
         {chan c9 {VDD}} \
     ]]
     set height [expr {[dict get $stack height] + 0.5}]
+
+    # substrate tap under the switches
+    on VSS
+    lassign $::placed_at(chop_sa) - middle
+    set ty [expr {$middle - 3.2}]
+    tap p [expr {$width + 0.6}] [expr {$switches_end - 0.4}] $ty
+    via v1 [expr {$width + 0.9}] $ty
+    tie c5 VSS [list [expr {$width + 0.9}] $ty]
 
     # first-stage loads, upright beside the second stage and clear of its well
     lassign [size det.load] model length
@@ -1492,12 +1533,16 @@ proc draw_cbsc_det_chop {} {
         set rx [expr {$rx + 1.6}]
     }
 
+    # the third stage's input, kept next to the second stage
+    link c3 c4 X [expr {$third_x + 1.3}]
+
     # nets that two channels carry
     set x [expr {$width - 1.2}]
     foreach {first second net} {
-        c6 c5 A1 c6 c5 B1 c1 c0 GCM c1 c0 GX c1 c2 Y c2 c3 X c3 c4 X c4 c3 M c2 c5 GA c2 c5 GB
+        c6 c5 A1 c6 c5 B1 c1 c0 GCM c1 c0 GX c1 c3 Y
         c4 c6 PB c6 c7 PB c7 c8 PB c6 c7 S c5 c8 S2
-        c0 c1 VSS c1 c2 VSS c2 c3 VSS c3 c4 VSS c3 c5 VDD c5 c6 VDD c6 c7 VDD c7 c8 VDD c8 c9 VDD c0 c3 VDD
+        c0 c1 VSS c1 c3 VSS c3 c4 VSS c3 c5 VDD c5 c6 VDD c6 c7 VDD c7 c8 VDD c8 c9 VDD c0 c3 VDD
+        c4 c5 VSS c1 c6 GS c1 c6 GX c1 c6 GCM c1 c3 GCM
     } {
         link $first $second $net $x
         set x [expr {$x - 0.8}]
@@ -1507,7 +1552,7 @@ proc draw_cbsc_det_chop {} {
     # equaliser window leave downward to the sequencer
     set ports [dict create]
     set x [expr {$rx + 1.0}]
-    foreach {channel net} {c9 VDD c2 INP c0 VSS c2 INN c2 VCMI c4 IBIAS c0 CHOP c0 CHOPB} {
+    foreach {channel net} {c9 VDD c5 INP c0 VSS c5 INN c5 VCMI c4 IBIAS c0 CHOP c0 CHOPB} {
         riser $channel $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
@@ -1519,7 +1564,7 @@ proc draw_cbsc_det_chop {} {
         drop c0 $net $at
         dict set drops $net $at
     }
-    foreach channel {c0 c1 c2 c3 c4 c5 c6 c7 c8 c9} { finish $channel }
+    foreach channel {c0 c1 c3 c4 c5 c6 c7 c8 c9} { finish $channel }
     on ""
     return [dict create ports $ports drops $drops width [expr {$x + 0.5}] height $height]
 }
