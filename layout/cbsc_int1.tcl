@@ -881,6 +881,15 @@ proc draw_int1_sc {{spread 0.8}} {
     set trunk(right,VGN) [expr {$right_edge + 6.2}]
     set trunk(right,TOPN) [expr {$right_edge + 8.8}]
 
+    # the virtual grounds' lanes lie in the gaps between rows, VGP in the even gaps and VGN in the
+    # odd ones, so that neither passes over the other side's plates; gap k is above row k
+    set gap_lanes [dict create]
+
+    # the driven plates' lanes run on metal1 in the same gaps, two to a gap: the outputs with the
+    # virtual grounds' parity in the lower slot, Cs1's bottom plates in the upper slot of the gap
+    # below their row. A unit meets its lane through a metal2 stub from its own plate border.
+    set bottom_gaps [dict create]
+
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$y0 + $row * $pitch_y}]
         set top_lanes [dict create]
@@ -904,7 +913,27 @@ proc draw_int1_sc {{spread 0.8}} {
             } else {
                 lassign [dict get $kinds $kind] top_net bottom_net side
             }
-            if {$top_net ne ""} {
+            if {$top_net in {VGP VGN}} {
+                set parity [expr {$top_net eq "VGP" ? 0 : 1}]
+                set gap [expr {($row - 1) % 2 == $parity ? $row - 1 : $row}]
+                set gy [expr {$y0 + ($gap + 0.5) * $pitch_y}]
+                set vx [expr {$x + $plate_left - 0.895}]
+                on $top_net
+                via v4 $vx $gy
+                if {$gap == $row} {
+                    rect m4 [expr {$vx - 0.59}] [expr {$y + 4.6}] [expr {$vx + 0.59}] $gy
+                    rect m4 [expr {$vx - 0.59}] [expr {$y + 4.6}] [expr {$x + $plate_left + 0.3}] [expr {$y + 5.4}]
+                } else {
+                    rect m4 [expr {$vx - 0.59}] $gy [expr {$vx + 0.59}] [expr {$y - 4.6}]
+                    rect m4 [expr {$vx - 0.59}] [expr {$y - 5.4}] [expr {$x + $plate_left + 0.3}] [expr {$y - 4.6}]
+                }
+                if {[dict exists $gap_lanes $gap]} {
+                    lassign [dict get $gap_lanes $gap] - low high
+                    dict set gap_lanes $gap [list $top_net [expr {min($low, $vx)}] [expr {max($high, $vx)}] $side]
+                } else {
+                    dict set gap_lanes $gap [list $top_net $vx $vx $side]
+                }
+            } elseif {$top_net ne ""} {
                 # the via sits beside the plate, since nothing may be stacked on the cap contact
                 set vx [expr {$x + $plate_left - 0.595}]
                 if {![dict exists $top_lanes $top_net]} {
@@ -915,6 +944,33 @@ proc draw_int1_sc {{spread 0.8}} {
                 dict set top_lanes $top_net [list $lane [expr {min($low, $vx)}] [expr {max($high, $vx)}] $side]
                 on $top_net
                 via v4 $vx [expr {$y + $lane}]
+            }
+            if {$bottom_net in {OUTP OUTN BOTP BOTN}} {
+                if {$bottom_net in {OUTP OUTN}} {
+                    set parity [expr {$bottom_net eq "OUTP" ? 0 : 1}]
+                    set gap [expr {($row - 1) % 2 == $parity ? $row - 1 : $row}]
+                    set slot -0.3
+                    set sx [expr {$x + $cap_right + 0.4}]
+                } else {
+                    set gap [expr {$row - 1}]
+                    set slot 0.3
+                    set sx [expr {$x + $cap_right + 0.85}]
+                }
+                set ly [expr {$y0 + ($gap + 0.5) * $pitch_y + $slot}]
+                set inner [expr {$gap == $row ? $y + 5.2 : $y - 5.2}]
+                on $bottom_net
+                via v1 $sx $ly
+                vwire m2 $sx $ly $inner 0.26
+                via v2 $sx $inner
+                set key $gap,$slot
+                if {[dict exists $bottom_gaps $key]} {
+                    lassign [dict get $bottom_gaps $key] other low high
+                    if {$other ne $bottom_net} { error "gap $key holds $other and $bottom_net" }
+                    dict set bottom_gaps $key [list $bottom_net [expr {min($low, $sx)}] [expr {max($high, $sx)}] $side]
+                } else {
+                    dict set bottom_gaps $key [list $bottom_net $sx $sx $side]
+                }
+                continue
             }
             set key $bottom_net,$side
             if {![dict exists $bottom_lanes $key]} {
@@ -957,6 +1013,32 @@ proc draw_int1_sc {{spread 0.8}} {
             }
             stack $tx $ly 1 4
         }
+    }
+
+    dict for {gap lane} $gap_lanes {
+        lassign $lane net low high side
+        on $net
+        set ly [expr {$y0 + ($gap + 0.5) * $pitch_y}]
+        set tx $trunk($side,$net)
+        if {$side eq "left"} {
+            hwire m5 $ly [expr {$tx - 0.8}] [expr {$high + 0.8}] 1.6
+        } else {
+            hwire m5 $ly [expr {$low - 0.8}] [expr {$tx + 0.8}] 1.6
+        }
+        via v4 $tx $ly
+    }
+    dict for {key lane} $bottom_gaps {
+        lassign [split $key ,] gap slot
+        lassign $lane net low high side
+        on $net
+        set ly [expr {$y0 + ($gap + 0.5) * $pitch_y + $slot}]
+        set tx $trunk($side,$net)
+        if {$side eq "left"} {
+            hwire m1 $ly $tx [expr {$high + 0.2}] 0.3
+        } else {
+            hwire m1 $ly [expr {$low - 0.2}] $tx 0.3
+        }
+        stack $tx $ly 1 4
     }
 
     # trunks down to the channels; the outputs, virtual grounds and bottom plates are ports
@@ -1093,7 +1175,7 @@ proc draw_cbsc_ramp {} {
     set x [expr {$x + 2.0}]
     set ports [dict create]
     foreach {channel net} {
-        top VDD top VBP source VBPC middle OUTP middle OUTN sink_cascode VBNC sink VCMFB sink VBN bottom VSS
+        middle OUTP top VDD top VBP source VBPC sink_cascode VBNC sink VCMFB sink VBN bottom VSS middle OUTN
     } {
         riser $channel $net $x $height
         dict set ports $net $x
@@ -1133,7 +1215,7 @@ proc draw_cbsc_preset {} {
     set height [expr {[dict get $stack height] + 0.5}]
     set ports [dict create]
     set x 5.5
-    foreach {channel net} {top VDD middle OUTP middle OUTN middle VREFP low VSS low VREFN} {
+    foreach {channel net} {middle OUTP top VDD middle VREFP low VSS low VREFN middle OUTN} {
         riser $channel $net $x $height
         dict set ports $net $x
         set x [expr {$x + 0.8}]
@@ -1232,7 +1314,7 @@ proc draw_cbsc_cmr {} {
     set ports [dict create]
     set x 1.0
     foreach {channel net} {
-        top VDD bottom VSS middle OUTP middle OUTN middle VBNREF middle VCMFB bottom PHTB low P low RST_N
+        middle OUTP top VDD bottom VSS middle VBNREF middle VCMFB bottom PHTB low P low RST_N middle OUTN
     } {
         riser $channel $net $x $height
         dict set ports $net $x
