@@ -186,4 +186,7 @@ The redrawn cbsc_int1 (sequencer at the foot of the core, control nets of 12 to 
 - First attempt: the array's bottom-plate lanes moved from metal2 (0.5 um) to metal1 (0.3 um), and OUTP and OUTN were put at the two ends of the joining channel, away from S and SB. The coupling between OUTP and OUTN fell from 121 to 81 fF and the coarse ramps ended 0.2 to 1.7 ns sooner, but the figure stayed at 88.6 ns.
 - The detector's delay was traced in its block testbench at ss_cold: the extracted cbsc_det_chop takes 3.7 to 4.9 ns on a fine crossing against 1.8 to 2.5 ns on its schematic. Removing all wiring capacitance of A1 and B1 from the extracted netlist gains 0.45 ns, and removing that of the chopper and gate nets changes the fine delay little but removes a 1.3 ns difference in the coarse delay between the two chop states. The larger cause is the pair's drain junction: its 20 single-finger units give A1 and B1 twice the drain area and perimeter of the schematic's nf = 10 devices.
 
-The fix still to be drawn is an input pair whose neighbouring fingers of one side share their drains, and bottom-plate lanes in the gaps between the array's rows.
+- Second attempt: the pair was redrawn as two-finger units (A BB AA BB ... BB A) that share each drain strip between fingers of one side, which gives A1 and B1 the schematic's 21.75 um² and about 153 um of drain junction. The row stayed at 88.6 ns. The chopper and equaliser switches then moved into the pair's row, and the third stage next to the second stage's mirror, because the extracted detector lost more on its second-stage output X (18 fF of wiring, down to the third stage at the foot) than on A1 and B1. Every step then finished, and the row gave 85.7 ns.
+- Third attempt: the virtual grounds' metal5 lanes moved from over the rows into the gaps between them, which cut the coupling between VGP and VGN from 114 to 29 fF (82.4 ns). The output and Cs1 bottom-plate lanes followed into the gaps on metal1, and each leaf's OUTP and OUTN risers were put at the two ends of its ports, which cut the coupling between OUTP and OUTN from 81 to 28 fF and brought the row to 78.3 ns, inside the 80 ns of the specification.
+
+The preset pulse is still 2.9 ns longer than on the schematic, and the detector's crossing delay about one nanosecond longer, so the margin at ss_cold is 1.7 ns.

@@ -14,19 +14,19 @@ The picture is drawn by `make plot` from the GDS that `make layout` writes at th
 
 ## Floorplan
 
-int1_sc lies on top: the capacitor array, a channel for the plate nets, and the row of switches with their kit cells. Below it one joining channel carries the block's ports and the nets that several leaves share, with the chopper flip-flop (xchop) under it. The core lies beneath the channel. The sequencer is at the foot of the core, with the ramp's steering switches on its left, so that E1, E1B, E2, E2B and EN run straight across from the sequencer's control tracks into the ramp. The chopped detector stands on the sequencer, its decision and equaliser window dropping onto the sequencer's tracks, and the preset stands beside the detector on the P and PB tracks. The common-mode restore is at the right end of the sequencer.
+int1_sc lies on top: the capacitor array, a channel for the plate nets, and the row of switches with their kit cells. Below it one joining channel carries the block's ports and the nets that several leaves share, with the chopper flip-flop (xchop) under it. The core lies beneath the channel. The sequencer is at the foot of the core, with the ramp's steering switches on its left, so that E1, E1B, E2, E2B and EN run straight across from the sequencer's control tracks into the ramp. The chopped detector stands on the sequencer, its decision and equaliser window dropping onto the sequencer's tracks, and the preset stands beside the detector on the P and PB tracks. Inside the detector the kit cells lie at the foot, the third stage sits next to the second stage's mirror, and the input pair lies above the second stage with the chopper and equaliser switches in the same row, right of the pair's well, so that the virtual grounds and GA and GB stay in the channel under the pair. The common-mode restore is at the right end of the sequencer.
 
 | Cell | Width (um) | Height (um) |
 |---|---|---|
-| cbsc_int1 | 179.9 | 330.8 |
+| cbsc_int1 | 179.9 | 324.6 |
 | int1_sc | 162.5 | 123.7 |
-| cbsc_det_chop | 55.6 | 112.2 |
+| cbsc_det_chop | 60.5 | 106.0 |
 | cbsc_seq | 68.3 | 66.0 |
 | cbsc_ramp | 41.2 | 69.8 |
 | cbsc_cmr | 40.7 | 62.4 |
 | cbsc_preset | 14.4 | 28.9 |
 
-The block's area is 59,526 um² (cbsc_int1.area_um2 of `signoff run signoff/cbsc_int1.toml`). The sequencer and the detector hold high-resistance poly and are flattened into the top cell, because Magic's GDS output drops the RPM layer of a subcell under parent paint. int1_sc is placed so that its virtual-ground ports fall straight onto the detector's inputs, and VGP and VGN run down side by side on metal4 with the same length.
+The block's area is 58,410 um² (cbsc_int1.area_um2 of `signoff run signoff/cbsc_int1.toml`). The sequencer and the detector hold high-resistance poly and are flattened into the top cell, because Magic's GDS output drops the RPM layer of a subcell under parent paint. int1_sc is placed so that its virtual-ground ports fall straight onto the detector's inputs, and VGP and VGN run down side by side on metal4 with the same length.
 
 Each leaf is a stack of device rows and routing channels. A channel holds one metal3 track per net, metal2 stubs come up or down from the device contacts, and metal4 carries nets between channels and up to the leaf's upper edge, where the level above picks them up. Metal5 is used only over the capacitor array. The script books every metal rectangle to its net and stops on a short before Magic's DRC runs.
 
@@ -42,11 +42,11 @@ Each leaf is a stack of device rows and routing channels. A channel holds one me
 | 1 | c d c a a d c d |
 | 0 | c d c d d c d c |
 
-The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for Cf1) and the bottom plates are driven (BOTP and BOTN, OUTP and OUTN), as in int1_sc. Top plates are joined on metal5 lanes over each row, through a via4 beside each plate, because nothing may be stacked on the cap contact. Bottom plates are joined on metal1 lanes of 0.3 um under each row, through a via stack in each unit's own bottom-plate border. Metal1 sits further from the metal3 bottom plates than metal2 does, so a lane that passes under the other side's units couples less to them. The p-side lanes leave to metal4 trunks on the left of the array and the n-side lanes to the right. Both plates of every dummy are tied to VSS.
+The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for Cf1) and the bottom plates are driven (BOTP and BOTN, OUTP and OUTN), as in int1_sc. The lanes of the Cf1 plates and of BOTP and BOTN lie in the 1.6 um gaps between rows, where they pass no plate of the other side. Each gap holds one metal5 lane for a virtual ground (VGP in the even gaps, VGN in the odd ones, gap k being above row k) and two metal1 lanes of 0.3 um: the output of the same parity in the lower slot, and BOTP or BOTN, taken from the row above, in the upper slot. A unit meets its virtual-ground lane through a metal4 stub and a via4 in the corner beside its plate, because nothing may be stacked on the cap contact, and its output or Cs1 bottom-plate lane through a metal2 stub from its own bottom-plate border. TOPP and TOPN keep a metal5 lane over their rows. The p-side lanes leave to metal4 trunks on the left of the array and the n-side lanes to the right. Both plates of every dummy are tied to VSS, the dummies' bottom plates on short metal1 lanes to the VSS trunks.
 
 **Top-plate switches.** Each side's transfer switch is a transmission gate of an nfet_01v8_lvt (W = 4 um) and an pfet_01v8_lvt drawn as two single fingers of 8 um at L = 0.35 um, so that both its terminals leave upward to the array channel. The p side mirrors the n side about the middle of the array.
 
-**Detector input pair and chopper.** The pair (W = 150 um, L = 0.5 um per side) is 20 single-finger units of 15 um in ABBA order in one row, in a well of its own tied to the common source. Metal1 covers only the upper 15% of each drain and source strip, where the strip leaves upward. The chopper and equaliser switches stand in one row at the detector's foot, four rows below the pair: the straight, crossed and equaliser switches of GA, then those of GB in mirror order. The XNOR and the three phase gates are kit cells in the row beneath them.
+**Detector input pair and chopper.** The pair (W = 150 um, L = 0.5 um per side) is drawn as two-finger units in the order A BB AA BB AA BB AA BB AA BB A, in one row in the VDD well. Each two-finger unit shares its drain strip between two fingers of one side, as the schematic's nf = 10 devices do, so A1 and B1 each carry 21.75 um² and about 153 um of drain junction. The end units of A are two fingers of 7.5 um rather than one of 15 um, because a lone finger's drain strip would give A1 a fifth more junction than B1. Both centroids lie at the middle of the row. Metal1 covers only the upper 15% of each drain and source strip, where the strip leaves upward, and each unit's sources are strapped below its drain via. The straight, crossed and equaliser switches of GA, then those of GB in mirror order, stand in the pair's row right of its well, with a substrate tap under them. The XNOR and the three phase gates are kit cells at the detector's foot.
 
 **Detector mirrors.** The bias reference's ten 1 um fingers (L = 2 um) stand five on each side of the mirror's two, and the tails' fingers (58 for the first stage, 29 for the second) are of the same size as the PMOS mirror's single finger.
 
@@ -63,7 +63,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 | DRC, the PDK's KLayout deck and Magic's full rules | `signoff run signoff/cbsc_int1.toml` | pass |
 | LVS against spice/cbsc_int1.spice and the leaf schematics | same | match |
 | Extraction (capacitance only) | same | written |
-| transfer_time at ss_cold, extracted cbsc_int1 | same | 88.6 ns against 80 ns, not met |
+| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.3 ns against 80 ns, met |
 | Planted fault: one Cf1 unit typed as the other side's | same | caught by LVS |
 
 Each leaf was also drawn alone (`make layout LAYOUT_TOP=leaf`) and matched its own schematic with `signoff extract` while the block was being drawn. Antenna and density rules are not run.
@@ -72,59 +72,66 @@ signoff/cbsc_int1.toml lists cbsc_int1 alone. The transfer bench's second stage,
 
 ## Control nets
 
-The wiring capacitance of each control net below is summed over every other net in the extracted netlist that `signoff extract signoff/cbsc_int1.toml cbsc_int1` writes. S and SB are ports and include the joining channel up to the block's edge. CHOP and CHOPB run from the flip-flop through the joining channel and down the detector to its phase gates.
+The wiring capacitance of each control net below is summed over every other net in the extracted netlist that `signoff extract signoff/cbsc_int1.toml cbsc_int1` writes. S and SB are ports and include the joining channel up to the block's edge. CHOP and CHOPB run from the flip-flop through the joining channel and down the detector to its phase gates at the foot.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
-| P | 19.3 | PB | 11.9 |
+| P | 19.1 | PB | 11.8 |
 | E1 | 15.6 | E1B | 18.9 |
 | E2 | 13.6 | E2B | 14.1 |
 | EN | 19.2 | EQ | 12.1 |
-| DET | 11.8 | S | 45.0 |
-| SB | 34.2 | CHOP | 37.4 |
-| CHOPB | 38.8 | VCMFB | 151.4 |
+| DET | 11.8 | S | 43.7 |
+| SB | 33.3 | CHOP | 36.9 |
+| CHOPB | 38.4 | VCMFB | 149.0 |
 
 ## Parasitics on the signal path
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| VGP | 469 | OUTP 197, VGN 114, VSS 65 |
-| VGN | 482 | OUTN 199, VGP 114, VSS 59 |
-| OUTP | 500 | VGP 197, VSS 142, OUTN 81 |
-| OUTN | 511 | VGN 199, VSS 119, OUTP 81 |
-| detector first-stage output A1 | 45 | common source 20, B1 9 |
-| detector first-stage output B1 | 47 | common source 24, A1 9 |
+| VGP | 359 | OUTP 197, VSS 59, VGN 29 |
+| VGN | 366 | OUTN 199, VSS 56, VGP 29 |
+| OUTP | 443 | VGP 197, VSS 123, VDD 43 |
+| OUTN | 455 | VGN 199, VSS 127, OUTP 28 |
+| detector first-stage output A1 | 35 | common source 10, B1 9 |
+| detector first-stage output B1 | 35 | common source 13, A1 9 |
+| detector second-stage output X | 12 | VSS 5, M 3 |
 
-The 197 fF between each virtual ground and its output is the fringe of the Cf1 units' top plates over their own bottom plates, about 5% of Cf1. Cs1 gains a similar share, so the Cs1/Cf1 ratio is kept. The coupling between VGP and VGN comes from the metal5 lanes that pass over the other side's units, and the coupling between OUTP and OUTN mostly from the bottom-plate lanes under the other side's units.
+The 197 fF between each virtual ground and its output is the fringe of the Cf1 units' top plates over their own bottom plates, about 5% of Cf1. Cs1 gains a similar share, so the Cs1/Cf1 ratio is kept. Most of the remaining coupling between VGP and VGN comes from the TOPP and TOPN lanes over the rows, which meet the virtual grounds through the transfer switches during PH2.
 
 ## Transfer time
 
-The transfer bench at ss_cold gives these times per step, from `signoff run signoff/cbsc_int1.toml` on the extracted block and from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`).
+The transfer bench at ss_cold gives these times per step. The extracted column comes from `signoff run signoff/cbsc_int1.toml` on the extraction of the layout at this commit, and the schematic column from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`), recorded before the redraw.
 
 | Step | Transfer, extracted (ns) | Transfer, schematic (ns) |
 |---|---|---|
-| 0 | 88.6 (not finished) | 42.8 |
-| 1 | 88.6 (not finished) | 43.6 |
-| 2 | 64.5 | 30.8 |
-| 3 | 55.8 | 24.1 |
-| 4 | 50.4 | 26.5 |
-| 5 | 49.4 | 20.9 |
+| 0 | 78.3 | 42.8 |
+| 1 | 74.6 | 43.6 |
+| 2 | 57.9 | 30.8 |
+| 3 | 48.2 | 24.1 |
+| 4 | 41.6 | 26.5 |
+| 5 | 43.2 | 20.9 |
 
-The layout adds time in three places. The table reads them from the bench's samples and, for the slope, from a two-step slice of the same deck with more nodes saved, run with ngspice on the extraction made before the bottom-plate lanes moved to metal1.
+The layout still adds time in three places, read from the same run's samples. The schematic figures come from the earlier schematic run.
 
 | Quantity | Extracted | Schematic |
 |---|---|---|
-| Preset pulse, PH2 rising to P falling (ns) | 13.4 | 10.5 |
-| Coarse ramp slope of y1 (mV/ns) | 35 | 56 |
-| Crossing to E1 falling, coarse (ns) | 3.6 to 6.6 | 2.2 to 3.1 |
-| Fine ramp, E1 falling to E2 falling (ns) | 26 to 32 | 4.5 to 12.9 |
+| Preset pulse, PH2 rising to P falling (ns) | 13.3 to 13.4 | 10.5 |
+| Crossing to E1 falling, coarse (ns) | 3.4 to 5.3 | 2.2 to 3.1 |
+| Fine ramp, E1 falling to E2 falling (ns) | 17.8 to 30.0 | 4.5 to 12.9 |
 
-The fine ramp returns the coarse ramp's overshoot at an eighth of its slope, so each nanosecond of coarse-crossing delay costs about eight nanoseconds of fine ramp. The coarse delay is set mostly by the detector, and it grows both from the slower virtual-ground slope and from the detector's own layout. In the detector block testbench at ss_cold (outside CI), the extracted cbsc_det_chop takes 3.7 to 4.9 ns on a fine crossing against 1.8 to 2.5 ns on its schematic. The extracted input pair carries twice the drain area and perimeter of the schematic on A1 and B1 (43.5 um² and 306 um against 21.8 um² and 153 um), because each of its single-finger units has a drain strip of its own, while the schematic's nf = 10 device shares each drain between two fingers. Removing every wiring capacitance of A1 and B1 from the extracted netlist gains only 0.45 ns of the 2 ns.
+The fine ramp returns the coarse ramp's overshoot at an eighth of its slope, so each nanosecond of coarse-crossing delay costs about eight nanoseconds of fine ramp. The coarse delay is set mostly by the detector and by the slope of the virtual grounds, which the wiring on the outputs and between the virtual grounds slows. The changes that brought the row from 88.6 to 78.3 ns were measured one after another with `signoff run signoff/cbsc_int1.toml --only spec`:
+
+| Change | transfer_time (ns) |
+|---|---|
+| Input pair with shared drains | 88.6 |
+| Chopper switches beside the pair, third stage next to the second | 85.7 |
+| Virtual-ground lanes in the gaps between rows | 82.4 |
+| Output and Cs1 bottom-plate lanes in the gaps, OUTP and OUTN risers kept apart | 78.3 |
+
+The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, run with ngspice outside CI and with the extracted leaf included instead of its schematic) gives 2.7 to 4.6 ns on a fine crossing with the redrawn pair, against 1.5 to 2.5 ns on the schematic. The second stage's output X was the larger load: in the same stimulus, removing the wiring capacitance of X and of its mirror node M from the extracted netlist took about 1.2 ns off a fine crossing, and keeping the third stage next to the second took X from 18 to 12 fF.
 
 ## Open points
 
-- transfer_time is not met on the extraction: the two full-scale steps do not finish within the phase.
-- The input pair should be drawn with drains shared between neighbouring fingers of one side (A BB AA BB ... A), which brings its drain area back to the schematic's.
-- The coarse ramp is a third slower than on the schematic. The extraction adds about 0.3 pF on each output (142 fF to VSS and twice the 81 fF to the other output) and 114 fF between the virtual grounds, which counts twice for a differential step. Moving the array's bottom-plate lanes into the gaps between rows would remove most of the coupling between the outputs.
-- The preset pulse is 2.9 ns longer than on the schematic. Its cause was not isolated.
-- CHOP and CHOPB carry 37 and 39 fF, above the 20 fF aimed at, because they climb the whole detector from its foot. They change only at the start of PH1, outside the transfer.
+- transfer_time is met on the extraction with 1.7 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
+- The preset pulse is 2.9 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 28 and 26 fF. The share of each in the 2.9 ns was not measured.
+- CHOP and CHOPB carry 37 and 38 fF, above the 20 fF aimed at, because the phase gates stay at the detector's foot. They change only at the start of PH1, outside the transfer.
