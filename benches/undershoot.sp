@@ -138,8 +138,9 @@ let vgmin = vgpmin
 if vgnmin < vgmin
   let vgmin = vgnmin
 end
-* cf / (cf + cs + cp), with the detector input (110 ff) and 35 ff of wiring and switch drains in cp
-echo "feedback_ratio = 0.777" > values.txt
+* cf / (cf + cs + cp), with the chopped detector's input (175 ff, miller part included) and 35 ff of wiring and
+* switch drains in cp
+echo "feedback_ratio = 0.768" > values.txt
 echo "vg_min = $&vgmin" >> values.txt
 .endc
 .end

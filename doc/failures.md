@@ -198,3 +198,7 @@ The unchopped detector's block testbench computed the spread of its three fine-c
 ## Overload error over a 64-cycle window
 
 The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an error of 0.0625 FS against the 0.05 FS row, over a plain average of the 64 bits that follow the 32-cycle allowance. A plain average of N bits misses the input by 4 Δy1 / N, where Δy1 is the change of y1 across the window in units of the reference, and the ideal loop of tests/test_measure.py already reaches 0.041 FS over 64 cycles at -0.49 FS. The window is now 128 cycles, as in the dc row, which bounds the ideal loop's error at 0.021 FS, and the bench runs 160 cycles after the step.
+
+## Undershoot variation at ss_cold
+
+With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage's sampling of y1, which kicks charge into the first stage's held output after its fine ramp has ended, and its switches' charge near 0.9 V at ss, 1.62 V, -40 C is the first suspect. This is the fourth recorded attempt at the row, after the fine-ramp start, the hold leakage and the settling of the bench, and the row stays listed with its best figure.
