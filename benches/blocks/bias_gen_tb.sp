@@ -164,8 +164,19 @@ let band2p = 0.02 * iop_p
 let band2n = 0.02 * iop_n
 let devp = abs(ip - iop_p)
 let devn = abs(in - iop_n)
-meas tran top_p when devp=$&band2p cross=last
-meas tran top_n when devn=$&band2n cross=last
+* a current that never leaves its band has settled from the operating point on, so its time is zero
+let top_p = -1
+let top_n = -1
+if vecmax(devp) < band2p
+  let top_p = 0
+else
+  meas tran top_p when devp=$&band2p cross=last
+end
+if vecmax(devn) < band2n
+  let top_n = 0
+else
+  meas tran top_n when devn=$&band2n cross=last
+end
 let iop_p_ua = 1e6 * iop_p
 let iop_n_ua = 1e6 * iop_n
 let top_p_us = 1e6 * top_p

@@ -34,7 +34,7 @@ cvb vb 0 60f
 .meas tran v1 find v(v) at={20n+tclk/2-5n}
 .meas tran v2 find v(v) at={20n+1.5*tclk-5n}
 .meas tran v3 find v(v) at={20n+2.5*tclk-5n}
-.meas tran tdec trig v(qclk) val={0.5*vdd} rise=2 targ v(vb) val={0.5*vdd} rise=1
+.meas tran tdec trig v(qclk) val={0.5*vdd} rise=2 targ v(vb) val={0.5*vdd} rise=1 td={20n+tclk-1n}
 .meas tran isupply avg i(vsupply) from={tclk} to={3*tclk}
 
 .control

@@ -202,3 +202,7 @@ The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an e
 ## Undershoot variation at ss_cold
 
 With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage's sampling of y1, which kicks charge into the first stage's held output after its fine ramp has ended, and its switches' charge near 0.9 V at ss, 1.62 V, -40 C is the first suspect. This is the fourth recorded attempt at the row, after the fine-ramp start, the hold leakage and the settling of the bench, and the row stays listed with its best figure.
+
+## Quantizer hysteresis at ff_hot
+
+The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions come out inverted: each repeats the decision before it. The NOR latch that follows the StrongARM's inverters holds its state against an input this small at the fast corner, which the note on quantizer memory had checked only at tt and ss_cold. The loop shapes the quantizer's error by both integrators, and the dc rows at ff_hot hold, but the fault stands listed in signoff/pending.

@@ -1,0 +1,31 @@
+# Block testbenches at the corner crossings
+
+`make -j2 crossings` runs every block testbench under benches/blocks/ once at each crossing of the corners (build/blocks/CORNER/results.txt) and tools/crossings.py collects the figures into build/blocks/crossings.md, which is not committed. The crossings are ss at 1.62 V and 125 C (ss_hot), ff at 1.62 V and 125 C (ff_low_hot), ff at 1.98 V and -40 C (ff_cold), sf and fs at 1.62 V and -40 C, and ss_cold and ff_hot with their passives at the opposite corner (ss_cold_rc_low, ff_hot_rc_high). The sign-off corners tt, ss_cold and ff_hot are run by `signoff run` and by `make blocks CORNER=...`.
+
+The table below holds the main figures of the run made on the schematics of this release, with the kit cells from the kit's netlist as the block testbenches use them. The bias generator and quantizer testbenches were mended after that run (see below) and rerun at the crossings named there.
+
+| Figure | ss_hot | ff_low_hot | ff_cold | sf_cold | fs_cold | ss_cold_rc_low | ff_hot_rc_high |
+|---|---|---|---|---|---|---|---|
+| PH1 to PH2 gap (ns) | 4.68 | 2.64 | 2.03 | 4.75 | 3.91 | 4.52 | 2.90 |
+| PH2 to PH1 gap (ns) | 4.68 | 2.63 | 2.03 | 4.79 | 3.81 | 4.58 | 2.85 |
+| Ramp unit current (uA) | 5.71 | 4.62 | 4.54 | 5.08 | 5.11 | 4.52 | 5.26 |
+| Detector bias (uA) | 10.88 | 13.65 | 10.42 | 7.70 | 8.04 | 11.88 | 9.03 |
+| Start-up from a supply ramp (us) | 1.86 | 1.28 | 1.66 | 2.26 | 1.66 | 2.71 | 0.68 |
+| Preset width (ns) | 6.87 | 4.25 | 3.30 | 4.85 | 5.79 | 4.48 | 6.29 |
+| Equaliser release before the preset ends (ns) | 4.27 | 2.70 | 2.13 | 2.95 | 3.58 | 2.64 | 4.05 |
+| Coarse-ramp limit after the preset (ns) | 72.54 | 47.19 | 37.10 | 43.80 | 58.07 | 40.11 | 73.09 |
+| Chopped detector, first-stage gain | 5.84 | 4.82 | 6.48 | 7.26 | 6.09 | 5.99 | 3.88 |
+| Sequencer testbench cases | pass | pass | fails never_trips | pass | pass | fails never_trips | pass |
+| Chopped detector level test | pass | pass | pass | pass | pass | pass | pass |
+| Quantizer decisions at ±1 mV | pass | fail | fail | pass | pass | pass | fail |
+
+## Cases that fail or stopped
+
+| Crossing | Block | What was seen | Disposition |
+|---|---|---|---|
+| ff_cold, ss_cold_rc_low | cbsc_seq | The coarse-ramp limit ends E1 37.1 and 40.1 ns after the preset, against the 40.8 ns for which the never-trips case holds E1 high. Its RC timer (res_high_po with a MIM capacitor) spreads from 37 to 73 ns over the crossings, while the phase leaves about 40 to 85 ns after the preset. | Listed in signoff/pending (crossing_coarse_limit). A resistor 10% longer would move the limit at ss_hot to about 80 ns after the preset, within 1 ns of the testbench's deadline for S there, so the spread of the timer itself must shrink, for example by timing the limit against the ramp's own full-scale time. |
+| ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | With ±1 mV at its input the quantizer repeats its previous decision, so all three decisions are inverted. The same happens at ff_hot. | Listed in signoff/pending (quantizer_hysteresis_ff). The quantizer follows two integrators, so its hysteresis is shaped twice by the loop, and the dc rows at ff_hot hold; the decision itself is still wrong at 1 mV. |
+| ff_hot_rc_high | cbsc_det_chop | The first-stage gain is 3.88, under the 4 that the detector's noise budget assumes; the load resistors are high and the tail current from the bias generator is low together. | Listed in signoff/pending (crossing_detector_gain). The noise row is not run at the crossings. |
+| ss_hot | bias_gen | The start-up time from the operating point gave no figure, because the current never left its 2% band. | Mended: the testbench now gives 0 us for a current that stays inside its band from the start (rerun at ss_hot: 0 and 0.22 us, 5.71 uA). |
+| ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | The decision delay read -194 or +196 ns, because it took the first rising edge of VB after the run started. | Mended: the delay is taken from the second clock edge to the next edge of VB (rerun at ff_cold: 196 ns, since VB rises only one cycle later, which is the hysteresis above). |
+| sf_cold | cbsc_det | The enable time with +50 mV held gave no figure for the detector at 0.45 V input common mode: its output sits at 1.40 V while disabled, so no rising edge follows the enable. The output reaches 1.62 V by 152 ns, 1.8 ns after EN rises. | Listed here. The second stage's sequencer reads DET only after the preset, when EN has been high for the whole preset. |
