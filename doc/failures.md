@@ -205,4 +205,4 @@ With the top-plate transmission gates and the bench's bit moved off the transfer
 
 ## Quantizer hysteresis at ff_hot
 
-The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions come out inverted: each repeats the decision before it. The NOR latch that follows the StrongARM's inverters holds its state against an input this small at the fast corner, which the note on quantizer memory had checked only at tt and ss_cold. The loop shapes the quantizer's error by both integrators, and the dc rows at ff_hot hold, but the fault stands listed in signoff/pending.
+The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions come out inverted: each repeats the decision before it. Why the decision repeats at the fast corner is not traced yet; the note on quantizer memory had checked ±1 mV only at tt and ss_cold. The loop shapes the quantizer's error by both integrators, and the dc rows at ff_hot hold, but the fault stands listed in signoff/pending.
