@@ -201,7 +201,7 @@ The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an e
 
 ## Undershoot variation at ss_cold
 
-With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage's sampling of y1, which kicks charge into the first stage's held output after its fine ramp has ended, and its switches' charge near 0.9 V at ss, 1.62 V, -40 C is the first suspect. This is the fourth recorded attempt at the row, after the fine-ramp start, the hold leakage and the settling of the bench, and the row stays listed with its best figure.
+With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage. Holding the second stage's y1 sample on for four buffer delays past PH2D, so that its switches open only after the first stage has cut its detector gates, left it in place (5.0 mV, a second diagnostic copy, not committed). In this bench the second stage integrates the held y1 and leaves its range except where y1 is near zero, so the bump may come from the second stage's own transfers, through a node the two stages share (VCMI, the ramp biases or the supply), rather than from its sampling. That is not traced yet. This is the fourth recorded attempt at the row, after the fine-ramp start, the hold leakage and the settling of the bench, and the row stays listed with its best figure.
 
 ## Quantizer hysteresis at ff_hot
 
