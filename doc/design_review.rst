@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot. The figures quoted here come from the whole sign-off run on the schematic that the README's results table names, except those given with a block testbench, which come from `make blocks` on the schematics at the corner named.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot. The figures quoted here come from the whole sign-off run that the README's results table names (`.ci/run` on a clean clone, the first integrator from its extraction and the rest from the schematics), except those given with a block testbench, which come from `make blocks` on the schematics at the corner named, and those marked as schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The fine ramp lasts (I1/I2) times the coarse loop delay, so at a 1/16 ratio and 2.5 ns at ss_cold the transfer takes 83 ns against the 80 ns row.
      - serious
      - Fine current 1/8 of coarse (8 coarse units, 1 fine unit in cbsc_ramp), so the fine ramp lasts about 8 loop delays; loop delay budget 2.0 ns at ss_cold.
-     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays. Still open: a target near the preset level (-0.73 V) does not finish inside the phase (90 ns against 80), listed as pending.
+     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays, with a target 0.1 V from the preset level in both chop states: 43.6 ns on the schematic and 78.3 ns on the extraction of cbsc_int1, met.
    * - DR-2
      - A constant-gm bias makes the ramp slopes 3 to 6 times steeper at ff_hot than at ss_cold, so undershoot and offset fail there.
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The bottom-plate step throws the virtual ground past the crossing before the preset lands, so E1 is skipped and the stage samples a rail.
      - serious
      - The sequencer arms its crossing latch only when P ends, and the bottom plates switch inside P. Because the preset now starts from the references (R2-1), E1 is short where the output ends near the preset level, so the check is that E1 runs in every phase of a 0.25 FS input rather than a 5 ns width.
-     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases whose coarse ramp did not run, or ran on to the phase edge) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners. Still open: zero at tt and ss_cold, two phases at ff_hot, listed as pending.
+     - row coarse_ramp_runs of the project's configuration: dc.e1_missed (first-stage phases whose coarse ramp did not run, or ran on to the phase edge) must be zero at every corner, and dc prints e1_min_ns; cbsc_seq block testbench case "edge inside P" at three corners. Zero at tt, ss_cold and ff_hot and in the eight mismatch samples.
    * - DR-7
      - With the quantizer clocked at the end of the second stage's ramp, V changes while Cs2b is still on the virtual ground.
      - serious
@@ -61,12 +61,12 @@ The plan was reviewed before design work by working concrete cases through it at
      - Rail presets centre the output common mode on VDD/2, so a restore aiming at 0.9 V must skew the sink.
      - moderate
      - The preset now goes to VREFN and VREFP, whose centre is the 0.9 V reference common mode, and cbsc_cmr compares the held outputs with the preset levels through equal capacitors, so the restore and the preset aim at the same level at every supply.
-     - dc bench at every corner prints cm_err_mv (spread over the last 64 cycles): 22 mV at tt, 45 mV at ss_cold, 154 mV at ff_hot, so the cm_restore row is pending.
+     - dc bench at every corner prints cm_err_mv (spread over the last 64 cycles): 18.0 mV at tt, 15.9 mV at ss_cold and 21.4 mV at ff_hot, met (R3-4 holds the fixes).
    * - DR-11
      - The restore updates only at a preset, so after a reset its output could start near 0 V with the sink off.
      - moderate
      - cbsc_cmr holds VCMFB at VBNREF while RST_N is low.
-     - dc bench releases reset after the bias has settled, so VCMFB starts at VBNREF. A run from a supply ramp with VCMFB started at 0 V is not built yet and is listed as pending.
+     - dc bench releases reset after the bias has settled, so VCMFB starts at VBNREF. The powerup bench starts from a supply ramp with VCMFB at 0 V and fails if it did not (row powerup_dc).
    * - R2-1
      - Presetting the outputs to the rails drives a virtual ground up to 0.38 V below VSS at 1.98 V and +0.44 V of y1, where the off switches leak.
      - serious
@@ -76,7 +76,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious
      - cbsc_seq tests the detector's level when P ends: if it is already high, S rises at once, E1 and E2 never start and the preset output is held.
-     - cbsc_seq block testbench, case "overload", passes at tt, ss_cold and ff_hot. A whole-modulator overload and recovery bench is not built yet and is listed as pending.
+     - cbsc_seq block testbench, case "overload", passes at tt, ss_cold and ff_hot. The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) holds rows overload_recovery, overload_error and overload_ramps_at_edge at every corner.
    * - R2-3
      - A 19-bit sinc3 output wraps to negative full scale after 190 ones at the input.
      - serious

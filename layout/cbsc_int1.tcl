@@ -159,6 +159,16 @@ proc via {kind x y} {
 }
 
 # a via stack between two metals, with pads that meet the minimum area on the metals between
+# metal5 top-plate lane from its units out to the trunk on its side
+proc lane_to_trunk {y low high x side} {
+    if {$side eq "left"} {
+        hwire m5 $y [expr {$x - 0.8}] [expr {$high + 0.8}] 1.6
+    } else {
+        hwire m5 $y [expr {$low - 0.8}] [expr {$x + 0.8}] 1.6
+    }
+    via v4 $x $y
+}
+
 proc stack {x y from to} {
     for {set level $from} {$level < $to} {incr level} {
         via v$level $x $y
@@ -992,13 +1002,7 @@ proc draw_int1_sc {{spread 0.8}} {
             on $net
             lassign $lane offset low high side
             set ly [expr {$y + $offset}]
-            set tx $trunk($side,$net)
-            if {$side eq "left"} {
-                hwire m5 $ly [expr {$tx - 0.8}] [expr {$high + 0.8}] 1.6
-            } else {
-                hwire m5 $ly [expr {$low - 0.8}] [expr {$tx + 0.8}] 1.6
-            }
-            via v4 $tx $ly
+            lane_to_trunk $ly $low $high $trunk($side,$net) $side
         }
         dict for {key lane} $bottom_lanes {
             lassign [split $key ,] net
@@ -1019,13 +1023,7 @@ proc draw_int1_sc {{spread 0.8}} {
         lassign $lane net low high side
         on $net
         set ly [expr {$y0 + ($gap + 0.5) * $pitch_y}]
-        set tx $trunk($side,$net)
-        if {$side eq "left"} {
-            hwire m5 $ly [expr {$tx - 0.8}] [expr {$high + 0.8}] 1.6
-        } else {
-            hwire m5 $ly [expr {$low - 0.8}] [expr {$tx + 0.8}] 1.6
-        }
-        via v4 $tx $ly
+        lane_to_trunk $ly $low $high $trunk($side,$net) $side
     }
     dict for {key lane} $bottom_gaps {
         lassign [split $key ,] gap slot

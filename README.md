@@ -2,7 +2,7 @@
 
 rhizodelta is a second-order, single-bit, fully differential Boser-Wooley delta-sigma modulator for SKY130, for the motor-current and vibration-sense channels of automotive and industrial chips. Both integrators are comparator-based switched-capacitor (CBSC) stages: a threshold detector and a coarse and a fine current ramp take the place of the OTA. It is clocked at 5.12 MHz by the host, converts a 40 kHz band at an OSR of 64, and runs from 1.62 to 1.98 V over -40 to 125 C with a ±0.8 V differential reference (VREFP 1.3 V, VREFN 0.5 V).
 
-This release is the first cut on transistors. Every block is drawn as a schematic in the PDK's devices and the whole modulator converts at typical. The corners, the layout of the first integrator, the real-number model and the sinc3 decimator are not finished, and the rows that wait on them are listed in signoff/pending.
+This release closes the corners on the schematics and draws the first integrator. Every block is a schematic in the PDK's devices, the first integrator (cbsc_int1) is drawn in Magic and simulated from its extraction wherever it appears, and the kit's logic cells are simulated from their own extracted layouts. The real-number model, the sinc3 decimator and the datasheet are not written yet, and the rows that wait on them, with every row still missed, are listed in signoff/pending.
 
 ## Block diagram
 
@@ -14,7 +14,8 @@ VREFP/VREFN ----^                 S1 opens int2's top plate  ^                  
                  \_______________ V (DAC) ___________________\___________________________/
 bias_gen --> VCMI, clock-referenced ramp biases, detector currents
 
-cbsc core = cbsc_det + cbsc_seq + cbsc_ramp + cbsc_preset + cbsc_cmr
+cbsc core 1 = cbsc_det_chop (chopped, dfrbp_1 chop flip-flop) + cbsc_seq + cbsc_ramp + cbsc_preset + cbsc_cmr
+cbsc core 2 = cbsc_det + cbsc_seq + cbsc_ramp + cbsc_preset + cbsc_cmr
 ```
 
 The first integrator samples the input on PH1 and transfers on PH2. The second samples y1 until the first stage's fine ramp ends (S1) and transfers on PH1. The quantizer latches after PH1D falls, so its bit stays constant through both DAC phases that use it. The loop is
@@ -23,7 +24,7 @@ y1[n] = y1[n-1] + (u[n] - v[n]) / 4, y2[n] = y2[n-1] + y1[n-1] / 2 - v[n-1] / 8,
 
 so a bit follows the input sampled one cycle earlier.
 
-Each transfer starts with a preset pulse P (3.3 ns at tt) that pulls OUTP to VREFN and OUTN to VREFP. The sequencer then runs the coarse ramp (8 units of 5 uA) until the detector sees the virtual grounds cross, reverses with the fine ramp (one unit) until they cross back, and raises S. If the detector has already crossed when P ends, the stage holds its preset output. bias_gen regulates a switched-capacitor resistor against the reference, so the ramp unit current is 5.1 uA at every corner.
+Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's block testbench) that pulls OUTP to VREFN and OUTN to VREFP. The sequencer then runs the coarse ramp (8 units of 5 uA) until the detector sees the virtual grounds cross, reverses with the fine ramp (one unit) until they cross back, and raises S. If the detector has already crossed when P ends, the stage holds its preset output, and an RC timer ends a coarse ramp that finds no crossing. The first stage's detector is chopped: its inputs are swapped on alternate transfers and swapped back in logic, and it is equalised through PH1 and early in P. bias_gen regulates a switched-capacitor resistor against the reference, so the ramp unit current is 5.1 uA at tt, ss_cold and ff_hot.
 
 ## Ports
 
@@ -71,19 +72,20 @@ A 20-cycle slice of the whole modulator schematic at tt (a shortened copy of the
 
 | Path | Contents |
 |---|---|
-| xschem/ | the ten leaf cells: cbsc_det, cbsc_ramp, cbsc_preset, cbsc_cmr, cbsc_seq, int1_sc, int2_sc, sa_quant, clkgen, bias_gen |
-| spice/ | the two CBSC stages and the top level, with estimated wire loads and MIM bottom-plate parasitics |
-| benches/ | the sign-off benches (dc, agree, transfer, undershoot, noise, startup, switches) and block testbenches under benches/blocks/ |
-| tools/measure.py | the figures the benches print, from the samples the decks write |
-| tests/ | unit tests of the measurements, and the planted fault under tests/faults/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design failures met so far |
+| xschem/ | the eleven leaf cells: cbsc_det, cbsc_det_chop, cbsc_ramp, cbsc_preset, cbsc_cmr, cbsc_seq, int1_sc, int2_sc, sa_quant, clkgen, bias_gen |
+| spice/ | the two CBSC stages and the top level; the second stage and the top level carry estimated wire loads and MIM bottom-plate parasitics |
+| layout/ | the Magic script that draws cbsc_int1, and the script that plots it |
+| benches/ | the sign-off benches and the block testbenches under benches/blocks/ |
+| tools/ | the figures the benches print (measure.py) and the crossings table (crossings.py) |
+| tests/ | unit tests of the measurements, and the planted faults under tests/faults/ |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | the design review, the design failures, the detector's noise, the layout and the crossings |
 
 ## Quick start
 
-The project needs ngspice, xschem, the sky130A PDK under $PDK_ROOT, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off tool. On a fresh machine:
+The project needs ngspice, xschem, Magic, KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off tool. On a fresh machine:
 
-    make sim      # netlists every schematic and runs the whole modulator at typical, printing its figures
-    make check    # unit tests, then the whole signoff run signoff/rhizodelta.toml
+    make sim      # netlists, draws cbsc_int1, and runs the dc and sine benches at tt side by side
+    make check    # unit tests, then signoff run on signoff/cbsc_int1.toml and on signoff/rhizodelta.toml
 
-`make blocks CORNER=ss_cold` runs the block testbenches at one corner. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN, because the rows in signoff/pending are not met yet.
+`make sim` prints a line a minute while its two benches run and then their figures. `make blocks CORNER=ss_cold` runs the block testbenches at one corner, `make crossings` at the corner crossings, and `make layout` and `make plot` draw the first integrator and its picture. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN for signoff/rhizodelta.toml, because the rows in signoff/pending are not met yet.
