@@ -1,8 +1,8 @@
-rhizodelta first-integrator undershoot at nine output levels 0.2 V apart from -0.8 V, three transfers each
+rhizodelta first-integrator undershoot at eleven output levels over the swing, three transfers each
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 
-.param period=195.3125n reset_cycles=12 cycles=37
+.param period=195.3125n reset_cycles=12 cycles=52
 .param tstop={(reset_cycles+cycles)*period+2n}
 
 * supply through 1 ohm, references through 10 ohm with 1 nF
@@ -15,40 +15,50 @@ vrefn refn 0 {vcm-vref/2}
 rrefn refn VREFN 10
 crefn VREFN 0 1n
 
-* y1 goes to the preset level, -0.8 V, in two transfers, then up in steps of 0.2 V, so that the drift of the held
-* levels by their mean undershoot (about 4 mV a transfer at ss_cold) still leaves levels beyond -0.6 and +0.6 V;
-* levels past +/-0.65 V are not read
+* two sweeps, each from a reset: y1 goes down to -0.5, -0.55 and -0.6 V and back up to 0 V, then up to +0.6, +0.7
+* and +0.75 V and back down to +0.2 V. The held levels drift by their mean undershoot (4 to 7 mV a transfer), so
+* the close levels at each end leave one inside 0.55 to 0.65 V at every corner; levels past +/-0.65 V are not read
 * each level is held for three transfers with the input equal to the dac (u = v)
 vinp inp_src 0 pwl(
-+ 0.0000n {vcm+(0.8)/2} 2343.7500n {vcm+(0.8)/2} 2344.2500n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.8)/2} 2734.3750n {vcm+(0.8)/2}
-+ 2734.8750n {vcm+(-0.8)/2} 2929.6875n {vcm+(-0.8)/2} 2930.1875n {vcm+(-0.8)/2} 3125.0000n {vcm+(-0.8)/2} 3125.5000n {vcm+(-0.8)/2} 3320.3125n {vcm+(-0.8)/2}
-+ 3320.8125n {vcm+(0.0)/2} 3515.6250n {vcm+(0.0)/2} 3516.1250n {vcm+(0.8)/2} 3710.9375n {vcm+(0.8)/2} 3711.4375n {vcm+(0.8)/2} 3906.2500n {vcm+(0.8)/2}
-+ 3906.7500n {vcm+(0.8)/2} 4101.5625n {vcm+(0.8)/2} 4102.0625n {vcm+(0.0)/2} 4296.8750n {vcm+(0.0)/2} 4297.3750n {vcm+(0.8)/2} 4492.1875n {vcm+(0.8)/2}
-+ 4492.6875n {vcm+(0.8)/2} 4687.5000n {vcm+(0.8)/2} 4688.0000n {vcm+(0.8)/2} 4882.8125n {vcm+(0.8)/2} 4883.3125n {vcm+(0.0)/2} 5078.1250n {vcm+(0.0)/2}
-+ 5078.6250n {vcm+(0.8)/2} 5273.4375n {vcm+(0.8)/2} 5273.9375n {vcm+(0.8)/2} 5468.7500n {vcm+(0.8)/2} 5469.2500n {vcm+(0.8)/2} 5664.0625n {vcm+(0.8)/2}
-+ 5664.5625n {vcm+(0.0)/2} 5859.3750n {vcm+(0.0)/2} 5859.8750n {vcm+(0.8)/2} 6054.6875n {vcm+(0.8)/2} 6055.1875n {vcm+(0.8)/2} 6250.0000n {vcm+(0.8)/2}
-+ 6250.5000n {vcm+(0.8)/2} 6445.3125n {vcm+(0.8)/2} 6445.8125n {vcm+(0.0)/2} 6640.6250n {vcm+(0.0)/2} 6641.1250n {vcm+(0.8)/2} 6835.9375n {vcm+(0.8)/2}
-+ 6836.4375n {vcm+(0.8)/2} 7031.2500n {vcm+(0.8)/2} 7031.7500n {vcm+(0.8)/2} 7226.5625n {vcm+(0.8)/2} 7227.0625n {vcm+(0.0)/2} 7421.8750n {vcm+(0.0)/2}
-+ 7422.3750n {vcm+(0.8)/2} 7617.1875n {vcm+(0.8)/2} 7617.6875n {vcm+(0.8)/2} 7812.5000n {vcm+(0.8)/2} 7813.0000n {vcm+(0.8)/2} 8007.8125n {vcm+(0.8)/2}
-+ 8008.3125n {vcm+(0.0)/2} 8203.1250n {vcm+(0.0)/2} 8203.6250n {vcm+(0.8)/2} 8398.4375n {vcm+(0.8)/2} 8398.9375n {vcm+(0.8)/2} 8593.7500n {vcm+(0.8)/2}
-+ 8594.2500n {vcm+(0.8)/2} 8789.0625n {vcm+(0.8)/2} 8789.5625n {vcm+(0.0)/2} 8984.3750n {vcm+(0.0)/2} 8984.8750n {vcm+(0.8)/2} 9179.6875n {vcm+(0.8)/2}
-+ 9180.1875n {vcm+(0.8)/2} 9375.0000n {vcm+(0.8)/2} 9375.5000n {vcm+(0.8)/2})
++ 0.0000n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.8)/2} 2734.3750n {vcm+(0.8)/2} 2734.8750n {vcm+(0.2)/2} 2929.6875n {vcm+(0.2)/2}
++ 2930.1875n {vcm+(0.2)/2} 3125.0000n {vcm+(0.2)/2} 3125.5000n {vcm+(-0.8)/2} 3320.3125n {vcm+(-0.8)/2} 3320.8125n {vcm+(-0.8)/2} 3515.6250n {vcm+(-0.8)/2}
++ 3516.1250n {vcm+(-0.8)/2} 3710.9375n {vcm+(-0.8)/2} 3711.4375n {vcm+(-0.6)/2} 3906.2500n {vcm+(-0.6)/2} 3906.7500n {vcm+(-0.8)/2} 4101.5625n {vcm+(-0.8)/2}
++ 4102.0625n {vcm+(-0.8)/2} 4296.8750n {vcm+(-0.8)/2} 4297.3750n {vcm+(-0.8)/2} 4492.1875n {vcm+(-0.8)/2} 4492.6875n {vcm+(-0.6)/2} 4687.5000n {vcm+(-0.6)/2}
++ 4688.0000n {vcm+(-0.8)/2} 4882.8125n {vcm+(-0.8)/2} 4883.3125n {vcm+(-0.8)/2} 5078.1250n {vcm+(-0.8)/2} 5078.6250n {vcm+(-0.8)/2} 5273.4375n {vcm+(-0.8)/2}
++ 5273.9375n {vcm+(0)/2} 5468.7500n {vcm+(0)/2} 5469.2500n {vcm+(-0.8)/2} 5664.0625n {vcm+(-0.8)/2} 5664.5625n {vcm+(-0.8)/2} 5859.3750n {vcm+(-0.8)/2}
++ 5859.8750n {vcm+(-0.8)/2} 6054.6875n {vcm+(-0.8)/2} 6055.1875n {vcm+(0)/2} 6250.0000n {vcm+(0)/2} 6250.5000n {vcm+(-0.8)/2} 6445.3125n {vcm+(-0.8)/2}
++ 6445.8125n {vcm+(-0.8)/2} 6640.6250n {vcm+(-0.8)/2} 6641.1250n {vcm+(-0.8)/2} 6835.9375n {vcm+(-0.8)/2} 6836.4375n {vcm+(0)/2} 7031.2500n {vcm+(0)/2}
++ 7031.7500n {vcm+(0.8)/2} 7226.5625n {vcm+(0.8)/2} 7227.0625n {vcm+(0.8)/2} 7421.8750n {vcm+(0.8)/2} 7422.3750n {vcm+(0.8)/2} 7617.1875n {vcm+(0.8)/2}
++ 7617.6875n {vcm+(0.8)/2} 7812.5000n {vcm+(0.8)/2} 7813.0000n {vcm+(0.8)/2} 8007.8125n {vcm+(0.8)/2} 8008.3125n {vcm+(0.8)/2} 8203.1250n {vcm+(0.8)/2}
++ 8203.6250n {vcm+(0.8)/2} 8398.4375n {vcm+(0.8)/2} 8398.9375n {vcm+(-0.4)/2} 8593.7500n {vcm+(-0.4)/2} 8594.2500n {vcm+(-0.4)/2} 8789.0625n {vcm+(-0.4)/2}
++ 8789.5625n {vcm+(0.8)/2} 8984.3750n {vcm+(0.8)/2} 8984.8750n {vcm+(0.8)/2} 9179.6875n {vcm+(0.8)/2} 9180.1875n {vcm+(0.8)/2} 9375.0000n {vcm+(0.8)/2}
++ 9375.5000n {vcm+(0.4)/2} 9570.3125n {vcm+(0.4)/2} 9570.8125n {vcm+(0.8)/2} 9765.6250n {vcm+(0.8)/2} 9766.1250n {vcm+(0.8)/2} 9960.9375n {vcm+(0.8)/2}
++ 9961.4375n {vcm+(0.8)/2} 10156.2500n {vcm+(0.8)/2} 10156.7500n {vcm+(0.6)/2} 10351.5625n {vcm+(0.6)/2} 10352.0625n {vcm+(0.8)/2} 10546.8750n {vcm+(0.8)/2}
++ 10547.3750n {vcm+(0.8)/2} 10742.1875n {vcm+(0.8)/2} 10742.6875n {vcm+(0.8)/2} 10937.5000n {vcm+(0.8)/2} 10938.0000n {vcm+(0.6)/2} 11132.8125n {vcm+(0.6)/2}
++ 11133.3125n {vcm+(0.8)/2} 11328.1250n {vcm+(0.8)/2} 11328.6250n {vcm+(0.8)/2} 11523.4375n {vcm+(0.8)/2} 11523.9375n {vcm+(0.8)/2} 11718.7500n {vcm+(0.8)/2}
++ 11719.2500n {vcm+(0)/2} 11914.0625n {vcm+(0)/2} 11914.5625n {vcm+(0.8)/2} 12109.3750n {vcm+(0.8)/2} 12109.8750n {vcm+(0.8)/2} 12304.6875n {vcm+(0.8)/2}
++ 12305.1875n {vcm+(0.8)/2} 12500.0000n {vcm+(0.8)/2})
 rinp inp_src INP 100
 cinp INP 0 10p
 vinn inn_src 0 pwl(
-+ 0.0000n {vcm-(0.8)/2} 2343.7500n {vcm-(0.8)/2} 2344.2500n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(0.8)/2} 2734.3750n {vcm-(0.8)/2}
-+ 2734.8750n {vcm-(-0.8)/2} 2929.6875n {vcm-(-0.8)/2} 2930.1875n {vcm-(-0.8)/2} 3125.0000n {vcm-(-0.8)/2} 3125.5000n {vcm-(-0.8)/2} 3320.3125n {vcm-(-0.8)/2}
-+ 3320.8125n {vcm-(0.0)/2} 3515.6250n {vcm-(0.0)/2} 3516.1250n {vcm-(0.8)/2} 3710.9375n {vcm-(0.8)/2} 3711.4375n {vcm-(0.8)/2} 3906.2500n {vcm-(0.8)/2}
-+ 3906.7500n {vcm-(0.8)/2} 4101.5625n {vcm-(0.8)/2} 4102.0625n {vcm-(0.0)/2} 4296.8750n {vcm-(0.0)/2} 4297.3750n {vcm-(0.8)/2} 4492.1875n {vcm-(0.8)/2}
-+ 4492.6875n {vcm-(0.8)/2} 4687.5000n {vcm-(0.8)/2} 4688.0000n {vcm-(0.8)/2} 4882.8125n {vcm-(0.8)/2} 4883.3125n {vcm-(0.0)/2} 5078.1250n {vcm-(0.0)/2}
-+ 5078.6250n {vcm-(0.8)/2} 5273.4375n {vcm-(0.8)/2} 5273.9375n {vcm-(0.8)/2} 5468.7500n {vcm-(0.8)/2} 5469.2500n {vcm-(0.8)/2} 5664.0625n {vcm-(0.8)/2}
-+ 5664.5625n {vcm-(0.0)/2} 5859.3750n {vcm-(0.0)/2} 5859.8750n {vcm-(0.8)/2} 6054.6875n {vcm-(0.8)/2} 6055.1875n {vcm-(0.8)/2} 6250.0000n {vcm-(0.8)/2}
-+ 6250.5000n {vcm-(0.8)/2} 6445.3125n {vcm-(0.8)/2} 6445.8125n {vcm-(0.0)/2} 6640.6250n {vcm-(0.0)/2} 6641.1250n {vcm-(0.8)/2} 6835.9375n {vcm-(0.8)/2}
-+ 6836.4375n {vcm-(0.8)/2} 7031.2500n {vcm-(0.8)/2} 7031.7500n {vcm-(0.8)/2} 7226.5625n {vcm-(0.8)/2} 7227.0625n {vcm-(0.0)/2} 7421.8750n {vcm-(0.0)/2}
-+ 7422.3750n {vcm-(0.8)/2} 7617.1875n {vcm-(0.8)/2} 7617.6875n {vcm-(0.8)/2} 7812.5000n {vcm-(0.8)/2} 7813.0000n {vcm-(0.8)/2} 8007.8125n {vcm-(0.8)/2}
-+ 8008.3125n {vcm-(0.0)/2} 8203.1250n {vcm-(0.0)/2} 8203.6250n {vcm-(0.8)/2} 8398.4375n {vcm-(0.8)/2} 8398.9375n {vcm-(0.8)/2} 8593.7500n {vcm-(0.8)/2}
-+ 8594.2500n {vcm-(0.8)/2} 8789.0625n {vcm-(0.8)/2} 8789.5625n {vcm-(0.0)/2} 8984.3750n {vcm-(0.0)/2} 8984.8750n {vcm-(0.8)/2} 9179.6875n {vcm-(0.8)/2}
-+ 9180.1875n {vcm-(0.8)/2} 9375.0000n {vcm-(0.8)/2} 9375.5000n {vcm-(0.8)/2})
++ 0.0000n {vcm-(0.8)/2} 2539.0625n {vcm-(0.8)/2} 2539.5625n {vcm-(0.8)/2} 2734.3750n {vcm-(0.8)/2} 2734.8750n {vcm-(0.2)/2} 2929.6875n {vcm-(0.2)/2}
++ 2930.1875n {vcm-(0.2)/2} 3125.0000n {vcm-(0.2)/2} 3125.5000n {vcm-(-0.8)/2} 3320.3125n {vcm-(-0.8)/2} 3320.8125n {vcm-(-0.8)/2} 3515.6250n {vcm-(-0.8)/2}
++ 3516.1250n {vcm-(-0.8)/2} 3710.9375n {vcm-(-0.8)/2} 3711.4375n {vcm-(-0.6)/2} 3906.2500n {vcm-(-0.6)/2} 3906.7500n {vcm-(-0.8)/2} 4101.5625n {vcm-(-0.8)/2}
++ 4102.0625n {vcm-(-0.8)/2} 4296.8750n {vcm-(-0.8)/2} 4297.3750n {vcm-(-0.8)/2} 4492.1875n {vcm-(-0.8)/2} 4492.6875n {vcm-(-0.6)/2} 4687.5000n {vcm-(-0.6)/2}
++ 4688.0000n {vcm-(-0.8)/2} 4882.8125n {vcm-(-0.8)/2} 4883.3125n {vcm-(-0.8)/2} 5078.1250n {vcm-(-0.8)/2} 5078.6250n {vcm-(-0.8)/2} 5273.4375n {vcm-(-0.8)/2}
++ 5273.9375n {vcm-(0)/2} 5468.7500n {vcm-(0)/2} 5469.2500n {vcm-(-0.8)/2} 5664.0625n {vcm-(-0.8)/2} 5664.5625n {vcm-(-0.8)/2} 5859.3750n {vcm-(-0.8)/2}
++ 5859.8750n {vcm-(-0.8)/2} 6054.6875n {vcm-(-0.8)/2} 6055.1875n {vcm-(0)/2} 6250.0000n {vcm-(0)/2} 6250.5000n {vcm-(-0.8)/2} 6445.3125n {vcm-(-0.8)/2}
++ 6445.8125n {vcm-(-0.8)/2} 6640.6250n {vcm-(-0.8)/2} 6641.1250n {vcm-(-0.8)/2} 6835.9375n {vcm-(-0.8)/2} 6836.4375n {vcm-(0)/2} 7031.2500n {vcm-(0)/2}
++ 7031.7500n {vcm-(0.8)/2} 7226.5625n {vcm-(0.8)/2} 7227.0625n {vcm-(0.8)/2} 7421.8750n {vcm-(0.8)/2} 7422.3750n {vcm-(0.8)/2} 7617.1875n {vcm-(0.8)/2}
++ 7617.6875n {vcm-(0.8)/2} 7812.5000n {vcm-(0.8)/2} 7813.0000n {vcm-(0.8)/2} 8007.8125n {vcm-(0.8)/2} 8008.3125n {vcm-(0.8)/2} 8203.1250n {vcm-(0.8)/2}
++ 8203.6250n {vcm-(0.8)/2} 8398.4375n {vcm-(0.8)/2} 8398.9375n {vcm-(-0.4)/2} 8593.7500n {vcm-(-0.4)/2} 8594.2500n {vcm-(-0.4)/2} 8789.0625n {vcm-(-0.4)/2}
++ 8789.5625n {vcm-(0.8)/2} 8984.3750n {vcm-(0.8)/2} 8984.8750n {vcm-(0.8)/2} 9179.6875n {vcm-(0.8)/2} 9180.1875n {vcm-(0.8)/2} 9375.0000n {vcm-(0.8)/2}
++ 9375.5000n {vcm-(0.4)/2} 9570.3125n {vcm-(0.4)/2} 9570.8125n {vcm-(0.8)/2} 9765.6250n {vcm-(0.8)/2} 9766.1250n {vcm-(0.8)/2} 9960.9375n {vcm-(0.8)/2}
++ 9961.4375n {vcm-(0.8)/2} 10156.2500n {vcm-(0.8)/2} 10156.7500n {vcm-(0.6)/2} 10351.5625n {vcm-(0.6)/2} 10352.0625n {vcm-(0.8)/2} 10546.8750n {vcm-(0.8)/2}
++ 10547.3750n {vcm-(0.8)/2} 10742.1875n {vcm-(0.8)/2} 10742.6875n {vcm-(0.8)/2} 10937.5000n {vcm-(0.8)/2} 10938.0000n {vcm-(0.6)/2} 11132.8125n {vcm-(0.6)/2}
++ 11133.3125n {vcm-(0.8)/2} 11328.1250n {vcm-(0.8)/2} 11328.6250n {vcm-(0.8)/2} 11523.4375n {vcm-(0.8)/2} 11523.9375n {vcm-(0.8)/2} 11718.7500n {vcm-(0.8)/2}
++ 11719.2500n {vcm-(0)/2} 11914.0625n {vcm-(0)/2} 11914.5625n {vcm-(0.8)/2} 12109.3750n {vcm-(0.8)/2} 12109.8750n {vcm-(0.8)/2} 12304.6875n {vcm-(0.8)/2}
++ 12305.1875n {vcm-(0.8)/2} 12500.0000n {vcm-(0.8)/2})
 rinn inn_src INN 100
 cinn INN 0 10p
 
@@ -56,37 +66,47 @@ cinn INN 0 10p
 * as the quantizer's own output does, never under a first-stage transfer
 vclk clk_src 0 pulse(0 {vdd} 0 0.5n 0.5n {period/2-0.5n} {period})
 rclk clk_src CLK 50
-vrst rst_src 0 pwl(0 0 {reset_cycles*period+period/4} 0 {reset_cycles*period+period/4+0.5n} {vdd})
+vrst rst_src 0 pwl(0 0 2392.5781n 0 2393.0781n {vdd} 7666.0156n {vdd} 7666.5156n 0 8056.6406n 0 8057.1406n {vdd})
 rrst rst_src RST_N 50
 vbit bit_src 0 pwl(
-+ 0.0000n {0} 2444.4062n {0} 2444.9062n {0} 2639.7188n {0} 2640.2188n {0} 2835.0312n {0}
-+ 2835.5312n {0} 3030.3438n {0} 3030.8438n {0} 3225.6562n {0} 3226.1562n {0} 3420.9688n {0}
-+ 3421.4688n {vdd} 3616.2812n {vdd} 3616.7812n {vdd} 3811.5938n {vdd} 3812.0938n {vdd} 4006.9062n {vdd}
-+ 4007.4062n {vdd} 4202.2188n {vdd} 4202.7188n {vdd} 4397.5312n {vdd} 4398.0312n {vdd} 4592.8438n {vdd}
-+ 4593.3438n {vdd} 4788.1562n {vdd} 4788.6562n {vdd} 4983.4688n {vdd} 4983.9688n {vdd} 5178.7812n {vdd}
-+ 5179.2812n {vdd} 5374.0938n {vdd} 5374.5938n {vdd} 5569.4062n {vdd} 5569.9062n {vdd} 5764.7188n {vdd}
-+ 5765.2188n {vdd} 5960.0312n {vdd} 5960.5312n {vdd} 6155.3438n {vdd} 6155.8438n {vdd} 6350.6562n {vdd}
-+ 6351.1562n {vdd} 6545.9688n {vdd} 6546.4688n {vdd} 6741.2812n {vdd} 6741.7812n {vdd} 6936.5938n {vdd}
-+ 6937.0938n {vdd} 7131.9062n {vdd} 7132.4062n {vdd} 7327.2188n {vdd} 7327.7188n {vdd} 7522.5312n {vdd}
-+ 7523.0312n {vdd} 7717.8438n {vdd} 7718.3438n {vdd} 7913.1562n {vdd} 7913.6562n {vdd} 8108.4688n {vdd}
-+ 8108.9688n {vdd} 8303.7812n {vdd} 8304.2812n {vdd} 8499.0938n {vdd} 8499.5938n {vdd} 8694.4062n {vdd}
-+ 8694.9062n {vdd} 8889.7188n {vdd} 8890.2188n {vdd} 9085.0312n {vdd} 9085.5312n {vdd} 9280.3438n {vdd}
-+ 9280.8438n {vdd} 9475.6562n {vdd} 9476.1562n {vdd})
++ 0.0000n {vdd} 2639.7188n {vdd} 2640.2188n {vdd} 2835.0312n {vdd} 2835.5312n {0} 3030.3438n {0}
++ 3030.8438n {0} 3225.6562n {0} 3226.1562n {0} 3420.9688n {0} 3421.4688n {0} 3616.2812n {0}
++ 3616.7812n {0} 3811.5938n {0} 3812.0938n {0} 4006.9062n {0} 4007.4062n {0} 4202.2188n {0}
++ 4202.7188n {0} 4397.5312n {0} 4398.0312n {0} 4592.8438n {0} 4593.3438n {0} 4788.1562n {0}
++ 4788.6562n {0} 4983.4688n {0} 4983.9688n {0} 5178.7812n {0} 5179.2812n {0} 5374.0938n {0}
++ 5374.5938n {vdd} 5569.4062n {vdd} 5569.9062n {0} 5764.7188n {0} 5765.2188n {0} 5960.0312n {0}
++ 5960.5312n {0} 6155.3438n {0} 6155.8438n {vdd} 6350.6562n {vdd} 6351.1562n {0} 6545.9688n {0}
++ 6546.4688n {0} 6741.2812n {0} 6741.7812n {0} 6936.5938n {0} 6937.0938n {vdd} 7131.9062n {vdd}
++ 7132.4062n {vdd} 7327.2188n {vdd} 7327.7188n {vdd} 7522.5312n {vdd} 7523.0312n {vdd} 7717.8438n {vdd}
++ 7718.3438n {vdd} 7913.1562n {vdd} 7913.6562n {vdd} 8108.4688n {vdd} 8108.9688n {vdd} 8303.7812n {vdd}
++ 8304.2812n {vdd} 8499.0938n {vdd} 8499.5938n {vdd} 8694.4062n {vdd} 8694.9062n {vdd} 8889.7188n {vdd}
++ 8890.2188n {vdd} 9085.0312n {vdd} 9085.5312n {vdd} 9280.3438n {vdd} 9280.8438n {vdd} 9475.6562n {vdd}
++ 9476.1562n {vdd} 9670.9688n {vdd} 9671.4688n {vdd} 9866.2812n {vdd} 9866.7812n {vdd} 10061.5938n {vdd}
++ 10062.0938n {vdd} 10256.9062n {vdd} 10257.4062n {vdd} 10452.2188n {vdd} 10452.7188n {vdd} 10647.5312n {vdd}
++ 10648.0312n {vdd} 10842.8438n {vdd} 10843.3438n {vdd} 11038.1562n {vdd} 11038.6562n {0} 11233.4688n {0}
++ 11233.9688n {vdd} 11428.7812n {vdd} 11429.2812n {vdd} 11624.0938n {vdd} 11624.5938n {vdd} 11819.4062n {vdd}
++ 11819.9062n {0} 12014.7188n {0} 12015.2188n {vdd} 12210.0312n {vdd} 12210.5312n {vdd} 12405.3438n {vdd}
++ 12405.8438n {vdd} 12600.6562n {vdd})
 rbit bit_src V 50
 vbitb bitb_src 0 pwl(
-+ 0.0000n {vdd} 2444.4062n {vdd} 2444.9062n {vdd} 2639.7188n {vdd} 2640.2188n {vdd} 2835.0312n {vdd}
-+ 2835.5312n {vdd} 3030.3438n {vdd} 3030.8438n {vdd} 3225.6562n {vdd} 3226.1562n {vdd} 3420.9688n {vdd}
-+ 3421.4688n {0} 3616.2812n {0} 3616.7812n {0} 3811.5938n {0} 3812.0938n {0} 4006.9062n {0}
-+ 4007.4062n {0} 4202.2188n {0} 4202.7188n {0} 4397.5312n {0} 4398.0312n {0} 4592.8438n {0}
-+ 4593.3438n {0} 4788.1562n {0} 4788.6562n {0} 4983.4688n {0} 4983.9688n {0} 5178.7812n {0}
-+ 5179.2812n {0} 5374.0938n {0} 5374.5938n {0} 5569.4062n {0} 5569.9062n {0} 5764.7188n {0}
-+ 5765.2188n {0} 5960.0312n {0} 5960.5312n {0} 6155.3438n {0} 6155.8438n {0} 6350.6562n {0}
-+ 6351.1562n {0} 6545.9688n {0} 6546.4688n {0} 6741.2812n {0} 6741.7812n {0} 6936.5938n {0}
-+ 6937.0938n {0} 7131.9062n {0} 7132.4062n {0} 7327.2188n {0} 7327.7188n {0} 7522.5312n {0}
-+ 7523.0312n {0} 7717.8438n {0} 7718.3438n {0} 7913.1562n {0} 7913.6562n {0} 8108.4688n {0}
-+ 8108.9688n {0} 8303.7812n {0} 8304.2812n {0} 8499.0938n {0} 8499.5938n {0} 8694.4062n {0}
-+ 8694.9062n {0} 8889.7188n {0} 8890.2188n {0} 9085.0312n {0} 9085.5312n {0} 9280.3438n {0}
-+ 9280.8438n {0} 9475.6562n {0} 9476.1562n {0})
++ 0.0000n {0} 2639.7188n {0} 2640.2188n {0} 2835.0312n {0} 2835.5312n {vdd} 3030.3438n {vdd}
++ 3030.8438n {vdd} 3225.6562n {vdd} 3226.1562n {vdd} 3420.9688n {vdd} 3421.4688n {vdd} 3616.2812n {vdd}
++ 3616.7812n {vdd} 3811.5938n {vdd} 3812.0938n {vdd} 4006.9062n {vdd} 4007.4062n {vdd} 4202.2188n {vdd}
++ 4202.7188n {vdd} 4397.5312n {vdd} 4398.0312n {vdd} 4592.8438n {vdd} 4593.3438n {vdd} 4788.1562n {vdd}
++ 4788.6562n {vdd} 4983.4688n {vdd} 4983.9688n {vdd} 5178.7812n {vdd} 5179.2812n {vdd} 5374.0938n {vdd}
++ 5374.5938n {0} 5569.4062n {0} 5569.9062n {vdd} 5764.7188n {vdd} 5765.2188n {vdd} 5960.0312n {vdd}
++ 5960.5312n {vdd} 6155.3438n {vdd} 6155.8438n {0} 6350.6562n {0} 6351.1562n {vdd} 6545.9688n {vdd}
++ 6546.4688n {vdd} 6741.2812n {vdd} 6741.7812n {vdd} 6936.5938n {vdd} 6937.0938n {0} 7131.9062n {0}
++ 7132.4062n {0} 7327.2188n {0} 7327.7188n {0} 7522.5312n {0} 7523.0312n {0} 7717.8438n {0}
++ 7718.3438n {0} 7913.1562n {0} 7913.6562n {0} 8108.4688n {0} 8108.9688n {0} 8303.7812n {0}
++ 8304.2812n {0} 8499.0938n {0} 8499.5938n {0} 8694.4062n {0} 8694.9062n {0} 8889.7188n {0}
++ 8890.2188n {0} 9085.0312n {0} 9085.5312n {0} 9280.3438n {0} 9280.8438n {0} 9475.6562n {0}
++ 9476.1562n {0} 9670.9688n {0} 9671.4688n {0} 9866.2812n {0} 9866.7812n {0} 10061.5938n {0}
++ 10062.0938n {0} 10256.9062n {0} 10257.4062n {0} 10452.2188n {0} 10452.7188n {0} 10647.5312n {0}
++ 10648.0312n {0} 10842.8438n {0} 10843.3438n {0} 11038.1562n {0} 11038.6562n {vdd} 11233.4688n {vdd}
++ 11233.9688n {0} 11428.7812n {0} 11429.2812n {0} 11624.0938n {0} 11624.5938n {0} 11819.4062n {0}
++ 11819.9062n {vdd} 12014.7188n {vdd} 12015.2188n {0} 12210.0312n {0} 12210.5312n {0} 12405.3438n {0}
++ 12405.8438n {0} 12600.6562n {0})
 rbitb bitb_src VB 50
 
 * first stage with its clocks and bias, loaded by the second stage
@@ -113,10 +133,10 @@ let vgd = v(xint1.vgp) - v(xint1.vgn)
 let y1d = v(y1p) - v(y1n)
 let period = 195.3125e-9
 let first = 12
-let cycles = 37
+let cycles = 52
 * level of each transfer (-1 for a step between levels) and its place in the hold
-compose level values (-1) (-1) 0 0 0 (-1) 1 1 1 (-1) 2 2 2 (-1) 3 3 3 (-1) 4 4 4 (-1) 5 5 5 (-1) 6 6 6 (-1) 7 7 7 (-1) 8 8 8
-compose hold values (-1) (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2
+compose level values (-1) (-1) (-1) (-1) 0 0 0 (-1) 1 1 1 (-1) 2 2 2 (-1) 3 3 3 (-1) 4 4 4 (-1) 5 5 5 (-1) (-1) (-1) (-1) (-1) (-1) 6 6 6 (-1) 7 7 7 (-1) 8 8 8 (-1) 9 9 9 (-1) 10 10 10
+compose hold values (-1) (-1) (-1) (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) (-1) (-1) (-1) (-1) (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2 (-1) 0 1 2
 echo "cycle,level,hold,vg,y1" > samples.csv
 let k = 0
 while k < cycles

@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At 2.5 to 4 s of CPU per cycle the sine run cannot finish inside a 30 minute CI.
      - serious
      - The CPU time per cycle of the whole modulator was measured on short slices at tt before the bench lengths were set, and each bench sets minutes.
-     - A 20-cycle slice at tt (0.5 ns step, KLU) takes 6.9 s of CPU per cycle, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15, and the whole run takes longer than 30 minutes on 8 cores (README). Still open: about 70% of the 930 MOSFETs are the kit cells of the sequencers and the clock generator.
+     - A 9-cycle slice of the dc deck alone on the machine takes 6.7 s of CPU per cycle, about three quarters of it in device evaluation. In the CI run the sine runs took 56 to 58 CPU-minutes each and the whole run 155 minutes on 8 cores (README). Still open: the run time.
    * - DR-4
      - The ideal loop gives 68.8 to 70.2 dB across tone bins and phases, leaving 46 to 71 uVrms for noise and distortion.
      - moderate
@@ -56,7 +56,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At ss, 1.62 V, -40 C the top-plate, virtual-ground and input switches open to hundreds of kohm.
      - serious
      - Top plates at VCMI 0.55 V with NMOS switches, low-threshold transmission gates for the input and the y1 sample, sized at ss_cold.
-     - row switch_resistance: the switches bench gives the worst on-resistance over each switch's range at every corner, 3.5 kohm at ss_cold against 5 kohm. The planted fault in tests/faults/ drives the input gate's PMOS with the wrong phase, which this row must catch.
+     - row switch_resistance: the switches bench gives the worst on-resistance over each switch's range at every corner, 3.57 kohm at ss_cold against 5 kohm. The planted fault in tests/faults/ drives the input gate's PMOS with the wrong phase, which this row must catch.
    * - DR-10
      - Rail presets centre the output common mode on VDD/2, so a restore aiming at 0.9 V must skew the sink.
      - moderate
@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Presetting the outputs to the rails drives a virtual ground up to 0.38 V below VSS at 1.98 V and +0.44 V of y1, where the off switches leak.
      - serious
      - cbsc_preset pulls OUTP to VREFN and OUTN to VREFP (0.5 and 1.3 V), so the preset step seen by the virtual ground is at most the output swing.
-     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner. 0.067 V at tt and 0.103 V at ff_hot. At ss_cold the undershoot run gives no figure, because transfers near the preset level do not finish there, and the row is pending.
+     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner. 0.004 V at tt and 0.022 V at ff_hot on the extraction of cbsc_int1. At ss_cold the CI run's undershoot bench gave no figure, because its held levels did not reach +0.6 V there (its lowest virtual ground was 0.021 V), and the row is pending.
    * - R2-2
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious

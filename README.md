@@ -39,19 +39,21 @@ Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's bloc
 
 ## Results
 
-The figures below come from the whole `signoff run signoff/rhizodelta.toml` that `.ci/run` makes on a clean clone of the commit that carries this table, on the schematics with estimated wire loads. Nothing is extracted from a layout yet, and no figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from `.ci/run` on a clean clone of commit 3d177e5 with an empty HOME and the distribution's python3 first on PATH (the CI run). Its circuits, layout and benches are those of this release, except the undershoot bench, whose levels were changed afterwards (see below). The first integrator is simulated from the extraction of its layout in every bench that instantiates it; the switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+
+That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF FAIL for signoff/rhizodelta.toml, because two rows that missed at ss_cold (virtual_ground_floor and overload_ramps_at_edge) were not in the pending list of that commit. Both are listed now. The run took 155 minutes of wall time and 992 CPU-minutes on 8 cores, against the 60 minutes asked for, partly because other simulations shared the machine.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
-| dc_accuracy_mismatch | at most 0.05 FS | 0, 0.016, 0.016, 0.016, 0.031, 0.016, 0.016, 0 | | | met |
-| power (p_mw) | at most 1.1 mW | 0.55 | (0.35) | (0.89) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | 0.0018 | (0.0073) | (0.022) | met at tt, the only corner of the row |
-| cm_restore (cm_err_mv) | at most 50 mV | 21.8 | 44.7 | 154 | pending |
-| bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.91, 4.14 | 2.39, 8.03 | 1.31, 3.87 | met |
-| noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 699 | 629 | 916 | pending |
-| undershoot_var (var_mv) | at most 1 mV | 8.3 | no figure | 22.7 | pending |
-| transfer_time (t_ns) | at most 80 ns | | 90.2 | | pending |
+| dc_accuracy (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.016 | met |
+| dc_accuracy_mismatch | at most 0.05 FS | 0.031 in seven samples, 0.016 in one | | | met |
+| power (p_mw) | at most 1.1 mW | 0.76 | (0.51) | (1.23) | met at tt, the only corner of the row |
+| sine_typical (track_fs) | at most 0.002 FS | 0.0005 | | | met |
+| cm_restore (cm_err_mv) | at most 50 mV | 18.0 | 15.9 | 21.4 | met |
+| bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.90, 4.92 | 2.39, 8.04 | 1.28, 2.94 | met |
+| noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 38.7 | 37.8 | 40.5 | met |
+| transfer_time (t_ns), extracted | at most 80 ns | | 78.3 | | met, in both configurations |
+| undershoot_var (var_mv), extracted | at most 1 mV | 0.31 | no figure | 0.54 | pending |
 | model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
 | dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
 
@@ -59,14 +61,38 @@ The project's own rows hold the design-review checks that no locked row covers.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| switch_resistance (r_max_kohm) | at most 5 kohm | 1.03 | 3.48 | 0.78 | met |
-| coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 2 | pending |
+| switch_resistance (r_max_kohm) | at most 5 kohm | 1.40 | 3.57 | 1.10 | met |
+| chopper_switch_resistance (r_chop_kohm) | at most 1 kohm | 0.43 | 0.85 | 0.37 | met |
+| chopped_offset (residue_ratio) | at most 0.1 | 0.020 | 0.0071 | 0.00045 | met |
+| coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 0 | met |
 | bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
-| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.067 | no figure | 0.103 | pending |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.004 | no figure | 0.022 | pending |
+| overload_recovery (cycles) | at most 32 | 17 | 16 | 13 | met |
+| overload_error (err_fs) | at most 0.05 FS | 0.047 | 0.031 | 0.031 | met |
+| overload_ramps_at_edge | at most 0 | 0 | 34 | 0 | pending |
+| powerup_dc (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
+| cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.77, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
 
-The noise figure is an estimate from .noise: the kT/C of the sampling network (17 uVrms in band at tt), the detector's white noise per decision divided by the OSR, and its flicker noise from 78 Hz to 40 kHz counted in full, all referred to the input through (Cs1 + Cf1 + Cp) / Cs1. The ramp sources and the second stage are not included.
+At ss_cold the undershoot run of that commit gave no figure on the extraction: its held levels drift by their mean undershoot (6 to 7 mV a transfer) and the highest one ended at 0.54 V, short of the +0.6 V side. Over the seven levels it did read, from -0.50 to +0.54 V, the variation is 0.51 mV. The undershoot bench of this release sweeps from two resets with close levels at both ends (doc/failures.md). The per-row status of the undershoot rows is that of signoff/pending.
 
-A 20-cycle slice of the whole modulator schematic at tt (a shortened copy of the dc deck, 0.5 ns step, KLU, not committed) took 6.9 s of CPU per cycle with three simulations sharing the machine, so the dc run needs about 18 CPU-minutes and the sine run about 32, against budgets of 6 and 15. Alone on the machine, `signoff sim signoff/rhizodelta.toml dc --corner tt --samples 0` (157 cycles, schematic) took 13.3 CPU-minutes and the same command for agree (280 cycles) 23.8, about 5.1 s per cycle. The CI run on a clean clone of commit a182233, whose circuits and benches this release carries unchanged, took 51 minutes of wall time and 287 CPU-minutes on 8 cores, over its 30 minute budget.
+The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
+
+The CPU minutes of each bench in the CI run, read from the processes every 20 s (the dc runs at tt, ss_cold and ff_hot and samples 1 to 5 ran before the reading started, and their wall times of 40 to 43 minutes are given instead):
+
+| Bench | Runs | CPU-minutes per run | Cycles |
+|---|---|---|---|
+| agree | 3 | 56 to 58 | 280 |
+| dc | 11 | 32 to 33 (samples 6 to 8) | 157 |
+| overload | 3 | 43 to 46 | 213 |
+| powerup | 3 | 38 to 40 | 185 |
+| undershoot | 3 | 24 to 26 | 49 |
+| cmstep | 3 | 20 to 25 | 47 |
+| offset | 3 | 2.5 | 17 |
+| transfer (each configuration) | 1 | about 4 | 14 |
+| startup | 6 | 0.2 to 1.5 | |
+| switches, noise | 3 each | under 0.2 | |
+
+The whole modulator costs about 12 CPU-seconds per cycle in these runs, with eight or more simulations sharing the 8 cores; a 9-cycle slice of the dc deck alone on the machine took 6.7 s per cycle, and the kit cells' extraction makes no measurable difference to it. The 2.5 s per cycle and the 60-minute CI are not reached in this release.
 
 ## Repository
 

@@ -206,3 +206,11 @@ With the top-plate transmission gates and the bench's bit moved off the transfer
 ## Quantizer hysteresis at ff_hot
 
 The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions come out inverted: each repeats the decision before it. Why the decision repeats at the fast corner is not traced yet; the note on quantizer memory had checked ±1 mV only at tt and ss_cold. The loop shapes the quantizer's error by both integrators, and the dc rows at ff_hot hold, but the fault stands listed in signoff/pending.
+
+## Coarse ramps to the phase edge in overload at ss_cold on the extraction
+
+In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached the phase edge, against none at tt and ff_hot and none at ss_cold on the schematic. On the extraction the preset lasts 13.3 ns at ss_cold instead of 10.5 ns, and the coarse-ramp limit, an RC timer that starts when the preset ends and expires 64 ns later in the sequencer's block testbench, then ends within a few ns of the phase edge, so the bench reads those ramps as reaching it. The timer's spread over the corners (37 to 73 ns at the crossings) leaves no resistor length that suits both ends, and a limit that tracks the ramp's own full-scale time is the fix still to be made. The row stands listed in signoff/pending.
+
+## Undershoot levels that miss the end of the swing
+
+The undershoot bench reached each level from the one before it, so the mean undershoot of every held transfer (4 to 7 mV) accumulated along the sweep. On the extraction at ss_cold the highest level ended at 0.54 V and the run gave no figure, although the variation over the seven levels that it did read was 0.51 mV. The bench now runs two sweeps, each from a reset: one down to -0.5, -0.55 and -0.6 V and back to 0 V, and one up to +0.6, +0.7 and +0.75 V and back to +0.2 V, so that one of the close levels at each end lands between 0.55 and 0.65 V at every corner. It runs 52 transfers instead of 37, and its time-out went from 45 to 120 minutes, because on the loaded machine two of its first runs did not finish in 45. On the extraction at ff_hot it reads nine levels and 0.41 mV.
