@@ -71,7 +71,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Presetting the outputs to the rails drives a virtual ground up to 0.38 V below VSS at 1.98 V and +0.44 V of y1, where the off switches leak.
      - serious
      - cbsc_preset pulls OUTP to VREFN and OUTN to VREFP (0.5 and 1.3 V), so the preset step seen by the virtual ground is at most the output swing.
-     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner. 0.004 V at tt and 0.022 V at ff_hot on the extraction of cbsc_int1. At ss_cold the CI run's undershoot bench gave no figure, because its held levels did not reach +0.6 V there (its lowest virtual ground was 0.021 V), and the row is pending.
+     - row virtual_ground_floor: undershoot.vg_min_v, the lowest first-stage virtual-ground voltage over the undershoot run, must stay above -0.1 V at every corner. 0.023, 0.053 and 0.038 V at tt, ss_cold and ff_hot on the extraction of cbsc_int1, with the two-sweep undershoot bench; the CI run's earlier bench gave no figure at ss_cold, because its held levels did not reach +0.6 V there.
    * - R2-2
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious
@@ -111,7 +111,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The undershoot varied by 8.3 mV at tt and 22.7 mV at ff_hot against 1 mV.
      - serious
      - Two causes were found (doc/failures.md): the virtual-ground common mode was still settling from the reset, and at ff_hot the ramp's PMOS steering switches leaked after the transfer. The bench now resets for 12 cycles and holds each level, and the PMOS steering switches are L=0.25.
-     - undershoot_var at every corner, on the extraction through the drawn first integrator.
+     - undershoot_var at every corner, on the extraction through the drawn first integrator: 0.16, 0.82 and 0.41 mV at tt, ss_cold and ff_hot with the two-sweep bench, met.
    * - R3-6
      - `.ci/run` installed pytest with pip, which a distribution's own Python refuses as an externally managed environment.
      - moderate

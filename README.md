@@ -41,7 +41,7 @@ Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's bloc
 
 The figures below come from `.ci/run` on a clean clone of commit 3d177e5 with an empty HOME and the distribution's python3 first on PATH (the CI run). Its circuits, layout and benches are those of this release, except the undershoot bench, whose levels were changed afterwards (see below). The first integrator is simulated from the extraction of its layout in every bench that instantiates it; the switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
 
-That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF FAIL for signoff/rhizodelta.toml, because two rows that missed at ss_cold (virtual_ground_floor and overload_ramps_at_edge) were not in the pending list of that commit. Both are listed now. The run took 155 minutes of wall time and 992 CPU-minutes on 8 cores, against the 60 minutes asked for, partly because other simulations shared the machine.
+That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF FAIL for signoff/rhizodelta.toml, because two rows that missed at ss_cold were not in the pending list of that commit: virtual_ground_floor, which the new undershoot bench now meets, and overload_ramps_at_edge, which is listed now. The full CI was not run again on the final commit. The run took 155 minutes of wall time and 992 CPU-minutes on 8 cores, against the 60 minutes asked for, partly because other simulations shared the machine.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -53,7 +53,7 @@ That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF FAIL for sign
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.90, 4.92 | 2.39, 8.04 | 1.28, 2.94 | met |
 | noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 38.7 | 37.8 | 40.5 | met |
 | transfer_time (t_ns), extracted | at most 80 ns | | 78.3 | | met, in both configurations |
-| undershoot_var (var_mv), extracted | at most 1 mV | 0.31 | no figure | 0.54 | pending |
+| undershoot_var (var_mv), extracted | at most 1 mV | 0.16 | 0.82 | 0.41 | met, with the undershoot bench of this release (below) |
 | model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
 | dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
 
@@ -66,14 +66,14 @@ The project's own rows hold the design-review checks that no locked row covers.
 | chopped_offset (residue_ratio) | at most 0.1 | 0.020 | 0.0071 | 0.00045 | met |
 | coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 0 | met |
 | bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
-| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.004 | no figure | 0.022 | pending |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.023 | 0.053 | 0.038 | met, with the undershoot bench of this release (below) |
 | overload_recovery (cycles) | at most 32 | 17 | 16 | 13 | met |
 | overload_error (err_fs) | at most 0.05 FS | 0.047 | 0.031 | 0.031 | met |
 | overload_ramps_at_edge | at most 0 | 0 | 34 | 0 | pending |
 | powerup_dc (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
 | cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.77, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
 
-At ss_cold the undershoot run of that commit gave no figure on the extraction: its held levels drift by their mean undershoot (6 to 7 mV a transfer) and the highest one ended at 0.54 V, short of the +0.6 V side. Over the seven levels it did read, from -0.50 to +0.54 V, the variation is 0.51 mV. The undershoot bench of this release sweeps from two resets with close levels at both ends (doc/failures.md). The per-row status of the undershoot rows is that of signoff/pending.
+At ss_cold the undershoot run of that commit gave no figure on the extraction: its held levels drift by their mean undershoot (6 to 7 mV a transfer) and the highest one ended at 0.54 V, short of the +0.6 V side. Over the seven levels it did read, from -0.50 to +0.54 V, the variation is 0.51 mV. The undershoot bench of this release sweeps from two resets with close levels at both ends (doc/failures.md). Its undershoot and virtual-ground figures in the tables come from `signoff sim signoff/rhizodelta.toml undershoot --corner CORNER --samples 0` on the same extraction of cbsc_int1, after the CI run: ten levels at tt and ss_cold and nine at ff_hot.
 
 The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
 

@@ -201,7 +201,7 @@ The overload bench at ss_cold returned to -0.5 FS within 17 cycles but read an e
 
 ## Undershoot variation at ss_cold
 
-With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage. Holding the second stage's y1 sample on for four buffer delays past PH2D, so that its switches open only after the first stage has cut its detector gates, left it in place (5.0 mV, a second diagnostic copy, not committed). In this bench the second stage integrates the held y1 and leaves its range except where y1 is near zero, so the bump may come from the second stage's own transfers, through a node the two stages share (VCMI, the ramp biases or the supply), rather than from its sampling. That is not traced yet. This is the fourth recorded attempt at the row, after the fine-ramp start, the hold leakage and the settling of the bench, and the row stays listed with its best figure.
+With the top-plate transmission gates and the bench's bit moved off the transfer, the undershoot bench on the schematic gives 0.25 mV at tt and 0.30 mV at ff_hot, but 5.2 mV at ss_cold against the 1 mV row. At ss_cold the virtual-ground error is flat near -9 mV at every level except those near y1 = +0.08 V, where it reaches -12 to -14.6 mV in both chop states. In a diagnostic copy of the ss_cold run with the second stage replaced by 0.5 pF on each output (not committed), the error is -10.9 to -11.5 mV at every level, about 0.8 mV of variation at the output. The bump therefore comes from the second stage. Holding the second stage's y1 sample on for four buffer delays past PH2D, so that its switches open only after the first stage has cut its detector gates, left it in place (5.0 mV, a second diagnostic copy, not committed). In this bench the second stage integrates the held y1 and leaves its range except where y1 is near zero, so the bump may come from the second stage's own transfers, through a node the two stages share (VCMI, the ramp biases or the supply), rather than from its sampling. That is not traced yet. On the extraction of the drawn first integrator the bump is absent (see the note on the undershoot levels below), so it belongs to the schematic run of cbsc_int1, which carries no wiring.
 
 ## Quantizer hysteresis at ff_hot
 
@@ -213,4 +213,4 @@ In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached
 
 ## Undershoot levels that miss the end of the swing
 
-The undershoot bench reached each level from the one before it, so the mean undershoot of every held transfer (4 to 7 mV) accumulated along the sweep. On the extraction at ss_cold the highest level ended at 0.54 V and the run gave no figure, although the variation over the seven levels that it did read was 0.51 mV. The bench now runs two sweeps, each from a reset: one down to -0.5, -0.55 and -0.6 V and back to 0 V, and one up to +0.6, +0.7 and +0.75 V and back to +0.2 V, so that one of the close levels at each end lands between 0.55 and 0.65 V at every corner. It runs 52 transfers instead of 37, and its time-out went from 45 to 120 minutes, because on the loaded machine two of its first runs did not finish in 45. On the extraction at ff_hot it reads nine levels and 0.41 mV.
+The undershoot bench reached each level from the one before it, so the mean undershoot of every held transfer (4 to 7 mV) accumulated along the sweep. On the extraction at ss_cold the highest level ended at 0.54 V and the run gave no figure, although the variation over the seven levels that it did read was 0.51 mV. The bench now runs two sweeps, each from a reset: one down to -0.5, -0.55 and -0.6 V and back to 0 V, and one up to +0.6, +0.7 and +0.75 V and back to +0.2 V, so that one of the close levels at each end lands between 0.55 and 0.65 V at every corner. It runs 52 transfers instead of 37, and its time-out went from 45 to 120 minutes, because on the loaded machine two of its first runs did not finish in 45. On the extraction it reads ten levels at tt and ss_cold and nine at ff_hot, and gives 0.16, 0.82 and 0.41 mV, which meets the row at every corner; the lowest virtual ground is 0.023, 0.053 and 0.038 V (`signoff sim signoff/rhizodelta.toml undershoot --corner CORNER --samples 0`).
