@@ -17,7 +17,8 @@ crefn VREFN 0 1n
 
 * two sweeps, each from a reset: y1 goes down to -0.5, -0.55 and -0.6 V and back up to 0 V, then up to +0.6, +0.7
 * and +0.75 V and back down to +0.2 V. The held levels drift by their mean undershoot (4 to 7 mV a transfer), so
-* the close levels at each end leave one inside 0.55 to 0.65 V at every corner; levels past +/-0.65 V are not read
+* the close levels at each end leave one inside 0.55 to 0.65 V at every corner, and the levels after them land lower
+* than their nominal values; levels past +/-0.65 V are not read
 * each level is held for three transfers with the input equal to the dac (u = v)
 vinp inp_src 0 pwl(
 + 0.0000n {vcm+(0.8)/2} 2539.0625n {vcm+(0.8)/2} 2539.5625n {vcm+(0.8)/2} 2734.3750n {vcm+(0.8)/2} 2734.8750n {vcm+(0.2)/2} 2929.6875n {vcm+(0.2)/2}

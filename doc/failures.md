@@ -214,3 +214,7 @@ In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached
 ## Undershoot levels that miss the end of the swing
 
 The undershoot bench reached each level from the one before it, so the mean undershoot of every held transfer (4 to 7 mV) accumulated along the sweep. On the extraction at ss_cold the highest level ended at 0.54 V and the run gave no figure, although the variation over the seven levels that it did read was 0.51 mV. The bench now runs two sweeps, each from a reset: one down to -0.5, -0.55 and -0.6 V and back to 0 V, and one up to +0.6, +0.7 and +0.75 V and back to +0.2 V, so that one of the close levels at each end lands between 0.55 and 0.65 V at every corner. It runs 52 transfers instead of 37, and its time-out went from 45 to 120 minutes, because on the loaded machine two of its first runs did not finish in 45. On the extraction it reads ten levels at tt and ss_cold and nine at ff_hot, and gives 0.16, 0.82 and 0.41 mV, which meets the row at every corner; the lowest virtual ground is 0.023, 0.053 and 0.038 V (`signoff sim signoff/rhizodelta.toml undershoot --corner CORNER --samples 0`).
+
+## Equaliser released late at ff_hot
+
+The detector's equaliser let go 2.05 ns before the preset ended at ff_hot in the sequencer's block testbench, against the 2 ns that the level test at the end of the preset needs, because its RC window (R3, 20 um) tracks the preset's. R3 is now 15 um, which releases it 2.97, 4.24 and 2.42 ns before the preset ends at tt, ss_cold and ff_hot (eq_margin, cbsc_seq block testbench, schematic).
