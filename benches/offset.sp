@@ -48,7 +48,7 @@ xsc VDD 0 INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2D V VB RST_N VGP VGN Y1P Y1N 
 bos VGP_DET VGP v=v(amp)*(1-2*v(CHOP)/v(VDD))
 xdet VDD 0 VGP_DET VGN VCMI EQ CHOP CHOPB DET IDET1 cbsc_det_chop
 xchop PH1 CHOPB CHOP_RST_N 0 0 VDD VDD CHOP CHOPB sky130_fd_sc_hd__dfrbp_1
-xseq VDD 0 PH2 RST_N DET P PB E1 E1B E2 E2B S SB EN EQ cbsc_seq
+xseq VDD 0 PH2 RST_N DET P PB E1 E1B E2 E2B S SB EN EQ VBP VBPC cbsc_seq
 xramp VDD 0 Y1P Y1N EN E1 E1B E2 E2B VBP VBPC VBN VBNC VCMFB cbsc_ramp
 xpreset VDD 0 Y1P Y1N VREFP VREFN P PB cbsc_preset
 xcmr VDD 0 Y1P Y1N VBNREF VCMFB PH2B P RST_N cbsc_cmr

@@ -10,7 +10,7 @@ xdet VDD VSS VGP VGN VCMI EQ CHOP CHOPB DET IBIAS cbsc_det_chop
 xchop PH1 CHOPB RST_N VSS VSS VDD VDD CHOP CHOPB sky130_fd_sc_hd__dfrbp_1
 
 * the transfer starts with the delayed phase, so the dac bottom plates are driven before the preset moves the outputs
-xseq VDD VSS PH2D RST_N DET P PB E1 E1B E2 E2B S SB EN EQ cbsc_seq
+xseq VDD VSS PH2D RST_N DET P PB E1 E1B E2 E2B S SB EN EQ VBP VBPC cbsc_seq
 xramp VDD VSS OUTP OUTN EN E1 E1B E2 E2B VBP VBPC VBN VBNC VCMFB cbsc_ramp
 xpreset VDD VSS OUTP OUTN VREFP VREFN P PB cbsc_preset
 xcmr VDD VSS OUTP OUTN VBNREF VCMFB PH2B P RST_N cbsc_cmr

@@ -8,7 +8,7 @@ xsc VDD VSS Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1D PH2 PH2D V VB RST_N VGP VGN OUT
 xdet VDD VSS VGP VGN EN DET IBIAS cbsc_det
 * EQ drives only the first integrator's chopped detector
 * the transfer starts with the delayed phase, so the dac bottom plates are driven before the preset moves the outputs
-xseq VDD VSS PH1D RST_N DET P PB E1 E1B E2 E2B S SB EN EQ cbsc_seq
+xseq VDD VSS PH1D RST_N DET P PB E1 E1B E2 E2B S SB EN EQ VBP VBPC cbsc_seq
 xramp VDD VSS OUTP OUTN EN E1 E1B E2 E2B VBP VBPC VBN VBNC VCMFB cbsc_ramp
 xpreset VDD VSS OUTP OUTN VREFP VREFN P PB cbsc_preset
 xcmr VDD VSS OUTP OUTN VBNREF VCMFB PH1B P RST_N cbsc_cmr

@@ -178,6 +178,8 @@ C {lab_pin.sym} 360 1760 0 0 {name=l96 sig_type=std_logic lab=en_n}
 C {lab_pin.sym} 440 1760 0 1 {name=l97 sig_type=std_logic lab=EN}
 T {20 fF load} 340 1820 0 0 0.2 0.2 {}
 C {opin.sym} 40 620 0 0 {name=p15 lab=EQ}
+C {ipin.sym} 40 650 0 0 {name=p16 lab=VBP}
+C {ipin.sym} 40 680 0 0 {name=p17 lab=VBPC}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 2020 0 0 {name=R3 L=15 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 1990 0 1 {name=l98 sig_type=std_logic lab=act}
 C {lab_pin.sym} 400 2050 0 1 {name=l99 sig_type=std_logic lab=eq_rc}
@@ -198,15 +200,28 @@ C {lab_pin.sym} 2020 2000 0 0 {name=l107 sig_type=std_logic lab=act}
 C {lab_pin.sym} 2020 2040 0 0 {name=l108 sig_type=std_logic lab=act_e}
 C {lab_pin.sym} 2140 2020 0 1 {name=l109 sig_type=std_logic lab=EQ}
 T {high while idle and early in the preset} 2020 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 2340 0 0 {name=R4 L=100 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {lab_pin.sym} 400 2310 0 1 {name=l202 sig_type=std_logic lab=act_d}
-C {lab_pin.sym} 400 2370 0 1 {name=l203 sig_type=std_logic lab=lim_rc}
-C {lab_pin.sym} 380 2340 0 0 {name=l204 sig_type=std_logic lab=VSS}
-T {coarse-ramp limit, about 55 ns at tt with C4, past the longest full-scale coarse ramp} 340 2400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2340 0 0 {name=C4 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2340 0 0 {name=M2 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 2370 0 1 {name=l202 sig_type=std_logic lab=lim_a}
+C {lab_pin.sym} 380 2340 0 0 {name=l203 sig_type=std_logic lab=VBP}
+C {lab_pin.sym} 420 2310 0 1 {name=l204 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 2340 0 1 {name=l216 sig_type=std_logic lab=VDD}
+T {one ramp unit, 5 uA from the bias_gen mirror, so the limit scales with the ramps' own full-scale time} 340 2400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 2600 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} 420 2570 0 1 {name=l217 sig_type=std_logic lab=lim_a}
+C {lab_pin.sym} 380 2600 0 0 {name=l218 sig_type=std_logic lab=VBPC}
+C {lab_pin.sym} 420 2630 0 1 {name=l219 sig_type=std_logic lab=lim_rc}
+C {lab_pin.sym} 420 2600 0 1 {name=l220 sig_type=std_logic lab=VDD}
+T {its cascode unit; it always carries the current, into M1 while the limit is held} 340 2660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2340 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 2310 0 1 {name=l205 sig_type=std_logic lab=lim_rc}
 C {lab_pin.sym} 820 2370 0 1 {name=l206 sig_type=std_logic lab=VSS}
-T {about 0.85 pF} 760 2400 0 0 0.2 0.2 {}
+T {14 um square: the limit falls 61 ns after the preset at tt, 55 to 73 ns at the crossings} 760 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2340 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -215,7 +230,7 @@ C {lab_pin.sym} 1260 2310 0 1 {name=l207 sig_type=std_logic lab=lim_rc}
 C {lab_pin.sym} 1220 2340 0 0 {name=l208 sig_type=std_logic lab=act_n}
 C {lab_pin.sym} 1260 2370 0 1 {name=l209 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1260 2340 0 1 {name=l210 sig_type=std_logic lab=VSS}
-T {empties c4 in a few ns between phases, which the resistor alone cannot} 1180 2400 0 0 0.2 0.2 {}
+T {empties c4 between phases and sinks the unit meanwhile; the limit counts from the phase start} 1180 2400 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 1660 2340 0 0 {name=xlim1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1620 2340 0 0 {name=l211 sig_type=std_logic lab=lim_rc}
 C {lab_pin.sym} 1700 2340 0 1 {name=l212 sig_type=std_logic lab=lim_n}

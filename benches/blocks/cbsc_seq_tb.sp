@@ -36,7 +36,18 @@ vdet det 0 pwl(
 + 1020.66n 0
 + )
 
-xdut vdd 0 pht rst_n det p pb e1 e1b e2 e2b s sb en eq cbsc_seq
+* the ramp units' bias lines, as the ramp testbench builds them: a unit pair closed through its
+* cascode and fed ibias, and a low-voltage cascode gate; the limit timer scales as 1/ibias
+.param ibias=5u
+iref_p vbp 0 {ibias}
+xref_p ref_p vbp vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1
+xref_pk vbp vbpc ref_p vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1
+iref_pc vbpc 0 {ibias}
+xref_pc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1.5 nf=1
+cdec_p vbp vdd 10p
+cdec_pc vbpc vdd 10p
+
+xdut vdd 0 pht rst_n det p pb e1 e1b e2 e2b s sb en eq vbp vbpc cbsc_seq
 
 * sequencer loads
 ce1 e1 0 30f
