@@ -28,7 +28,8 @@ cv v 0 60f
 cvb vb 0 60f
 
 .save v(qclk) v(v) v(vb) v(inp) v(inn) i(vsupply)
-.tran 0.1n {3*tclk}
+* the latch resolves in tens of picoseconds at ff; a 0.1 ns step leaves a numerical offset of about 1.5 mV there
+.tran 0.01n {3*tclk}
 
 * decisions: v high in the first and third cycles, low in the second
 .meas tran v1 find v(v) at={20n+tclk/2-5n}

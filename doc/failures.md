@@ -205,7 +205,7 @@ With the top-plate transmission gates and the bench's bit moved off the transfer
 
 ## Quantizer hysteresis at ff_hot
 
-The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions come out inverted: each repeats the decision before it. Why the decision repeats at the fast corner is not traced yet; the note on quantizer memory had checked ±1 mV only at tt and ss_cold. The loop shapes the quantizer's error by both integrators, and the dc rows at ff_hot hold, but the fault stands listed in signoff/pending.
+The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and at the ff crossings, all three decisions came out inverted. It is not hysteresis in the circuit. With a constant input at ff_hot, the decision flipped at about -1.5, +0.25 and +1.25 mV, which no offset or memory can produce, and before each clock edge DP, DN, XP and XN were all precharged to the supply. With a 10 ps step, or with reltol 1e-5 at the 0.1 ns step, the decisions at -1, +0.5 and +1 mV came out right. The latch regenerates in tens of picoseconds at the fast corner, and the 0.1 ns step with the default tolerances left a numerical error of about 1.5 mV in the balance it starts from. The testbench now runs at 10 ps (10 s a run), and all three decisions are right at tt, ss_cold, ff_hot, ff_low_hot, ff_cold and ff_hot_rc_high (the block testbench under plain ngspice, schematic). The modulator's benches keep their 0.5 ns step, so their quantizer resolves only a few millivolts at ff; the loop shapes that error by both integrators.
 
 ## Coarse ramps to the phase edge in overload at ss_cold on the extraction
 
