@@ -124,12 +124,12 @@ C {lab_pin.sym} 380 1100 0 0 {name=l50 lab=GB}
 C {lab_pin.sym} 420 1130 0 1 {name=l51 lab=B1}
 C {lab_pin.sym} 420 1100 0 1 {name=l52 lab=VDD}
 T {nwell on vdd lifts the source for headroom at ff_hot} 360 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 1100 0 0 {name=RA W=0.35 L=9.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 800 1100 0 0 {name=RA W=0.35 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 800 1070 0 1 {name=l53 lab=A1}
 C {lab_pin.sym} 800 1130 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 780 1100 0 0 {name=l55 lab=VSS}
-T {about 10 kohm: gain 5 or more with 0.6 V drop, noise below the pair's} 760 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=RB W=0.35 L=9.5 model=res_high_po spiceprefix=X mult=1}
+T {about 9 kohm: gain 4.6 or more at the crossings; longer drives the pair out of saturation at ff_hot with high poly} 760 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1200 1100 0 0 {name=RB W=0.35 L=8.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 1070 0 1 {name=l56 lab=B1}
 C {lab_pin.sym} 1200 1130 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 1180 1100 0 0 {name=l58 lab=VSS}

@@ -25,7 +25,7 @@ The table below holds the main figures of the run made on the schematics of this
 |---|---|---|---|
 | ff_cold, ss_cold_rc_low | cbsc_seq | The coarse-ramp limit ends E1 37.1 and 40.1 ns after the preset, against the 40.8 ns for which the never-trips case holds E1 high. Its RC timer (res_high_po with a MIM capacitor) spreads from 37 to 73 ns over the crossings, while the phase leaves about 40 to 85 ns after the preset. | Listed in signoff/pending (crossing_coarse_limit). A resistor 10% longer would move the limit at ss_hot to about 80 ns after the preset, within 1 ns of the testbench's deadline for S there, so the spread of the timer itself must shrink, for example by timing the limit against the ramp's own full-scale time. |
 | ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | With ±1 mV at its input all three decisions came out inverted. The same happened at ff_hot. | Mended: a numerical error of the testbench's 0.1 ns step, not hysteresis (doc/failures.md). At a 10 ps step the three decisions are right at ff_low_hot, ff_cold, ff_hot_rc_high and ff_hot (rerun with the mended testbench, schematic). |
-| ff_hot_rc_high | cbsc_det_chop | The first-stage gain is 3.88, under the 4 that the detector's noise budget assumes; the load resistors are high and the tail current from the bias generator is low together. | Listed in signoff/pending (crossing_detector_gain). The noise row is not run at the crossings. |
+| ff_hot_rc_high | cbsc_det_chop | The first-stage gain is 3.88, under the 4 that the detector's noise budget assumes. A longer load (10 um) gave 3.01, so the gain is lost to headroom: the high poly's drop pushes the input pair out of saturation. | Mended: the loads are 8.5 um instead of 9.5 um. The first-stage gain is then 4.63 to 6.84 over the seven crossings and the sign-off corners (4.96 at ff_hot_rc_high, 4.63 at ff_low_hot; chopped detector testbench, schematic), and the noise row gives 39.5, 38.6 and 41.4 uVrms at tt, ss_cold and ff_hot at 125 C (`signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125`, schematic). |
 | ss_hot | bias_gen | The start-up time from the operating point gave no figure, because the current never left its 2% band. | Mended: the testbench now gives 0 us for a current that stays inside its band from the start (rerun at ss_hot: 0 and 0.22 us, 5.71 uA). |
 | ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | The decision delay read -194 or +196 ns, because it took the first rising edge of VB after the run started. | Mended: the delay is taken from the second clock edge to the next edge of VB (rerun at ff_cold: 196 ns, since VB rose only one cycle later, the numerical error above; 0.87 ns with the 10 ps step). |
 | sf_cold | cbsc_det | The enable time with +50 mV held gave no figure for the detector at 0.45 V input common mode: its output sits at 1.40 V while disabled, so no rising edge follows the enable. The output reaches 1.62 V by 152 ns, 1.8 ns after EN rises. | Listed here. The second stage's sequencer reads DET only after the preset, when EN has been high for the whole preset. |

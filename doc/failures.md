@@ -218,3 +218,7 @@ The undershoot bench reached each level from the one before it, so the mean unde
 ## Equaliser released late at ff_hot
 
 The detector's equaliser let go 2.05 ns before the preset ended at ff_hot in the sequencer's block testbench, against the 2 ns that the level test at the end of the preset needs, because its RC window (R3, 20 um) tracks the preset's. R3 is now 15 um, which releases it 2.97, 4.24 and 2.42 ns before the preset ends at tt, ss_cold and ff_hot (eq_margin, cbsc_seq block testbench, schematic).
+
+## Detector gain at ff_hot with high poly
+
+The chopped detector's first stage gave a gain of 3.88 at ff, 1.98 V, 125 C with the high-resistance poly at its high corner, under the 4 that the noise budget assumes. A 10 um load gave 3.01 there, so the gain was not short of resistance but of headroom: the loads' drop left the input pair's drains too close to its sources, and the pair left saturation. The loads are now 8.5 um (9.5 um before). The gain is 4.63 to 6.84 over the crossings and the sign-off corners (chopped detector testbench, schematic), and the noise row moves by under 1 uVrms.
