@@ -24,21 +24,21 @@ Because the gates return to VCMI between transfers rather than carrying their ch
 
 ## Results
 
-Schematic, `signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125 --schematic --samples 0`, at 125 C.
+Schematic of int1_sc and cbsc_det_chop, `signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125 --samples 0`, at 125 C, with the 8.5 um first-stage loads.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| In-band input-referred noise (noise row, at most 60 uVrms) | 38.7 uVrms | 37.8 uVrms | 40.5 uVrms |
+| In-band input-referred noise (noise row, at most 60 uVrms) | 39.5 uVrms | 38.6 uVrms | 41.4 uVrms |
 | kT/C in band | 17.3 uVrms | 16.0 uVrms | 18.5 uVrms |
-| Detector white noise in band | 33.8 uVrms | 33.3 uVrms | 35.2 uVrms |
-| Gate cuts in band | 7.8 uVrms | 7.9 uVrms | 7.6 uVrms |
-| Chopper residue in band | 0.63 uVrms | 0.69 uVrms | 0.65 uVrms |
-| White noise per decision (budget 200 uVrms) | 200 uVrms | 196 uVrms | 210 uVrms |
-| First-stage gain at the trip point | 5.49 | 5.84 | 5.08 |
-| Cg, Miller part included | 175 fF | 180 fF | 170 fF |
+| Detector white noise in band | 34.7 uVrms | 34.2 uVrms | 36.3 uVrms |
+| Gate cuts in band | 7.7 uVrms | 7.8 uVrms | 7.6 uVrms |
+| Chopper residue in band | 0.64 uVrms | 0.69 uVrms | 0.67 uVrms |
+| White noise per decision (budget 200 uVrms) | 206 uVrms | 202 uVrms | 217 uVrms |
+| First-stage gain at the trip point | 5.27 | 5.61 | 4.84 |
+| Cg, Miller part included | 174 fF | 179 fF | 169 fF |
 | 1 + 2Cg/Cs1 | 1.35 | 1.36 | 1.34 |
 
-The white noise per decision is 5% over its 200 uVrms budget at ff_hot. The row is met at every corner with about 20 uVrms to spare.
+The white noise per decision is 1 to 9% over its 200 uVrms budget. The row is met at every corner with more than 18 uVrms to spare. At ff, 1.98 V, 125 C with the high-resistance poly at its high corner (a copy of the ff_hot deck with the high resistor and capacitor corners, schematic), the first-stage gain is 4.96 with the 8.5 um loads; with the 9.5 um loads of the earlier release it was 3.88 and the in-band noise 43.4 uVrms.
 
 ## Share of each device
 
@@ -46,9 +46,9 @@ Share of the first stage's integrated output noise (1 MHz to 10 GHz), from share
 
 | Instance | Role | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| M1, M2 | input pair | 64.0% | 58.6% | 67.0% |
-| MSA, MSB | straight input switches | 26.0% | 33.0% | 21.3% |
-| RA, RB | first-stage loads | 10.0% | 8.5% | 11.6% |
+| M1, M2 | input pair | 63.5% | 58.2% | 66.3% |
+| MSA, MSB | straight input switches | 25.6% | 32.5% | 21.0% |
+| RA, RB | first-stage loads | 11.0% | 9.3% | 12.7% |
 | M3, M4 | second-stage pair | 0.02% | 0.02% | 0.02% |
 
 The input pair dominates. The input switches come next, because their thermal noise appears at the gates unattenuated; wider switches would lower it at the price of more charge injection and gate load on the virtual grounds.
