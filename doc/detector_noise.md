@@ -38,7 +38,7 @@ Schematic of int1_sc and cbsc_det_chop, `signoff sim signoff/rhizodelta.toml noi
 | Cg, Miller part included | 174 fF | 179 fF | 169 fF |
 | 1 + 2Cg/Cs1 | 1.35 | 1.36 | 1.34 |
 
-The white noise per decision is 1 to 9% over its 200 uVrms budget. The row is met at every corner with more than 18 uVrms to spare. At ff, 1.98 V, 125 C with the high-resistance poly at its high corner (a copy of the ff_hot deck with the high resistor and capacitor corners, schematic), the first-stage gain is 4.96 with the 8.5 um loads; with the 9.5 um loads of the earlier release it was 3.88 and the in-band noise 43.4 uVrms.
+The white noise per decision is 1 to 9% over its 200 uVrms budget. The row is met at every corner with more than 18 uVrms to spare. At ff, 1.98 V, 125 C with the resistors and capacitors at their high corner, the chopped detector's testbench gives a first-stage gain of 4.96 with the 8.5 um loads and 3.88 with the 9.5 um loads of the earlier release. With the 9.5 um loads, a copy of the ff_hot noise deck at that corner gave 43.4 uVrms in band (schematic).
 
 ## Share of each device
 
