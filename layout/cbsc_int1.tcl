@@ -43,8 +43,7 @@ set size {
     seq.arm_c          8
     seq.equaliser_r    {res_high_po_0p35 15 2}
     seq.equaliser_c    8
-    seq.limit_r        {res_high_po_0p35 100 8}
-    seq.limit_c        20
+    seq.limit_c        14
     seq.limit_reset    {nfet_01v8 1 0.15}
     det.pair           {pfet_01v8_lvt 15 0.5 1 -15}
     det.pair_units     10
@@ -1185,9 +1184,10 @@ proc draw_cbsc_ramp {} {
         dict set sides $net [track_y middle $net]
         pin_label $net m3 [expr {$width - 0.2}] [track_y middle $net]
     }
+    set bias [dict create VBP [track_y top VBP] VBPC [track_y source VBPC]]
     foreach channel {bottom sink sink_cascode middle source_cascode source top} { finish $channel }
     on ""
-    return [dict create ports $ports sides $sides width $width height $height]
+    return [dict create ports $ports sides $sides bias $bias width $width height $height]
 }
 
 # cbsc_preset: outp to vrefn, outn to vrefp while p is high
@@ -1432,8 +1432,32 @@ proc draw_cbsc_seq {} {
     set height [expr {[dict get $stack height] + 0.3}]
     set top [expr {$band - 0.6}]
 
-    # the nmos that empties the limit's capacitor between phases, at the band's start
-    set x [expr {$start + 1.6}]
+    # the limit's ramp unit at the band's start, in its own well; its gates take VBP and VBPC from
+    # a short channel under it, whose tracks end at the left edge, and lim_a joins there too
+    set unit_y [expr {$top - 5.0}]
+    set source [size ramp.source_p]
+    set cascode [size ramp.cascode_p]
+    channel unit [expr {$unit_y - [lindex $source 1] / 2.0 - 4.0}] 0.8 {lim_a VBP VBPC}
+    set x [expr {0.7 + [fet_span $source] / 2.0}]
+    row_fet limit_source $source $x $unit_y right {lim_a down} {VDD up} {VBP down} low unit
+    set x [expr {$x + 2.8}]
+    row_fet limit_cascode $cascode $x $unit_y right {lim_rc up} {lim_a down} {VBPC down} low unit
+    set well_right [expr {$x + [fet_span $cascode] / 2.0 + 0.5}]
+    on VDD
+    tap n 0.5 [expr {$well_right - 0.3}] [expr {$top - 0.8}]
+    via v1 0.9 [expr {$top - 0.8}]
+    tie low VDD [list 0.9 [expr {$top - 0.8}]]
+    on ""
+    rect nwell 0.2 [expr {$unit_y - [lindex $source 1] / 2.0 - 0.4}] $well_right [expr {$top - 0.2}]
+    set sides [dict create]
+    foreach net {VBP VBPC} {
+        reach unit $net 0.3
+        dict set sides $net [track_y unit $net]
+        pin_label $net m3 0.2 [track_y unit $net]
+    }
+
+    # the nmos that empties the limit's capacitor between phases and sinks the unit meanwhile
+    set x [expr {$well_right + 2.2}]
     row_fet limit_reset [size seq.limit_reset] $x [expr {$top - 2.2}] right {lim_rc up} {VSS up} {act_n up} low low
     on VSS
     tap p [expr {$x - 1.6}] [expr {$x + 0.8}] [expr {$top - 5.0}]
@@ -1441,9 +1465,17 @@ proc draw_cbsc_seq {} {
     tie low VSS [list [expr {$x - 1.2}] [expr {$top - 5.0}]]
     set x [expr {$x + 2.5}]
 
-    # each delay's resistor lies under its capacitor, whose bottom plate is VSS
+    # the limit's capacitor, its top plate lim_rc and its bottom plate VSS
+    set side [size seq.limit_c]
+    set cap [mim limit_c $side [expr {$x + $side / 2.0}] [expr {$band - 1.0 - $side / 2.0}]]
+    tie4 low lim_rc [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
+    tie4 low VSS [dict get $cap bottom_x] [dict get $cap bottom_y] 0.4
+
+    # each delay's resistor lies under its capacitor, whose bottom plate is VSS; the delays start
+    # 33 um in, where their resistors' stubs clear the stubs that come down from the row
+    set x [expr {max([dict get $cap right] + 2.5, 33.0)}]
     # the equaliser's resistor stands 0.8 um left of its capacitor's middle, to clear the stub of xeq1
-    foreach {name node from shift} {limit lim_rc act_d 0 arm arm_rc cross 0 preset dly act 0 equaliser eq_rc act -0.8} {
+    foreach {name node from shift} {arm arm_rc cross 0 preset dly act 0 equaliser eq_rc act -0.8} {
         set side [size seq.${name}_c]
         set cap [mim ${name}_c $side [expr {$x + $side / 2.0}] [expr {$band - 1.0 - $side / 2.0}]]
         tie4 low $node [expr {[dict get $cap top_left] + 1.0}] [dict get $cap top_y] 0.4
@@ -1475,12 +1507,12 @@ proc draw_cbsc_seq {} {
         dict set tracks $net [track_y high $net]
         pin_label $net m3 [lindex [dict get $::span(high) $net] 0] [track_y high $net]
     }
-    foreach channel {low high} { finish $channel }
+    foreach channel {unit low high} { finish $channel }
     dict for {net range} $::span(high) {
         if {[dict exists $tracks $net]} { dict set tracks $net [list [track_y high $net] {*}$range] }
     }
     on ""
-    return [dict create ports $ports tracks $tracks width $width height $height]
+    return [dict create ports $ports tracks $tracks sides $sides width $width height $height]
 }
 # cbsc_det_chop: kit cells and the chopper at the foot, next to the sequencer; above them the
 # third, second and bias stages, the second stage's pair in its own well, the interdigitated
@@ -1705,6 +1737,22 @@ proc draw_cbsc_int1 {} {
     dict for {net ty} [dict get $ramp sides] {
         on $net
         hwire m3 [expr {$ramp_y + $ty}] [expr {[dict get $ramp width] - 0.2}] [expr {$seq_x + 0.4}] 0.4
+    }
+
+    # the sequencer's limit unit takes its gate biases from the ramp's tracks, stretched to the
+    # ramp's right edge and brought down beside it on metal4, 2.4 um clear of the OUTN riser, since
+    # a drop next to the riser couples OUTN onto VBP
+    set x [expr {[dict get $ramp width] - 0.6}]
+    foreach net {VBP VBPC} {
+        on $net
+        set ty [expr {$ramp_y + [dict get $ramp bias $net]}]
+        set sy [dict get $seq sides $net]
+        hwire m3 $ty [expr {[dict get $ramp ports $net] - 0.3}] [expr {$x + 0.3}] 0.4
+        via v3 $x $ty
+        vwire m4 $x $sy $ty 0.4
+        via v3 $x $sy
+        hwire m3 $sy [expr {$x - 0.3}] [expr {$seq_x + 0.5}] 0.4
+        set x [expr {$x + 0.8}]
     }
 
     # detector decision and equaliser window, preset pulses, and the restore's pulse input

@@ -18,15 +18,15 @@ int1_sc lies on top: the capacitor array, a channel for the plate nets, and the 
 
 | Cell | Width (um) | Height (um) |
 |---|---|---|
-| cbsc_int1 | 179.9 | 324.6 |
+| cbsc_int1 | 179.9 | 324.1 |
 | int1_sc | 162.5 | 123.7 |
 | cbsc_det_chop | 60.5 | 106.0 |
-| cbsc_seq | 68.3 | 66.0 |
+| cbsc_seq | 68.3 | 61.2 |
 | cbsc_ramp | 41.2 | 69.8 |
 | cbsc_cmr | 40.7 | 62.4 |
 | cbsc_preset | 14.4 | 28.9 |
 
-The block's area is 58,410 um² (cbsc_int1.area_um2 of `signoff run signoff/cbsc_int1.toml`). The sequencer and the detector hold high-resistance poly and are flattened into the top cell, because Magic's GDS output drops the RPM layer of a subcell under parent paint. int1_sc is placed so that its virtual-ground ports fall straight onto the detector's inputs, and VGP and VGN run down side by side on metal4 with the same length.
+The block's area is 58,322 um² (cbsc_int1.area_um2 of `signoff run signoff/cbsc_int1.toml`). The sequencer and the detector hold high-resistance poly and are flattened into the top cell, because Magic's GDS output drops the RPM layer of a subcell under parent paint. int1_sc is placed so that its virtual-ground ports fall straight onto the detector's inputs, and VGP and VGN run down side by side on metal4 with the same length.
 
 Each leaf is a stack of device rows and routing channels. A channel holds one metal3 track per net, metal2 stubs come up or down from the device contacts, and metal4 carries nets between channels and up to the leaf's upper edge, where the level above picks them up. Metal5 is used only over the capacitor array. The script books every metal rectangle to its net and stops on a short before Magic's DRC runs.
 
@@ -52,7 +52,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 
 **Ramp units.** The 8 coarse units and the fine unit form one common-centroid row each for the PMOS sources, PMOS cascodes, NMOS cascodes and NMOS sinks, with the fine unit in the middle. The two source rows end in a dummy unit at each side. The PMOS steering switches are L = 0.25 um (W = 24 um coarse, W = 2 um fine).
 
-**Sequencer.** The kit cells stand in one row, with a tap cell at each end and no more than 10 um of cells between taps. The four RC delays lie in a band under the row: each res_high_po_0p35 stands upright under its MIM capacitor, whose bottom plate is VSS, and the NMOS that empties the limit capacitor between phases sits at the band's start.
+**Sequencer.** The kit cells stand in one row, with a tap cell at each end and no more than 10 um of cells between taps. The coarse-ramp limit and the three RC delays lie in a band under the row. At the band's start the limit's ramp unit (the ramp's source and cascode PMOS, W = 4 um at L = 1 um and 0.5 um) stands in its own well with an n tap to VDD, followed by the NMOS that empties the limit capacitor between phases and by the 14 um MIM capacitor, whose bottom plate is VSS. The unit's gates take VBP and VBPC from a short channel under the unit, whose tracks leave the sequencer's left edge. In the top cell the ramp's own VBP and VBPC tracks are stretched to its right edge and brought down beside the ramp on metal4 to those tracks. The drops stand 2.4 um clear of the ramp's OUTN riser. A first placement 0.8 um from it gave 3.0 fF between OUTN and VBP on the extraction, against 1.4 fF now. In each RC delay (arm, preset and equaliser) the res_high_po_0p35 stands upright under its MIM capacitor. The delays start 33 um into the band, where they stood before the limit was changed, so that their resistors' stubs clear those that come down from the row.
 
 ## Verification
 
@@ -63,7 +63,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 | DRC, the PDK's KLayout deck and Magic's full rules | `signoff run signoff/cbsc_int1.toml` | pass |
 | LVS against spice/cbsc_int1.spice and the leaf schematics | same | match |
 | Extraction (capacitance only) | same | written |
-| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.3 ns against 80 ns, met |
+| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.5 ns against 80 ns, met |
 | Planted fault: one Cf1 unit typed as the other side's | same | caught by LVS |
 
 Each leaf was also drawn alone (`make layout LAYOUT_TOP=leaf`) and matched its own schematic with `signoff extract` while the block was being drawn. Antenna and density rules are not run.
@@ -72,17 +72,17 @@ signoff/cbsc_int1.toml lists cbsc_int1 alone. The transfer bench's second stage,
 
 ## Control nets
 
-The wiring capacitance of each control net below is summed over every other net in the extracted netlist that `signoff extract signoff/cbsc_int1.toml cbsc_int1` writes. S and SB are ports and include the joining channel up to the block's edge. CHOP and CHOPB run from the flip-flop through the joining channel and down the detector to its phase gates at the foot.
+The wiring capacitance of each control net below is summed over every other net in the extracted netlist that `signoff extract signoff/cbsc_int1.toml cbsc_int1` writes for the layout at this commit. S and SB are ports and include the joining channel up to the block's edge. CHOP and CHOPB run from the flip-flop through the joining channel and down the detector to its phase gates at the foot.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 |---|---|---|---|
 | P | 19.1 | PB | 11.8 |
-| E1 | 15.6 | E1B | 18.9 |
-| E2 | 13.6 | E2B | 14.1 |
-| EN | 19.2 | EQ | 12.1 |
+| E1 | 15.7 | E1B | 19.1 |
+| E2 | 13.7 | E2B | 14.3 |
+| EN | 19.3 | EQ | 12.1 |
 | DET | 11.8 | S | 43.7 |
 | SB | 33.3 | CHOP | 36.9 |
-| CHOPB | 38.4 | VCMFB | 149.0 |
+| CHOPB | 38.4 | VCMFB | 149.2 |
 
 ## Parasitics on the signal path
 
@@ -100,24 +100,24 @@ The 197 fF between each virtual ground and its output is the fringe of the Cf1 u
 
 ## Transfer time
 
-The transfer bench at ss_cold gives these times per step. The extracted column comes from `signoff run signoff/cbsc_int1.toml` on the extraction of the layout at this commit, and the schematic column from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`), recorded before the redraw.
+The transfer bench at ss_cold gives these times per step. The extracted column comes from `signoff run signoff/cbsc_int1.toml` on the extraction of the layout at this commit, and the schematic column from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`), recorded before the redraw and with the earlier RC limit in the sequencer.
 
 | Step | Transfer, extracted (ns) | Transfer, schematic (ns) |
 |---|---|---|
-| 0 | 78.3 | 42.8 |
-| 1 | 74.6 | 43.6 |
-| 2 | 57.9 | 30.8 |
+| 0 | 78.5 | 42.8 |
+| 1 | 75.2 | 43.6 |
+| 2 | 57.7 | 30.8 |
 | 3 | 48.2 | 24.1 |
-| 4 | 41.6 | 26.5 |
-| 5 | 43.2 | 20.9 |
+| 4 | 42.5 | 26.5 |
+| 5 | 41.7 | 20.9 |
 
 The layout still adds time in three places, read from the same run's samples. The schematic figures come from the earlier schematic run.
 
 | Quantity | Extracted | Schematic |
 |---|---|---|
-| Preset pulse, PH2 rising to P falling (ns) | 13.3 to 13.4 | 10.5 |
+| Preset pulse, PH2 rising to P falling (ns) | 13.1 to 13.2 | 10.5 |
 | Crossing to E1 falling, coarse (ns) | 3.4 to 5.3 | 2.2 to 3.1 |
-| Fine ramp, E1 falling to E2 falling (ns) | 17.8 to 30.0 | 4.5 to 12.9 |
+| Fine ramp, E1 falling to E2 falling (ns) | 18.0 to 30.5 | 4.5 to 12.9 |
 
 The fine ramp returns the coarse ramp's overshoot at an eighth of its slope, so each nanosecond of coarse-crossing delay costs about eight nanoseconds of fine ramp. The coarse delay is set mostly by the detector and by the slope of the virtual grounds, which the wiring on the outputs and between the virtual grounds slows. The changes that brought the row from 88.6 to 78.3 ns were measured one after another with `signoff run signoff/cbsc_int1.toml --only spec`:
 
@@ -132,6 +132,6 @@ The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, r
 
 ## Open points
 
-- transfer_time is met on the extraction with 1.7 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
-- The preset pulse is 2.9 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 28 and 26 fF. The share of each in the 2.9 ns was not measured.
+- transfer_time is met on the extraction with 1.5 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
+- The preset pulse is 2.6 to 2.7 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 25 and 26 fF. The share of each was not measured.
 - CHOP and CHOPB carry 37 and 38 fF, above the 20 fF aimed at, because the phase gates stay at the detector's foot. They change only at the start of PH1, outside the transfer.
