@@ -56,7 +56,7 @@ set size {
     det.bias           {nfet_01v8 1 2}
     det.bias_units     10
     det.bias_mirror_units 2
-    det.load           {res_high_po_0p35 9.5}
+    det.load           {res_high_po_0p35 8.5}
     det.second_p       {pfet_01v8_lvt 8 0.5}
     det.second_n       {nfet_01v8_lvt 4 0.5}
     det.clamp          {nfet_01v8_lvt 0.5 0.15}
