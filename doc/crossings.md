@@ -2,7 +2,7 @@
 
 `make -j2 crossings` runs every block testbench under benches/blocks/ once at each crossing of the corners (build/blocks/CORNER/results.txt) and tools/crossings.py collects the figures into build/blocks/crossings.md, which is not committed. The crossings are ss at 1.62 V and 125 C (ss_hot), ff at 1.62 V and 125 C (ff_low_hot), ff at 1.98 V and -40 C (ff_cold), sf and fs at 1.62 V and -40 C, and ss_cold and ff_hot with their passives at the opposite corner (ss_cold_rc_low, ff_hot_rc_high). The sign-off corners tt, ss_cold and ff_hot are run by `signoff run` and by `make blocks CORNER=...`.
 
-The table below holds the main figures of the run made on the schematics of this release, with the kit cells from the kit's netlist as the block testbenches use them. The bias generator and quantizer testbenches were mended after that run (see below) and rerun at the crossings named there.
+The table below holds the main figures of the run made on the schematics of this release, with the kit cells from the kit's netlist as the block testbenches use them. The bias generator and quantizer testbenches were mended after that run (see below) and rerun at the crossings named there. Since then the sequencer's coarse-ramp limit, the chopped detector's loads and the quantizer testbench's step have changed. The limit and the quantizer rows were rerun at every crossing, and the detector's gain at the crossings is given in its disposition below; the other rows are those of the earlier run.
 
 | Figure | ss_hot | ff_low_hot | ff_cold | sf_cold | fs_cold | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -13,9 +13,11 @@ The table below holds the main figures of the run made on the schematics of this
 | Start-up from a supply ramp (us) | 1.86 | 1.28 | 1.66 | 2.26 | 1.66 | 2.71 | 0.68 |
 | Preset width (ns) | 6.87 | 4.25 | 3.30 | 4.85 | 5.79 | 4.48 | 6.29 |
 | Equaliser release before the preset ends (ns) | 4.27 | 2.70 | 2.13 | 2.95 | 3.58 | 2.64 | 4.05 |
-| Coarse-ramp limit after the preset (ns) | 72.54 | 47.19 | 37.10 | 43.80 | 58.07 | 40.11 | 73.09 |
+| Coarse-ramp limit after the preset (ns), RC timer of the earlier release | 72.54 | 47.19 | 37.10 | 43.80 | 58.07 | 40.11 | 73.09 |
+| Coarse-ramp limit after the preset (ns), unit-current timer | 54.55 | 56.44 | 64.42 | 47.22 | 59.12 | 55.43 | 72.90 |
 | Chopped detector, first-stage gain | 5.84 | 4.82 | 6.48 | 7.26 | 6.09 | 5.99 | 3.88 |
-| Sequencer testbench cases | pass | pass | fails never_trips | pass | pass | fails never_trips | pass |
+| Sequencer testbench cases, RC timer | pass | pass | fails never_trips | pass | pass | fails never_trips | pass |
+| Sequencer testbench cases, unit-current timer | pass | pass | pass | pass | pass | pass | pass |
 | Chopped detector level test | pass | pass | pass | pass | pass | pass | pass |
 | Quantizer decisions at ±1 mV | pass | fail, pass at 10 ps | fail, pass at 10 ps | pass | pass | pass | fail, pass at 10 ps |
 
@@ -23,7 +25,7 @@ The table below holds the main figures of the run made on the schematics of this
 
 | Crossing | Block | What was seen | Disposition |
 |---|---|---|---|
-| ff_cold, ss_cold_rc_low | cbsc_seq | The coarse-ramp limit ends E1 37.1 and 40.1 ns after the preset, against the 40.8 ns for which the never-trips case holds E1 high. Its RC timer (res_high_po with a MIM capacitor) spreads from 37 to 73 ns over the crossings, while the phase leaves about 40 to 85 ns after the preset. | Listed in signoff/pending (crossing_coarse_limit). A resistor 10% longer would move the limit at ss_hot to about 80 ns after the preset, within 1 ns of the testbench's deadline for S there, so the spread of the timer itself must shrink, for example by timing the limit against the ramp's own full-scale time. |
+| ff_cold, ss_cold_rc_low | cbsc_seq | The coarse-ramp limit ended E1 37.1 and 40.1 ns after the preset, against the 40.8 ns for which the never-trips case holds E1 high. Its RC timer (res_high_po with a MIM capacitor) spread from 37 to 73 ns over the crossings, while the phase leaves about 40 to 85 ns after the preset. | Mended: one ramp unit (5 uA from the bias lines) charges a 14 um MIM capacitor from the start of the phase, so the limit tracks the ramps' own full-scale time. Rerun at every crossing with the testbench's bias reference fed the bias generator's unit current of that crossing (the table's ramp unit current): 47.2 to 72.9 ns after the preset, and every case passes (schematic). |
 | ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | With ±1 mV at its input all three decisions came out inverted. The same happened at ff_hot. | Mended: a numerical error of the testbench's 0.1 ns step, not hysteresis (doc/failures.md). At a 10 ps step the three decisions are right at ff_low_hot, ff_cold, ff_hot_rc_high and ff_hot (rerun with the mended testbench, schematic). |
 | ff_hot_rc_high | cbsc_det_chop | The first-stage gain is 3.88, under the 4 that the detector's noise budget assumes. A longer load (10 um) gave 3.01, so the gain is lost to headroom: the high poly's drop pushes the input pair out of saturation. | Mended: the loads are 8.5 um instead of 9.5 um. The first-stage gain is then 4.63 to 6.84 over the seven crossings and the sign-off corners (4.96 at ff_hot_rc_high, 4.63 at ff_low_hot; chopped detector testbench, schematic), and the noise row gives 39.5, 38.6 and 41.4 uVrms at tt, ss_cold and ff_hot at 125 C (`signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125`, schematic). |
 | ss_hot | bias_gen | The start-up time from the operating point gave no figure, because the current never left its 2% band. | Mended: the testbench now gives 0 us for a current that stays inside its band from the start (rerun at ss_hot: 0 and 0.22 us, 5.71 uA). |
