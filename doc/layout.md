@@ -63,7 +63,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 | DRC, the PDK's KLayout deck and Magic's full rules | `signoff run signoff/cbsc_int1.toml` | pass |
 | LVS against spice/cbsc_int1.spice and the leaf schematics | same | match |
 | Extraction (capacitance only) | same | written |
-| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.5 ns against 80 ns, met |
+| transfer_time at ss_cold, extracted cbsc_int1 | same | 77.1 ns against 80 ns, met |
 | Planted fault: one Cf1 unit typed as the other side's | same | caught by LVS |
 
 Each leaf was also drawn alone (`make layout LAYOUT_TOP=leaf`) and matched its own schematic with `signoff extract` while the block was being drawn. Antenna and density rules are not run.
@@ -100,7 +100,7 @@ The 197 fF between each virtual ground and its output is the fringe of the Cf1 u
 
 ## Transfer time
 
-The transfer bench at ss_cold gives these times per step. The extracted column comes from `signoff run signoff/cbsc_int1.toml` on the extraction of the layout at this commit, and the schematic column from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`), recorded before the redraw and with the earlier RC limit in the sequencer.
+The transfer bench at ss_cold gives these times per step. The extracted column comes from `signoff run signoff/cbsc_int1.toml` on the extraction of the layout with the unit-current limit and the detector's 9.5 um loads; with the 8.5 um loads of this commit the same run gives 77.1 ns for the row, and the schematic column from the same bench with cbsc_int1 taken from its schematic (the configuration with `layout = ""`), recorded before the redraw and with the earlier RC limit in the sequencer.
 
 | Step | Transfer, extracted (ns) | Transfer, schematic (ns) |
 |---|---|---|
@@ -132,6 +132,6 @@ The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, r
 
 ## Open points
 
-- transfer_time is met on the extraction with 1.5 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
+- transfer_time is met on the extraction with 2.9 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
 - The preset pulse is 2.6 to 2.7 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 25 and 26 fF. The share of each was not measured.
 - CHOP and CHOPB carry 37 and 38 fF, above the 20 fF aimed at, because the phase gates stay at the detector's foot. They change only at the start of PH1, outside the transfer.
