@@ -38,9 +38,9 @@ cbs BS 0 20f
 
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(xdut.V) v(xdut.PH1D) v(xdut.xint1.E1) v(xdut.xint2.E1)
 + i(vsup) i(vrefp) i(vrefn) v(supply) v(refp) v(refn)
-* klu factors this matrix about a fifth faster than sparse 1.3
-.options klu
-.tran 0.5n {tstop}
+* bypass and a 1 ns step ceiling take 40% off a 0.5 ns run, with the first transfers closer to a 50 ps run (doc/failures.md)
+.options klu bypass=1
+.tran 1n {tstop}
 
 .control
 set num_threads=1

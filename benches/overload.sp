@@ -38,8 +38,9 @@ cbs BS 0 20f
 
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(xdut.Y2P) v(xdut.Y2N) v(supply)
 + v(xdut.xint1.E1) v(xdut.xint1.E2) v(xdut.xint2.E1) v(xdut.xint2.E2)
-.options klu
-.tran 0.5n {tstop}
+* bypass and a 1 ns step ceiling take 40% off a 0.5 ns run, with the first transfers closer to a 50 ps run (doc/failures.md)
+.options klu bypass=1
+.tran 1n {tstop}
 
 .control
 set num_threads=1

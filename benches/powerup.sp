@@ -34,8 +34,9 @@ xdut VDD 0 INP INN VREFP VREFN CLK RST_N BS rhizodelta
 cbs BS 0 20f
 
 .save v(BS) v(supply) v(xdut.xint1.E1) v(xdut.xint1.VCMFB) v(xdut.xint2.VCMFB)
-.options klu
-.tran 0.5n {tstop}
+* bypass and a 1 ns step ceiling take 40% off a 0.5 ns run, with the first transfers closer to a 50 ps run (doc/failures.md)
+.options klu bypass=1
+.tran 1n {tstop}
 
 .control
 set num_threads=1

@@ -78,6 +78,8 @@ The first-stage DAC switches (NMOS W=1, PMOS W=3) gave the 1 pF bottom plates a 
 
 The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns step and about 7 to 8 s per cycle with the 0.5 ns step that the crossings need, against the 2.3 s per cycle that a 6 CPU-minute dc run allows. About 70% of the 930 MOSFETs are in the sky130_fd_sc_hd cells of the two sequencers (202 each) and the clock generator (194). Loosening reltol to 3e-3 halved the time but corrupted sequencer states. The benches run with their real lengths and generous time-outs, and the budget is recorded as missed.
 
+Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted, four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator.
+
 ## Transfer time near the preset level
 
 At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near -0.6 to -0.8 V) is crossed while the detector is still recovering from the preset's overdrive, so the coarse ramp overshoots and the fine ramp does not finish inside the phase (transfer bench, ss_cold). This is the first recorded attempt at the transfer row. A detector with faster overdrive recovery, or a longer preset before the coarse ramp starts, are the next steps. The second attempt equalises the chopped detector through the early part of a longer preset, so that it never sees the preset's overdrive. Every target of the transfer bench now finishes at ss_cold, 0.1 V from the preset level included, in 70.75 ns at worst (schematic, `signoff sim signoff/rhizodelta.toml transfer --corner ss_cold`).
@@ -209,7 +211,9 @@ The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and a
 
 ## Coarse ramps to the phase edge in overload at ss_cold on the extraction
 
-In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached the phase edge, against none at tt and ff_hot and none at ss_cold on the schematic. On the extraction the preset lasts 13.3 ns at ss_cold instead of 10.5 ns, and the coarse-ramp limit, an RC timer that starts when the preset ends and expires 64 ns later in the sequencer's block testbench, then ends within a few ns of the phase edge, so the bench reads those ramps as reaching it. The timer's spread over the corners (37 to 73 ns at the crossings) leaves no resistor length that suits both ends, and a limit that tracks the ramp's own full-scale time is the fix still to be made. The row stands listed in signoff/pending.
+In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached the phase edge, against none at tt and ff_hot and none at ss_cold on the schematic. On the extraction the preset lasts 13.3 ns at ss_cold instead of 10.5 ns, and the coarse-ramp limit, an RC timer that starts when the preset ends and expires 64 ns later in the sequencer's block testbench, then ends within a few ns of the phase edge, so the bench reads those ramps as reaching it. The timer's spread over the corners (37 to 73 ns at the crossings) leaves no resistor length that suits both ends, so the limit was redesigned.
+
+The limit is now one ramp unit charging a 14 um MIM capacitor from the start of the phase, so it tracks the ramps' own full-scale time (47 to 73 ns after the preset over the crossings, sequencer testbench). The overload run at ss_cold on the extraction (`signoff sim signoff/rhizodelta.toml overload --corner ss_cold --samples 0`) counts one ramp at the phase edge instead of 34. Through the overload the limit ends E1 57 ns after it starts, and no coarse ramp reaches the edge. Three cycles after the step back to -0.5 FS the coarse crossing came 54 ns into E1, with y1 at 1.1 V, and the fine ramp, which takes up to 30 ns at ss_cold on the extraction, was still running at the edge. A shorter limit would leave too little margin over legitimate coarse ramps, which reach 37 ns for y1 = +0.6 V at tt and ss_cold (the sequencer testbench holds E1 for 40.8 ns), because the limit is already down to 47 ns at sf_cold. A limit that also cut the fine ramp would cut the fine ramps of full-scale transfers at ss_cold on the extraction, which end 77 ns into the phase. The row stays listed in signoff/pending with its figure of 1.
 
 ## Undershoot levels that miss the end of the swing
 
