@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot. The figures quoted here come from the whole sign-off run that the README's results table names (`.ci/run` on a clean clone, the first integrator from its extraction and the rest from the schematics), except those given with a block testbench, which come from `make blocks` on the schematics at the corner named, and those marked as schematic runs.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot, and R5-1 to R5-4 from the block testbenches at the corner crossings (doc/crossings.md) and the overload run on the extraction. The figures quoted here come from the whole sign-off run that the README's results table names (`.ci/run` on a clean clone, the first integrator from its extraction and the rest from the schematics), except those given with a block testbench, which come from `make blocks` on the schematics at the corner named, and those marked as schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -197,3 +197,23 @@ The plan was reviewed before design work by working concrete cases through it at
      - minor
      - The windows that open after the preset start 1 ns after its measured end.
      - cbsc_seq block testbench: every case passes at tt, ss_cold and ff_hot.
+   * - R5-1
+     - The coarse-ramp limit, an RC timer of high-resistance poly and a MIM capacitor, spread from 37 to 73 ns after the preset over the crossings. It ended E1 before the 40.8 ns that the sequencer testbench holds at ff_cold and ss_cold_rc_low, and at ss_cold on the extraction 34 coarse ramps of the overload run reached the phase edge.
+     - serious
+     - One ramp unit (the ramp's source and cascode PMOS on VBP and VBPC) charges a 14 um MIM capacitor from the start of the phase, so the limit follows the ramps' full-scale time. The NMOS that empties the capacitor between phases also sinks the unit's current there.
+     - cbsc_seq block testbench at every crossing, with the bias reference fed the bias generator's unit current of that crossing: 47.2 to 72.9 ns, every case passes. Row overload_ramps_at_edge: 0 at tt, 1 at ss_cold on the extraction (a fine ramp after a crossing 54 ns into E1 during the recovery), still listed.
+   * - R5-2
+     - The quantizer testbench read inverted decisions at ±1 mV at ff_hot and the ff crossings.
+     - moderate
+     - None in the circuit. A constant-input sweep gave decisions that flip three times between -1.5 and +1.25 mV, with every latch node precharged before the clock; at a 10 ps step or reltol 1e-5 the decisions are right. The testbench runs at 10 ps.
+     - sa_quant block testbench: right at ±1 mV at tt, ss_cold, ff_hot, ff_low_hot, ff_cold and ff_hot_rc_high.
+   * - R5-3
+     - The chopped detector's first-stage gain fell to 3.88 at ff_hot with the high poly corner, under the 4 of the noise budget. A longer load lowered it to 3.01, so the pair was leaving saturation.
+     - moderate
+     - First-stage loads 8.5 um instead of 9.5 um, in the schematic and the layout.
+     - chopped detector testbench: gain 4.63 to 6.84 over the crossings and the sign-off corners; noise row at 125 C (doc/detector_noise.md); transfer_time 77.1 ns at ss_cold on the extraction.
+   * - R5-4
+     - Against a run at a 50 ps step ceiling with reltol 1e-4, the first four y1 samples of the dc deck at a 0.5 ns ceiling were 9 to 10 mV off.
+     - moderate
+     - The whole-modulator benches that judge the bitstream run with bypass and a 1 ns ceiling (0.9 to 2.7 mV off the same reference, 40% less CPU); the benches that read single transfers keep 0.2 ns.
+     - doc/failures.md (whole-modulator run time). The 2 mVrms model-agreement row will need the transistor run's own error to be known.

@@ -128,10 +128,14 @@ The fine ramp returns the coarse ramp's overshoot at an eighth of its slope, so 
 | Virtual-ground lanes in the gaps between rows | 82.4 |
 | Output and Cs1 bottom-plate lanes in the gaps, OUTP and OUTN risers kept apart | 78.3 |
 
+With the coarse-ramp limit timed by a ramp unit the row gives 78.5 ns (`signoff run signoff/cbsc_int1.toml`, extracted, ss_cold, detector loads of 9.5 um), and 77.1 ns with the 8.5 um loads. With the unit, the preset ends 0.2 ns sooner, because act_d no longer drives the RC limit's resistor. The coarse ramps and both crossing delays stay within 0.1 ns of the run before, but the fine ramp of the slowest step takes 0.5 ns longer. Copies of the extracted netlist run with the bench's deck (not committed) gave 78.45 ns without the unit's two transistors, and 78.05 ns with the old resistor and its 20 by 20 um capacitor hung on act_d again, whose fine ramp is 0.6 ns shorter. The fine ramp's length therefore moves by about half a nanosecond with the timing of act_d, not with the unit or its bias wiring. How act_d reaches the fine ramp was not traced.
+
 The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, run with ngspice outside CI and with the extracted leaf included instead of its schematic) gives 2.7 to 4.6 ns on a fine crossing with the redrawn pair, against 1.5 to 2.5 ns on the schematic. The second stage's output X was the larger load: in the same stimulus, removing the wiring capacitance of X and of its mirror node M from the extracted netlist took about 1.2 ns off a fine crossing, and keeping the third stage next to the second took X from 18 to 12 fF.
 
 ## Open points
 
 - transfer_time is met on the extraction with 2.9 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
+- The fine ramp of the slowest step moves by about half a nanosecond with the timing of act_d in the sequencer, for a cause not yet traced.
+- VBP and VBPC come down beside the ramp's OUTN riser, which couples 1.4 fF onto them. A route down the ramp's left edge and under it brings that under 0.1 fF (OUTP then couples 0.8 fF to the two together) and gave the same transfer_time; it is not in this release.
 - The preset pulse is 2.6 to 2.7 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 25 and 26 fF. The share of each was not measured.
 - CHOP and CHOPB carry 37 and 38 fF, above the 20 fF aimed at, because the phase gates stay at the detector's foot. They change only at the start of PH1, outside the transfer.
