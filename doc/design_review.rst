@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The fine ramp lasts (I1/I2) times the coarse loop delay, so at a 1/16 ratio and 2.5 ns at ss_cold the transfer takes 83 ns against the 80 ns row.
      - serious
      - Fine current 1/8 of coarse (8 coarse units, 1 fine unit in cbsc_ramp), so the fine ramp lasts about 8 loop delays; loop delay budget 2.0 ns at ss_cold.
-     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays, with a target 0.1 V from the preset level in both chop states: 43.6 ns on the schematic and 78.3 ns on the extraction of cbsc_int1, met.
+     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays, with a target 0.1 V from the preset level in both chop states: 43.6 ns on the schematic and 77.1 ns on the extraction of cbsc_int1, met.
    * - DR-2
      - A constant-gm bias makes the ramp slopes 3 to 6 times steeper at ff_hot than at ss_cold, so undershoot and offset fail there.
      - serious
@@ -26,7 +26,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - At 2.5 to 4 s of CPU per cycle the sine run cannot finish inside a 30 minute CI.
      - serious
      - The CPU time per cycle of the whole modulator was measured on short slices at tt before the bench lengths were set, and each bench sets minutes.
-     - A 9-cycle slice of the dc deck alone on the machine takes 6.7 s of CPU per cycle, about three quarters of it in device evaluation. In the CI run the sine runs took 56 to 58 CPU-minutes each and the whole run 155 minutes on 8 cores (README). Still open: the run time.
+     - A 9-cycle slice of the dc deck alone on the machine takes 6.7 s of CPU per cycle at a 0.5 ns step ceiling, about three quarters of it in device evaluation. With bypass and a 1 ns ceiling in the bitstream benches (R5-4) the sine runs took 28 to 32 CPU-minutes each in the CI run and the whole run 94 minutes on 8 cores (README). Still open: the run time.
    * - DR-4
      - The ideal loop gives 68.8 to 70.2 dB across tone bins and phases, leaving 46 to 71 uVrms for noise and distortion.
      - moderate
@@ -61,7 +61,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Rail presets centre the output common mode on VDD/2, so a restore aiming at 0.9 V must skew the sink.
      - moderate
      - The preset now goes to VREFN and VREFP, whose centre is the 0.9 V reference common mode, and cbsc_cmr compares the held outputs with the preset levels through equal capacitors, so the restore and the preset aim at the same level at every supply.
-     - dc bench at every corner prints cm_err_mv (spread over the last 64 cycles): 18.0 mV at tt, 15.9 mV at ss_cold and 21.4 mV at ff_hot, met (R3-4 holds the fixes).
+     - dc bench at every corner prints cm_err_mv (spread over the last 64 cycles): 13.4 mV at tt, 20.7 mV at ss_cold and 24.7 mV at ff_hot, met (R3-4 holds the fixes).
    * - DR-11
      - The restore updates only at a preset, so after a reset its output could start near 0 V with the sink off.
      - moderate
@@ -76,7 +76,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - After a negative overload the detector has already crossed when P ends, its edge is ignored, E1 runs to the phase edge and the loop locks up.
      - serious
      - cbsc_seq tests the detector's level when P ends: if it is already high, S rises at once, E1 and E2 never start and the preset output is held.
-     - cbsc_seq block testbench, case "overload", passes at tt, ss_cold and ff_hot. The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) holds rows overload_recovery, overload_error and overload_ramps_at_edge at every corner.
+     - cbsc_seq block testbench, case "overload", passes at tt, ss_cold and ff_hot. The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) holds rows overload_recovery (17, 15 and 18 cycles), overload_error (0.031 FS) and overload_ramps_at_edge (0, 1 and 0 at tt, ss_cold and ff_hot, the ss_cold figure still listed, R5-1).
    * - R2-3
      - A 19-bit sinc3 output wraps to negative full scale after 190 ones at the input.
      - serious
@@ -95,8 +95,8 @@ The plan was reviewed before design work by working concrete cases through it at
    * - R3-2
      - The first detector's first stage had a gain of 1.3 with NMOS diode loads, so its loads and second stage dominated: 433 uVrms per decision and 125 uVrms of flicker in band at 125 C, 137 uVrms at the input against the 60 uVrms row.
      - serious
-     - cbsc_det_chop: lvt PMOS pair W=150 L=0.5 with poly loads of about 10 kohm (first-stage gain 5.1 to 5.8), chopped at its inputs and swapped back in logic after the third stage. Integrator 2 keeps cbsc_det.
-     - noise row at 125 C: 38.7, 37.8 and 40.5 uVrms at tt, ss_cold and ff_hot on the schematic, with the share of each device in doc/detector_noise.md (input pair 59 to 67%).
+     - cbsc_det_chop: lvt PMOS pair W=150 L=0.5 with poly loads of about 9 kohm (first-stage gain 4.8 to 5.6 at the sign-off corners, R5-3), chopped at its inputs and swapped back in logic after the third stage. Integrator 2 keeps cbsc_det.
+     - noise row at 125 C: 39.5, 38.6 and 41.4 uVrms at tt, ss_cold and ff_hot on the schematic, with the share of each device in doc/detector_noise.md (input pair 58 to 66%).
    * - R3-3
      - A target near the preset level was crossed while the detector still recovered from the preset's overdrive, so the fine ramp overran: 90.2 ns at ss_cold against 80.
      - serious

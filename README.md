@@ -24,7 +24,7 @@ y1[n] = y1[n-1] + (u[n] - v[n]) / 4, y2[n] = y2[n-1] + y1[n-1] / 2 - v[n-1] / 8,
 
 so a bit follows the input sampled one cycle earlier.
 
-Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's block testbench) that pulls OUTP to VREFN and OUTN to VREFP. The sequencer then runs the coarse ramp (8 units of 5 uA) until the detector sees the virtual grounds cross, reverses with the fine ramp (one unit) until they cross back, and raises S. If the detector has already crossed when P ends, the stage holds its preset output, and an RC timer ends a coarse ramp that finds no crossing. The first stage's detector is chopped: its inputs are swapped on alternate transfers and swapped back in logic, and it is equalised through PH1 and early in P. bias_gen regulates a switched-capacitor resistor against the reference, so the ramp unit current is 5.1 uA at tt, ss_cold and ff_hot.
+Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's block testbench) that pulls OUTP to VREFN and OUTN to VREFP. The sequencer then runs the coarse ramp (8 units of 5 uA) until the detector sees the virtual grounds cross, reverses with the fine ramp (one unit) until they cross back, and raises S. If the detector has already crossed when P ends, the stage holds its preset output, and a timer in which one ramp unit charges a MIM capacitor from the start of the phase ends a coarse ramp that finds no crossing. The first stage's detector is chopped: its inputs are swapped on alternate transfers and swapped back in logic, and it is equalised through PH1 and early in P. bias_gen regulates a switched-capacitor resistor against the reference, so the ramp unit current is 5.14, 5.55 and 4.68 uA at tt, ss_cold and ff_hot (bias generator block testbench, schematic).
 
 ## Ports
 
@@ -39,21 +39,21 @@ Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's bloc
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 3d177e5 with an empty HOME and the distribution's python3 first on PATH (the CI run). Its circuits, layout and benches are those of this release, except the undershoot bench, whose levels were changed afterwards (see below). The first integrator is simulated from the extraction of its layout in every bench that instantiates it; the switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from `.ci/run` on a clean clone of commit 26e7781 with an empty HOME and the distribution's python3 first on PATH (the CI run). The first integrator is simulated from the extraction of its layout in every bench that instantiates it. The switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
 
-That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF FAIL for signoff/rhizodelta.toml, because two rows that missed at ss_cold were not in the pending list of that commit: virtual_ground_floor, which the new undershoot bench now meets, and overload_ramps_at_edge, which is listed now. The full CI was not run again on the final commit. The run took 155 minutes of wall time and 992 CPU-minutes on 8 cores, against the 60 minutes asked for, partly because other simulations shared the machine.
+That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF OPEN for signoff/rhizodelta.toml, where only the rows in signoff/pending failed, and `.ci/run` exited 0. It took 94 minutes of wall time on 8 cores.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dc_accuracy (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.016 | met |
-| dc_accuracy_mismatch | at most 0.05 FS | 0.031 in seven samples, 0.016 in one | | | met |
-| power (p_mw) | at most 1.1 mW | 0.76 | (0.51) | (1.23) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | 0.0005 | | | met |
-| cm_restore (cm_err_mv) | at most 50 mV | 18.0 | 15.9 | 21.4 | met |
+| dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
+| dc_accuracy_mismatch | at most 0.05 FS | 0.031 in six samples, 0.016 in two | | | met |
+| power (p_mw) | at most 1.1 mW | 0.75 | (0.51) | (1.22) | met at tt, the only corner of the row |
+| sine_typical (track_fs) | at most 0.002 FS | 0.00046 | | | met |
+| cm_restore (cm_err_mv) | at most 50 mV | 13.4 | 20.7 | 24.7 | met |
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.90, 4.92 | 2.39, 8.04 | 1.28, 2.94 | met |
-| noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 38.7 | 37.8 | 40.5 | met |
-| transfer_time (t_ns), extracted | at most 80 ns | | 78.3 | | met, in both configurations |
-| undershoot_var (var_mv), extracted | at most 1 mV | 0.16 | 0.82 | 0.41 | met, with the undershoot bench of this release (below) |
+| noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 39.5 | 38.6 | 41.4 | met |
+| transfer_time (t_ns), extracted | at most 80 ns | | 77.1 | | met, in both configurations |
+| undershoot_var (var_mv), extracted | at most 1 mV | 0.23 | 0.81 | 0.45 | met |
 | model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
 | dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
 
@@ -63,36 +63,34 @@ The project's own rows hold the design-review checks that no locked row covers.
 |---|---|---|---|---|---|
 | switch_resistance (r_max_kohm) | at most 5 kohm | 1.40 | 3.57 | 1.10 | met |
 | chopper_switch_resistance (r_chop_kohm) | at most 1 kohm | 0.43 | 0.85 | 0.37 | met |
-| chopped_offset (residue_ratio) | at most 0.1 | 0.020 | 0.0071 | 0.00045 | met |
+| chopped_offset (residue_ratio) | at most 0.1 | 0.0047 | 0.025 | 0.0042 | met |
 | coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 0 | met |
 | bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
-| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.023 | 0.053 | 0.038 | met, with the undershoot bench of this release (below) |
-| overload_recovery (cycles) | at most 32 | 17 | 16 | 13 | met |
-| overload_error (err_fs) | at most 0.05 FS | 0.047 | 0.031 | 0.031 | met |
-| overload_ramps_at_edge | at most 0 | 0 | 34 | 0 | pending |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.023 | 0.051 | 0.037 | met |
+| overload_recovery (cycles) | at most 32 | 17 | 15 | 18 | met |
+| overload_error (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
+| overload_ramps_at_edge | at most 0 | 0 | 1 | 0 | pending (doc/failures.md) |
 | powerup_dc (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
-| cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.77, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
+| cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.78, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
 
-At ss_cold the undershoot run of that commit gave no figure on the extraction: its held levels drift by their mean undershoot (6 to 7 mV a transfer) and the highest one ended at 0.54 V, short of the +0.6 V side. Over the seven levels it did read, from -0.50 to +0.54 V, the variation is 0.51 mV. The undershoot bench of this release sweeps from two resets with close levels at both ends (doc/failures.md). Its undershoot and virtual-ground figures in the tables come from `signoff sim signoff/rhizodelta.toml undershoot --corner CORNER --samples 0` on the same extraction of cbsc_int1, after the CI run: ten levels at tt and ss_cold and nine at ff_hot.
+The one ramp at the phase edge at ss_cold is a fine ramp three cycles after the step back from overload, which followed a coarse crossing 54 ns into E1, 3 ns before the coarse-ramp limit. The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
 
-The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
-
-The CPU minutes of each bench in the CI run, read from the processes every 20 s (the dc runs at tt, ss_cold and ff_hot and samples 1 to 5 ran before the reading started, and their wall times of 40 to 43 minutes are given instead):
+The CPU minutes of each bench in the CI run, read from the processes every 15 s:
 
 | Bench | Runs | CPU-minutes per run | Cycles |
 |---|---|---|---|
-| agree | 3 | 56 to 58 | 280 |
-| dc | 11 | 32 to 33 (samples 6 to 8) | 157 |
-| overload | 3 | 43 to 46 | 213 |
-| powerup | 3 | 38 to 40 | 185 |
-| undershoot | 3 | 24 to 26 | 49 |
-| cmstep | 3 | 20 to 25 | 47 |
+| agree | 3 | 28 to 32 | 280 |
+| dc | 11 | 17 to 21 | 157 |
+| overload | 3 | 22 to 23 | 213 |
+| powerup | 3 | 19 to 23 | 185 |
+| undershoot | 3 | 25 to 27 | 64 |
+| cmstep | 3 | 17 to 21 or more (the last reading at ss_cold came before its end) | 47 |
 | offset | 3 | 2.5 | 17 |
-| transfer (each configuration) | 1 | about 4 | 14 |
-| startup | 6 | 0.2 to 1.5 | |
-| switches, noise | 3 each | under 0.2 | |
+| transfer (each configuration) | 1 | about 3.3 | 14 |
+| startup | 6 | 0.2 to 1.8 | |
+| switches, noise | 3 each | under 0.5 | |
 
-The whole modulator costs about 12 CPU-seconds per cycle in these runs, with eight or more simulations sharing the 8 cores; a 9-cycle slice of the dc deck alone on the machine took 6.7 s per cycle, and the kit cells' extraction makes no measurable difference to it. The 2.5 s per cycle and the 60-minute CI are not reached in this release.
+The whole run took about 590 CPU-minutes, against 992 in the run before. The benches that judge the bitstream now run with bypass and a 1 ns step ceiling, at 6 to 7.5 CPU-seconds a cycle with eight simulations sharing the 8 cores (about 12 before). The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time). In that run the two restore-step runs at ss_cold and ff_hot started last and ran alone for the final 15 minutes, so the own rows are now ordered to start the long benches first.
 
 ## Repository
 

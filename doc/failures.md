@@ -143,7 +143,7 @@ In an ngspice control block, `let bit = state > half` is read as output redirect
 
 ## Coarse ramp to the phase edge in overload
 
-The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) drove the first integrator's target beyond the far side of its swing, where the preset level test cannot help: the preset leaves the output at -0.8 V and the coarse ramp moves it towards a target above +0.8 V that the detector never reaches. The coarse ramp then ran to the phase edge in 25 transfers at tt and at ss_cold and clipped y1 near the supply (1.8 V differential), although the loop recovered in 22 and 20 cycles. The sequencer now limits the coarse ramp: an RC timer (res_high_po with a 20 by 20 um MIM, emptied by an NMOS between phases) starts when the preset ends, and if no crossing has come when it expires it closes the ramp window and sets the done latch, so S rises and the stage holds. The limit is 51, 64 and 43 ns after the preset at tt, ss_cold and ff_hot in the sequencer's block testbench, longer than the longest full-scale coarse ramp (about 38 ns) and shorter than the rest of the phase. A crossing that has come leaves the timer without effect, so a long fine ramp is never cut short.
+The overload bench (-1.5 FS for 40 cycles, then -0.5 FS) drove the first integrator's target beyond the far side of its swing, where the preset level test cannot help: the preset leaves the output at -0.8 V and the coarse ramp moves it towards a target above +0.8 V that the detector never reaches. The coarse ramp then ran to the phase edge in 25 transfers at tt and at ss_cold and clipped y1 near the supply (1.8 V differential), although the loop recovered in 22 and 20 cycles. The sequencer now limits the coarse ramp: an RC timer (res_high_po with a 20 by 20 um MIM, emptied by an NMOS between phases) starts when the preset ends, and if no crossing has come when it expires it closes the ramp window and sets the done latch, so S rises and the stage holds. The limit is 51, 64 and 43 ns after the preset at tt, ss_cold and ff_hot in the sequencer's block testbench, longer than the longest full-scale coarse ramp (about 38 ns) and shorter than the rest of the phase. A crossing that has come leaves the timer without effect, so a long fine ramp is never cut short. The RC timer was later replaced by a ramp unit charging a MIM capacitor (see the note on coarse ramps to the phase edge in overload at ss_cold on the extraction).
 
 ## Floating bottom plates and a lagging top plate at the start of the transfer
 
