@@ -229,5 +229,5 @@ The chopped detector's first stage gave a gain of 3.88 at ff, 1.98 V, 125 C with
 
 ## Limit reset held through the preset
 
-The first cut of the unit-current limit released its reset NMOS with dly_n, so that the timer started when the preset ended. The sequencer testbench then failed its overload case at tt: after a held transfer the capacitor was still charged when the phase ended, and until the slow dly_n rose again the limit set the done latch, so S stayed high about 3 ns into the next phase. The reset is driven by act_n again, which empties the capacitor as soon as the phase ends, and the limit counts from the start of the phase. Every testbench case passes at the sign-off corners and the crossings.
+The first cut of the unit-current limit released its reset NMOS with dly_n, so that the timer started when the preset ended. The sequencer testbench then failed its overload case at tt: after a held transfer the capacitor was still charged when the phase ended, and until the slow dly_n rose again the limit set the done latch, so S was still high 2 to 3 ns after the phase ended, where the testbench expects it low. The reset is driven by act_n again, which empties the capacitor as soon as the phase ends, and the limit counts from the start of the phase. Every testbench case passes at the sign-off corners and the crossings.
 
