@@ -139,7 +139,7 @@ C {lab_pin.sym} 2680 250 0 0 {name=l62 lab=A1}
 C {lab_pin.sym} 2720 280 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 2720 250 0 1 {name=l64 lab=VSS}
 T {copy of M5, pull-down fed forward from A1} 2660 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=MRY W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2700 -600 0 0 {name=MRY W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 2720 -630 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 2680 -600 0 0 {name=l66 lab=EN}
 C {lab_pin.sym} 2720 -570 0 1 {name=l67 lab=Y}
 C {lab_pin.sym} 2720 -600 0 1 {name=l68 lab=VDD}
-T {holds Y high, so OUT low, while disabled} 2660 -550 0 0 0.2 0.2 {}
+T {holds Y high, so OUT low, while disabled, against up to 3/4 of the tail in M10 (W=0.42 let Y sit at 0.5 V at sf, -40 C)} 2660 -550 0 0 0.2 0.2 {}
 C {sky130_stdcells/inv_1.sym} 3100 -150 0 0 {name=xout VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 3060 -150 0 0 {name=l69 lab=Y}
 C {lab_pin.sym} 3140 -150 0 1 {name=l70 lab=OUT}

@@ -231,3 +231,7 @@ The chopped detector's first stage gave a gain of 3.88 at ff, 1.98 V, 125 C with
 
 The first cut of the unit-current limit released its reset NMOS with dly_n, so that the timer started when the preset ended. The sequencer testbench then failed its overload case at tt: after a held transfer the capacitor was still charged when the phase ended, and until the slow dly_n rose again the limit set the done latch, so S was still high 2 to 3 ns after the phase ended, where the testbench expects it low. The reset is driven by act_n again, which empties the capacitor as soon as the phase ends, and the limit counts from the start of the phase. Every testbench case passes at the sign-off corners and the crossings.
 
+
+## Detector output left high while disabled at sf_cold
+
+The unchopped detector (second stage) forces its output low while EN is low by pulling its third-stage node Y to the supply with a PMOS. At sf, 1.62 V, -40 C and 0.45 V input common mode with +50 mV held, that PMOS (W=0.42, L=0.15) lost to M10, which is fed forward from the first stage and carries up to 3/4 of the always-on tail: Y sat at 0.51 V and the output at 1.40 V, so the block testbench saw no rising edge after the enable. The sequencer reads the output only after the preset, so no transfer went wrong, but the output sat between the levels at the sequencer's gates. The PMOS is now W=1: Y stays at 1.43 V and the output at 0 V while disabled, and the enable time is 0.32 to 0.48 ns at every crossing and sign-off corner (detector block testbench, schematic).
