@@ -15,7 +15,7 @@ all: netlists kit kitcells
 
 # kit logic cells extracted from their layouts, with junction areas and wiring; their sizes come from the kit
 KIT_CELLS := a21oi_1 a31oi_1 and2_1 buf_2 buf_4 dfrbp_1 inv_1 inv_2 inv_4 nand2_1 nand2_2 nand3_1 nand4_1 \
-  nor2_1 nor2_2 nor3_1 xnor2_2
+  nor2_1 nor2_2 nor3_1 nor3_2 xnor2_2
 
 kitcells: build/kitcells.spice
 

@@ -1591,7 +1591,7 @@ proc draw_cbsc_det_chop {} {
     set switches_end $x
     set stack [build 0 $width [list \
         {chan c0 {VSS EQ OUT CHOP CHOPB GCM GX VDD}} \
-        [list cells 1.0 {left tapvpwrvgnd_1 xout xnor2_2 xeqb inv_1 xgs nor3_1 xgx nor3_1 xgcm nor3_1 right tapvpwrvgnd_1} {
+        [list cells 1.0 {left tapvpwrvgnd_1 xout xnor2_2 xeqb inv_1 xgs nor3_2 xgx nor3_2 xgcm nor3_1 right tapvpwrvgnd_1} {
             xout A Y up xout B CHOPB down xout Y OUT down
             xeqb A EQ down xeqb Y EQB up
             xgs A EQ down xgs B CHOP down xgs C GCM down xgs Y GS up

@@ -209,18 +209,18 @@ C {sky130_stdcells/inv_1.sym} 0 2600 0 0 {name=xeqb VGND=VSS VNB=VSS VPB=VDD VPW
 C {lab_pin.sym} -40 2600 0 0 {name=l90 lab=EQ}
 C {lab_pin.sym} 40 2600 0 1 {name=l91 lab=EQB}
 T {} -60 2660 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 400 2600 0 0 {name=xgs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/nor3_2.sym} 400 2600 0 0 {name=xgs VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 340 2560 0 0 {name=l92 lab=EQ}
 C {lab_pin.sym} 340 2600 0 0 {name=l93 lab=CHOP}
 C {lab_pin.sym} 340 2640 0 0 {name=l94 lab=GCM}
 C {lab_pin.sym} 460 2600 0 1 {name=l95 lab=GS}
-T {straight switches} 340 2660 0 0 0.2 0.2 {}
-C {sky130_stdcells/nor3_1.sym} 800 2600 0 0 {name=xgx VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+T {straight switches; nor3_2 lifts their gates within the preset at ss, -40 C, low poly (nor3_1 took 4 ns)} 340 2660 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor3_2.sym} 800 2600 0 0 {name=xgx VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 740 2560 0 0 {name=l96 lab=EQ}
 C {lab_pin.sym} 740 2600 0 0 {name=l97 lab=CHOPB}
 C {lab_pin.sym} 740 2640 0 0 {name=l98 lab=GCM}
 C {lab_pin.sym} 860 2600 0 1 {name=l99 lab=GX}
-T {crossed switches} 740 2660 0 0 0.2 0.2 {}
+T {crossed switches, driven as the straight ones} 740 2660 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor3_1.sym} 1200 2600 0 0 {name=xgcm VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 1140 2560 0 0 {name=l100 lab=EQB}
 C {lab_pin.sym} 1140 2600 0 0 {name=l101 lab=GS}

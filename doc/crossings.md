@@ -31,3 +31,22 @@ The table below holds the main figures of the run made on the schematics of this
 | ss_hot | bias_gen | The start-up time from the operating point gave no figure, because the current never left its 2% band. | Mended: the testbench now gives 0 us for a current that stays inside its band from the start (rerun at ss_hot: 0 and 0.22 us, 5.71 uA). |
 | ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | The decision delay read -194 or +196 ns, because it took the first rising edge of VB after the run started. | Mended: the delay is taken from the second clock edge to the next edge of VB (rerun at ff_cold: 196 ns, since VB rose only one cycle later, the numerical error above; 0.87 ns with the 10 ps step). |
 | sf_cold | cbsc_det | The enable time with +50 mV held gave no figure for the detector at 0.45 V input common mode: its output sat at 1.40 V while disabled, so no rising edge followed the enable. The disable PMOS on Y (W=0.42) lost to M10, which carries up to 3/4 of the tail, and Y sat at 0.51 V. | Mended: the disable PMOS on Y is W=1, which holds Y at 1.43 V and the output at 0 V while disabled at sf_cold. Rerun of the detector's block testbench alone at every crossing (schematic): the enable time with +50 mV held is 0.32 to 0.48 ns at all three input common modes, and the crossing delays moved by under 30 ps (sf_cold: coarse rise 1.08 to 1.26 ns, fine fall 2.05 to 2.13 ns). |
+
+## The first stage's transfer bench on the extraction at the crossings
+
+The transfer bench of signoff/cbsc_int1.toml (the extracted cbsc_int1 with the second stage, clock and bias generator as schematics) was run once outside CI at each crossing: the deck that `signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0` wrote, with its model includes, temperature and supply replaced by those of the crossing (run folders outside the repository). Six transfers from an 8-cycle reset, to +0.4, +0.6, +0.2, -0.2, -0.6 and -0.6 V (the last two 0.1 V from the preset level, one in each chop state).
+
+With the chopper's switch gates driven by nor3_1, three transfers were held at the preset: at ss_cold_rc_low the targets of +0.2 V (held at -0.61 V) and -0.6 V, and at sf_cold the target 0.1 V from the preset level (held at -0.76 V). The cause and the fix (nor3_2) are in doc/failures.md. On the extraction of the redrawn layout every transfer finishes at every crossing:
+
+| Crossing | Preset (ns) | Longest E1 (ns) | Longest E2 (ns) | Longest transfer (ns) | Transfers held |
+|---|---|---|---|---|---|
+| tt (for reference) | 8.3 | 36.7 | 19.7 | 65.6 | 0 |
+| ss_hot | 12.1 | 36.5 | 23.8 | 73.0 | 0 |
+| ff_low_hot | 7.8 | 36.8 | 21.0 | 66.4 | 0 |
+| ff_cold | 5.9 | 38.6 | 17.0 | 62.1 | 0 |
+| sf_cold | 10.0 | 36.3 | 22.3 | 70.4 | 0 |
+| fs_cold | 10.4 | 38.1 | 41.3 | 86.9 | 0 |
+| ss_cold_rc_low | 9.9 | 39.3 | 37.1 | 84.6 | 0 |
+| ff_hot_rc_high | 9.7 | 41.2 | 21.3 | 72.8 | 0 |
+
+Two crossings exceed the 80 ns of the transfer row, which is judged at tt, ss_cold and ff_hot: at fs_cold the first transfer after reset takes 86.9 ns and the second (to +0.63 V) 80.2 ns; at ss_cold_rc_low the first takes 84.6 ns and the rest 78.1 ns at most. In both, the first transfer's fine ramp is the long part (41.3 and 37.1 ns against 20 to 30 ns in the later ones). Its cause is not traced; it stands in signoff/pending as crossing_transfer_fs_cold. At ss_cold, the sign-off corner, the same bench gives 78.6 ns on the redrawn layout (77.2 ns before).

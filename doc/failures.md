@@ -235,3 +235,7 @@ The first cut of the unit-current limit released its reset NMOS with dly_n, so t
 ## Detector output left high while disabled at sf_cold
 
 The unchopped detector (second stage) forces its output low while EN is low by pulling its third-stage node Y to the supply with a PMOS. At sf, 1.62 V, -40 C and 0.45 V input common mode with +50 mV held, that PMOS (W=0.42, L=0.15) lost to M10, which is fed forward from the first stage and carries up to 3/4 of the always-on tail: Y sat at 0.51 V and the output at 1.40 V, so the block testbench saw no rising edge after the enable. The sequencer reads the output only after the preset, so no transfer went wrong, but the output sat between the levels at the sequencer's gates. The PMOS is now W=1: Y stays at 1.43 V and the output at 0 V while disabled, and the enable time is 0.32 to 0.48 ns at every crossing and sign-off corner (detector block testbench, schematic).
+
+## Level test reading a stale detector output at two crossings
+
+The transfer bench on the extraction of cbsc_int1, run once at each crossing of the corners outside CI (the ss_cold deck with the crossing's models), held two transfers at the preset at ss, 1.62 V, -40 C with low-resistance poly, one of them to a target of +0.2 V, and one at sf, 1.62 V, -40 C to a target 0.1 V from the preset level. All three were in the chop state whose equalised detector output is high. While equalised, the detector's second stage is clamped so that its output equals CHOPB, and after the release the input switches' gates (GS and GX, each driven by a nor3_1 whose three series PMOS are high-threshold devices) rose over about 4 ns into 28 to 40 fF of wiring and the switches' gates. The release comes 3.5 ns before P ends at ss_cold with low poly, because both RC windows shorten with the poly, so the sequencer's crossing latch sampled the stale high output when P ended and held the transfer. GS and GX are now driven by nor3_2. In a copy of the extracted netlist with those two cells' devices doubled, every transfer of both crossings finished, the target of +0.2 V at 0.200 V; the redrawn layout passes DRC and LVS, and the crossing runs on its extraction are in doc/crossings.md. The chopped detector's block testbench passes its level cases at every sign-off corner and crossing with nor3_2 (first-stage gain 4.63 to 6.84, crossing delays 1.59 to 2.63 ns). Its level cases hold the inputs inside the switches' range, where the old drivers also passed, so they did not show the fault.
