@@ -78,7 +78,7 @@ The first-stage DAC switches (NMOS W=1, PMOS W=3) gave the 1 pF bottom plates a 
 
 The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns step and about 7 to 8 s per cycle with the 0.5 ns step that the crossings need, against the 2.3 s per cycle that a 6 CPU-minute dc run allows. About 70% of the 930 MOSFETs are in the sky130_fd_sc_hd cells of the two sequencers (202 each) and the clock generator (194). Loosening reltol to 3e-3 halved the time but corrupted sequencer states. The benches run with their real lengths and generous time-outs, and the budget is recorded as missed.
 
-Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted from the layout of commit 5549d2a (RC limit, 9.5 um detector loads), four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator.
+Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted from the layout of commit 5549d2a (RC limit, 9.5 um detector loads), four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator. A profile of a 20-cycle slice of the dc deck at tt, alone on the machine with `rusage all` (bypass, 1 ns ceiling), took 3.9 CPU-s a cycle: 300 time points a cycle, 14% of them rejected, 4.6 Newton iterations each, and 67% of the time in device evaluation against 17% in factoring; the circuit has 5,269 equations, most of them internal nodes of the kit's MOSFET models, which use a body-resistor network (rbodymod = 1). Leaving out nrd and nrs, which the kit's 1 ohm per square turns into under an ohm, changed neither the equations nor the time. In the CI run, with eight simulations sharing the cores, the same work cost 6 to 7.5 CPU-s a cycle.
 
 ## Transfer time near the preset level
 
