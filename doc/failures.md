@@ -213,7 +213,7 @@ The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and a
 
 In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached the phase edge, against none at tt and ff_hot and none at ss_cold on the schematic. On the extraction the preset lasts 13.3 ns at ss_cold instead of 10.5 ns, and the coarse-ramp limit, an RC timer that starts when the preset ends and expires 64 ns later in the sequencer's block testbench, then ends within a few ns of the phase edge, so the bench reads those ramps as reaching it. The timer's spread over the corners (37 to 73 ns at the crossings) leaves no resistor length that suits both ends, so the limit was redesigned.
 
-The limit is now one ramp unit charging a 14 um MIM capacitor from the start of the phase, so it tracks the ramps' own full-scale time (47 to 73 ns after the preset over the crossings, sequencer testbench). The overload run at ss_cold on the extraction (`signoff sim signoff/rhizodelta.toml overload --corner ss_cold --samples 0`) counts one ramp at the phase edge instead of 34. Through the overload the limit ends E1 57 ns after it starts, and no coarse ramp reaches the edge. Three cycles after the step back to -0.5 FS the coarse crossing came 54 ns into E1, with y1 at 1.1 V, and the fine ramp, which takes up to 30 ns at ss_cold on the extraction, was still running at the edge. A shorter limit would leave too little margin over legitimate coarse ramps, which reach 37 ns for y1 = +0.6 V at tt and ss_cold (the sequencer testbench holds E1 for 40.8 ns), because the limit is already down to 47 ns at sf_cold. A limit that also cut the fine ramp would cut the fine ramps of full-scale transfers at ss_cold on the extraction, which end 77 ns into the phase. With the earlier benches' 0.5 ns step ceiling and the 9.5 um detector loads the same run counted 3, in cycles 11 and 12 on the way into overload and in cycle 43, each after a coarse crossing 51.8 to 55.8 ns into E1. The row stays listed in signoff/pending with its figure of 1.
+The limit is now one ramp unit charging a 14 um MIM capacitor from the start of the phase, so it tracks the ramps' own full-scale time (47 to 73 ns after the preset over the crossings, sequencer testbench). The overload run at ss_cold on the extraction (`signoff sim signoff/rhizodelta.toml overload --corner ss_cold --samples 0`) counts one ramp at the phase edge instead of 34. Through the overload the limit ends E1 57 ns after it starts, and no coarse ramp reaches the edge. Three cycles after the step back to -0.5 FS the coarse crossing came 54 ns into E1, with y1 at 1.1 V, and the fine ramp, which takes up to 30 ns at ss_cold on the extraction, was still running at the edge. A shorter limit would leave too little margin over legitimate coarse ramps, which reach 37 ns for y1 = +0.6 V at tt and ss_cold (the sequencer testbench holds E1 for 40.8 ns), because the limit is already down to 47 ns at sf_cold. A limit that also cut the fine ramp would cut the fine ramps of full-scale transfers at ss_cold on the extraction, which end 77 ns into the phase. With the earlier benches' 0.5 ns step ceiling and the 9.5 um detector loads the same run counted 3, in cycles 11 and 12 on the way into overload and in cycle 43, each after a coarse crossing 51.8 to 55.8 ns into E1. The row stays listed in signoff/pending with its figure of 1. The window that a shorter limit must hit was read from the transfer bench on the extraction at the crossings (doc/crossings.md) and the limit of the sequencer testbench (schematic): legitimate coarse ramps last up to 36.3 ns at sf_cold, 37.6 ns at ss_cold, 39.3 ns at ss_cold_rc_low and 41.2 ns at ff_hot_rc_high, against limits of 47.2, 55.4, 55.4 and 72.9 ns there. In the overload run at ss_cold the crossing 48.8 ns into E1 (cycle 44) left the fine ramp room to finish and the one at 54.2 ns did not, so the limit at ss_cold must end near 49 ns. A limit capacitor 13% smaller than the 14 by 14 um one would give about 49.8 ns at ss_cold and 41.1 ns at sf_cold, 4.8 ns above the longest legitimate coarse ramp there. That is the third attempt, not yet built or run; it needs the layout, the sequencer testbench at every crossing and the overload run at ss_cold on the extraction.
 
 ## Undershoot levels that miss the end of the swing
 
