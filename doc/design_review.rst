@@ -16,7 +16,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The fine ramp lasts (I1/I2) times the coarse loop delay, so at a 1/16 ratio and 2.5 ns at ss_cold the transfer takes 83 ns against the 80 ns row.
      - serious
      - Fine current 1/8 of coarse (8 coarse units, 1 fine unit in cbsc_ramp), so the fine ramp lasts about 8 loop delays; loop delay budget 2.0 ns at ss_cold.
-     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays, with a target 0.1 V from the preset level in both chop states: 43.6 ns on the schematic and 77.1 ns on the extraction of cbsc_int1, met.
+     - transfer bench at ss_cold prints the preset, E1 and E2 widths and both loop delays, with a target 0.1 V from the preset level in both chop states: 43.6 ns on the schematic and 78.6 ns on the extraction of cbsc_int1 (CI run of 2b0e2db), met.
    * - DR-2
      - A constant-gm bias makes the ramp slopes 3 to 6 times steeper at ff_hot than at ss_cold, so undershoot and offset fail there.
      - serious
@@ -211,7 +211,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The chopped detector's first-stage gain fell to 3.88 at ff_hot with the high poly corner, under the 4 of the noise budget. A longer load lowered it to 3.01, so the pair was leaving saturation.
      - moderate
      - First-stage loads 8.5 um instead of 9.5 um, in the schematic and the layout.
-     - chopped detector testbench: gain 4.63 to 6.84 over the crossings and the sign-off corners; noise row at 125 C (doc/detector_noise.md); transfer_time 77.1 ns at ss_cold on the extraction.
+     - chopped detector testbench: gain 4.63 to 6.84 over the crossings and the sign-off corners; noise row at 125 C (doc/detector_noise.md); transfer_time 78.6 ns at ss_cold on the extraction (CI run of 2b0e2db).
    * - R5-4
      - Against a run at a 50 ps step ceiling with reltol 1e-4, the first four y1 samples of the dc deck at a 0.5 ns ceiling were 9 to 10 mV off.
      - moderate

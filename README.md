@@ -39,21 +39,21 @@ Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's bloc
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 26e7781 with an empty HOME and the distribution's python3 first on PATH (the CI run). The first integrator is simulated from the extraction of its layout in every bench that instantiates it. The switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from `.ci/run` on a clean clone of commit 2b0e2db with an empty HOME and the distribution's python3 first on PATH (the CI run). The first integrator is simulated from the extraction of its layout in every bench that instantiates it. The switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
 
-That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF OPEN for signoff/rhizodelta.toml, where only the rows in signoff/pending failed, and `.ci/run` exited 0. It took 94 minutes of wall time on 8 cores.
+That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF OPEN for signoff/rhizodelta.toml, where only the rows in signoff/pending failed, and `.ci/run` exited 0. It took 105 minutes of wall time on 8 cores (10:38 to 12:23 UTC on 2026-12-24).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dc_accuracy (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
+| dc_accuracy (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
 | dc_accuracy_mismatch | at most 0.05 FS | 0.031 in six samples, 0.016 in two | | | met |
 | power (p_mw) | at most 1.1 mW | 0.75 | (0.51) | (1.22) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | 0.00046 | | | met |
-| cm_restore (cm_err_mv) | at most 50 mV | 13.4 | 20.7 | 24.7 | met |
+| sine_typical (track_fs) | at most 0.002 FS | 0.00085 | (0.0010) | (0.00047) | met at tt, the only corner of the row |
+| cm_restore (cm_err_mv) | at most 50 mV | 19.3 | 22.7 | 15.1 | met |
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.90, 4.92 | 2.39, 8.04 | 1.28, 2.94 | met |
 | noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 39.5 | 38.6 | 41.4 | met |
-| transfer_time (t_ns), extracted | at most 80 ns | | 77.1 | | met, in both configurations |
-| undershoot_var (var_mv), extracted | at most 1 mV | 0.23 | 0.81 | 0.45 | met |
+| transfer_time (t_ns), extracted | at most 80 ns | | 78.6 | | met, in both configurations |
+| undershoot_var (var_mv), extracted | at most 1 mV | 0.19 | 0.81 | 0.49 | met |
 | model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
 | dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
 
@@ -63,15 +63,15 @@ The project's own rows hold the design-review checks that no locked row covers.
 |---|---|---|---|---|---|
 | switch_resistance (r_max_kohm) | at most 5 kohm | 1.40 | 3.57 | 1.10 | met |
 | chopper_switch_resistance (r_chop_kohm) | at most 1 kohm | 0.43 | 0.85 | 0.37 | met |
-| chopped_offset (residue_ratio) | at most 0.1 | 0.0047 | 0.025 | 0.0042 | met |
+| chopped_offset (residue_ratio) | at most 0.1 | 0.0066 | 0.013 | 0.0088 | met |
 | coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 0 | met |
 | bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
-| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.023 | 0.051 | 0.037 | met |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.032 | 0.055 | 0.043 | met |
 | overload_recovery (cycles) | at most 32 | 17 | 15 | 18 | met |
 | overload_error (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
 | overload_ramps_at_edge | at most 0 | 0 | 1 | 0 | pending (doc/failures.md) |
 | powerup_dc (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
-| cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.78, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
+| cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.77, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
 
 The one ramp at the phase edge at ss_cold is a fine ramp three cycles after the step back from overload, which followed a coarse crossing 54 ns into E1, 3 ns before the coarse-ramp limit. The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
 
@@ -79,18 +79,18 @@ The CPU minutes of each bench in the CI run, read from the processes every 15 s:
 
 | Bench | Runs | CPU-minutes per run | Cycles |
 |---|---|---|---|
-| agree | 3 | 28 to 32 | 280 |
-| dc | 11 | 17 to 21 | 157 |
-| overload | 3 | 22 to 23 | 213 |
-| powerup | 3 | 19 to 23 | 185 |
-| undershoot | 3 | 25 to 27 | 64 |
-| cmstep | 3 | 17 to 21 or more (the last reading at ss_cold came before its end) | 47 |
-| offset | 3 | 2.5 | 17 |
-| transfer (each configuration) | 1 | about 3.3 | 14 |
-| startup | 6 | 0.2 to 1.8 | |
+| agree | 3 | 38 to 44 | 280 |
+| dc | 11 | 21 to 25 | 157 |
+| overload | 3 | 29 to 32 | 213 |
+| powerup | 3 | 25 to 29 | 185 |
+| undershoot | 3 | 33 to 35 | 64 |
+| cmstep | 3 | 23 to 26 | 47 |
+| offset | 3 | 2.6 to 3.4 | 17 |
+| transfer (each configuration) | 1 | about 4 | 14 |
+| startup | 6 | 0.2 to 1.5 | |
 | switches, noise | 3 each | under 0.5 | |
 
-The whole run took about 590 CPU-minutes, against 992 in the run before. The benches that judge the bitstream now run with bypass and a 1 ns step ceiling, at 6 to 7.5 CPU-seconds a cycle with eight simulations sharing the 8 cores (about 12 before). The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time). In that run the two restore-step runs at ss_cold and ff_hot started last and ran alone for the final 15 minutes, so the own rows are now ordered to start the long benches first.
+The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same machine took 590 CPU-minutes and 94 minutes for the same benches and cycle counts; the circuit changed only in two detector drivers, so most of the difference is the machine's load, which these readings do not separate. The benches that judge the bitstream run with bypass and a 1 ns step ceiling, at 8 to 9.6 CPU-seconds a cycle with eight simulations sharing the 8 cores, against 3.9 s for a slice of the dc deck alone on the machine. The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time).
 
 ## Repository
 

@@ -63,7 +63,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 | DRC, the PDK's KLayout deck and Magic's full rules | `signoff run signoff/cbsc_int1.toml` | pass |
 | LVS against spice/cbsc_int1.spice and the leaf schematics | same | match |
 | Extraction (capacitance only) | same | written |
-| transfer_time at ss_cold, extracted cbsc_int1 | same | 77.1 ns against 80 ns, met |
+| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.6 ns against 80 ns, met (77.1 ns before the chopper drivers became nor3_2; CI run of 2b0e2db) |
 | Planted fault: one Cf1 unit typed as the other side's | same | caught by LVS |
 
 Each leaf was also drawn alone (`make layout LAYOUT_TOP=leaf`) and matched its own schematic with `signoff extract` while the block was being drawn. Antenna and density rules are not run.
@@ -128,7 +128,7 @@ The fine ramp returns the coarse ramp's overshoot at an eighth of its slope, so 
 | Virtual-ground lanes in the gaps between rows | 82.4 |
 | Output and Cs1 bottom-plate lanes in the gaps, OUTP and OUTN risers kept apart | 78.3 |
 
-With the coarse-ramp limit timed by a ramp unit the row gives 78.5 ns (`signoff run signoff/cbsc_int1.toml`, extracted, ss_cold, detector loads of 9.5 um), and 77.1 ns with the 8.5 um loads. With the unit, the preset ends 0.2 ns sooner, because act_d no longer drives the RC limit's resistor. The coarse ramps and both crossing delays stay within 0.1 ns of the run before, but the fine ramp of the slowest step takes 0.5 ns longer. Copies of the extracted netlist run with the bench's deck (not committed) gave 78.45 ns without the unit's two transistors, and 78.05 ns with the old resistor and its 20 by 20 um capacitor hung on act_d again, whose fine ramp is 0.6 ns shorter. The fine ramp's length therefore moves by about half a nanosecond with the timing of act_d, not with the unit or its bias wiring. How act_d reaches the fine ramp was not traced.
+With the coarse-ramp limit timed by a ramp unit the row gives 78.5 ns (`signoff run signoff/cbsc_int1.toml`, extracted, ss_cold, detector loads of 9.5 um), and 77.1 ns with the 8.5 um loads. With the chopper switch drivers of nor3_2 (see the note on the level test in doc/failures.md) the CI run of commit 2b0e2db gives 78.6 ns, the first transfer's fine ramp taking 1.2 ns longer; why a driver that is idle during the ramps lengthens the fine ramp was not traced. With the unit, the preset ends 0.2 ns sooner, because act_d no longer drives the RC limit's resistor. The coarse ramps and both crossing delays stay within 0.1 ns of the run before, but the fine ramp of the slowest step takes 0.5 ns longer. Copies of the extracted netlist run with the bench's deck (not committed) gave 78.45 ns without the unit's two transistors, and 78.05 ns with the old resistor and its 20 by 20 um capacitor hung on act_d again, whose fine ramp is 0.6 ns shorter. The fine ramp's length therefore moves by about half a nanosecond with the timing of act_d, not with the unit or its bias wiring. How act_d reaches the fine ramp was not traced.
 
 The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, run with ngspice outside CI and with the extracted leaf included instead of its schematic) gives 2.7 to 4.6 ns on a fine crossing with the redrawn pair, against 1.5 to 2.5 ns on the schematic. The second stage's output X was the larger load: in the same stimulus, removing the wiring capacitance of X and of its mirror node M from the extracted netlist took about 1.2 ns off a fine crossing, and keeping the third stage next to the second took X from 18 to 12 fF.
 
