@@ -36,7 +36,7 @@ The table below holds the main figures of the run made on the schematics of this
 
 The transfer bench of signoff/cbsc_int1.toml (the extracted cbsc_int1 with the second stage, clock and bias generator as schematics) was run once outside CI at each crossing: the deck that `signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0` wrote, with its model includes, temperature and supply replaced by those of the crossing (run folders outside the repository). Six transfers from an 8-cycle reset, to +0.4, +0.6, +0.2, -0.2, -0.6 and -0.6 V (the last two 0.1 V from the preset level, one in each chop state).
 
-With the chopper's switch gates driven by nor3_1, three transfers were held at the preset: at ss_cold_rc_low the targets of +0.2 V (held at -0.61 V) and -0.6 V, and at sf_cold the target 0.1 V from the preset level (held at -0.76 V). The cause and the fix (nor3_2) are in doc/failures.md. On the extraction of the redrawn layout every transfer finishes at every crossing:
+On the extraction of the layout of commit fcc3878, with the chopper's switch gates driven by nor3_1, three transfers were held at the preset: at ss_cold_rc_low the targets of +0.2 V (held at -0.61 V) and -0.6 V, and at sf_cold the target 0.1 V from the preset level (held at -0.76 V). The cause and the fix (nor3_2) are in doc/failures.md. On the extraction of the redrawn layout (commit 439163d, the layout that CI ran at 2b0e2db) every transfer finishes at every crossing:
 
 | Crossing | Preset (ns) | Longest E1 (ns) | Longest E2 (ns) | Longest transfer (ns) | Transfers held |
 |---|---|---|---|---|---|
@@ -49,4 +49,4 @@ With the chopper's switch gates driven by nor3_1, three transfers were held at t
 | ss_cold_rc_low | 9.9 | 39.3 | 37.1 | 84.6 | 0 |
 | ff_hot_rc_high | 9.7 | 41.2 | 21.3 | 72.8 | 0 |
 
-Two crossings exceed the 80 ns of the transfer row, which is judged at tt, ss_cold and ff_hot: at fs_cold the first transfer after reset takes 86.9 ns and the second (to +0.63 V) 80.2 ns; at ss_cold_rc_low the first takes 84.6 ns and the rest 78.1 ns at most. In both, the first transfer's fine ramp is the long part (41.3 and 37.1 ns against 20 to 30 ns in the later ones). Its cause is not traced; it stands in signoff/pending as crossing_transfer_fs_cold. At ss_cold, the sign-off corner, the same bench gives 78.6 ns on the redrawn layout (77.2 ns before).
+Two crossings exceed the 80 ns of the transfer row, which is judged at tt, ss_cold and ff_hot: at fs_cold the first transfer after reset takes 86.9 ns and the second (to +0.63 V) 80.2 ns; at ss_cold_rc_low the first takes 84.6 ns and the rest 78.1 ns at most. In both, the first transfer's fine ramp is the long part (41.3 and 37.1 ns against 20 to 30 ns in the later ones). Its cause is not traced; it stands in signoff/pending as crossing_transfer_fs_cold. At ss_cold, the sign-off corner, the same bench gives 78.6 ns on the redrawn layout (`signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0`, and the CI run of 2b0e2db) and 77.2 ns on the layout of commit fcc3878.

@@ -78,7 +78,7 @@ The first-stage DAC switches (NMOS W=1, PMOS W=3) gave the 1 pF bottom plates a 
 
 The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns step and about 7 to 8 s per cycle with the 0.5 ns step that the crossings need, against the 2.3 s per cycle that a 6 CPU-minute dc run allows. About 70% of the 930 MOSFETs are in the sky130_fd_sc_hd cells of the two sequencers (202 each) and the clock generator (194). Loosening reltol to 3e-3 halved the time but corrupted sequencer states. The benches run with their real lengths and generous time-outs, and the budget is recorded as missed.
 
-Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted from the layout of commit 5549d2a (RC limit, 9.5 um detector loads), four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator. A profile of a 20-cycle slice of the dc deck at tt, alone on the machine with `rusage all` (bypass, 1 ns ceiling), took 3.9 CPU-s a cycle: 300 time points a cycle, 14% of them rejected, 4.6 Newton iterations each, and 67% of the time in device evaluation against 17% in factoring; the circuit has 5,269 equations, most of them internal nodes of the kit's MOSFET models, which use a body-resistor network (rbodymod = 1). Leaving out nrd and nrs, which the kit's 1 ohm per square turns into under an ohm, changed neither the equations nor the time. In the CI run, with eight simulations sharing the cores, the same work cost 6 to 7.5 CPU-s a cycle.
+Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted from the layout of commit 5549d2a (RC limit, 9.5 um detector loads), four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator. A profile of a 20-cycle slice of the dc deck at tt (the netlist of the step-control slices above, with cbsc_int1 extracted from the layout of commit 5549d2a), alone on the machine with `rusage all` (bypass, 1 ns ceiling), took 3.9 CPU-s a cycle: 300 time points a cycle, 14% of them rejected, 4.6 Newton iterations each, and 67% of the time in device evaluation against 17% in factoring; the circuit has 5,269 equations, most of them internal nodes of the kit's MOSFET models, which use a body-resistor network (rbodymod = 1). Leaving out nrd and nrs, which the kit's 1 ohm per square turns into under an ohm, changed neither the equations nor the time. In the CI run, with eight simulations sharing the cores, the same work cost 6 to 7.5 CPU-s a cycle.
 
 ## Transfer time near the preset level
 
@@ -234,8 +234,12 @@ The first cut of the unit-current limit released its reset NMOS with dly_n, so t
 
 ## Detector output left high while disabled at sf_cold
 
-The unchopped detector (second stage) forces its output low while EN is low by pulling its third-stage node Y to the supply with a PMOS. At sf, 1.62 V, -40 C and 0.45 V input common mode with +50 mV held, that PMOS (W=0.42, L=0.15) lost to M10, which is fed forward from the first stage and carries up to 3/4 of the always-on tail: Y sat at 0.51 V and the output at 1.40 V, so the block testbench saw no rising edge after the enable. The sequencer reads the output only after the preset, so no transfer went wrong, but the output sat between the levels at the sequencer's gates. The PMOS is now W=1: Y stays at 1.43 V and the output at 0 V while disabled, and the enable time is 0.32 to 0.48 ns at every crossing and sign-off corner (detector block testbench, schematic).
+The unchopped detector (second stage) forces its output low while EN is low by pulling its third-stage node Y to the supply with a PMOS. At sf, 1.62 V, -40 C and 0.45 V input common mode with +50 mV held, that PMOS (W=0.42, L=0.15) lost to M10, which is fed forward from the first stage and carries up to 3/4 of the always-on tail: Y sat at 0.51 V and the output at 1.40 V, so the block testbench saw no rising edge after the enable. The sequencer reads the output only after the preset, so no transfer went wrong, but the output sat between the levels at the sequencer's gates. The PMOS is now W=1: Y stays at 1.43 V and the output at 0 V while disabled, and the enable time is 0.32 to 0.48 ns at every crossing and sign-off corner (detector block testbench at commit fcc3878, schematic).
 
 ## Level test reading a stale detector output at two crossings
 
-The transfer bench on the extraction of cbsc_int1, run once at each crossing of the corners outside CI (the ss_cold deck with the crossing's models), held two transfers at the preset at ss, 1.62 V, -40 C with low-resistance poly, one of them to a target of +0.2 V, and one at sf, 1.62 V, -40 C to a target 0.1 V from the preset level. All three were in the chop state whose equalised detector output is high. While equalised, the detector's second stage is clamped so that its output equals CHOPB, and after the release the input switches' gates (GS and GX, each driven by a nor3_1 whose three series PMOS are high-threshold devices) rose over about 4 ns into 28 to 40 fF of wiring and the switches' gates. The release comes 3.5 ns before P ends at ss_cold with low poly, because both RC windows shorten with the poly, so the sequencer's crossing latch sampled the stale high output when P ended and held the transfer. GS and GX are now driven by nor3_2. In a copy of the extracted netlist with those two cells' devices doubled, every transfer of both crossings finished, the target of +0.2 V at 0.200 V; the redrawn layout passes DRC and LVS, and the crossing runs on its extraction are in doc/crossings.md. The chopped detector's block testbench passes its level cases at every sign-off corner and crossing with nor3_2 (first-stage gain 4.63 to 6.84, crossing delays 1.59 to 2.63 ns). Its level cases hold the inputs inside the switches' range, where the old drivers also passed, so they did not show the fault.
+The transfer bench on the extraction of cbsc_int1 (layout of commit fcc3878, nor3_1 drivers), run once at each crossing of the corners outside CI (the ss_cold deck with the crossing's models), held two transfers at the preset at ss, 1.62 V, -40 C with low-resistance poly, one of them to a target of +0.2 V, and one at sf, 1.62 V, -40 C to a target 0.1 V from the preset level. All three were in the chop state whose equalised detector output is high. While equalised, the detector's second stage is clamped so that its output equals CHOPB, and after the release the input switches' gates (GS and GX, each driven by a nor3_1 whose three series PMOS are high-threshold devices) rose over about 4 ns into 28 to 40 fF of wiring and the switches' gates. The release comes 3.5 ns before P ends at ss_cold with low poly, because both RC windows shorten with the poly, so the sequencer's crossing latch sampled the stale high output when P ended and held the transfer. GS and GX are now driven by nor3_2. In a copy of that extracted netlist with those two cells' devices doubled (not committed), every transfer of both crossings finished, the target of +0.2 V at 0.200 V; the redrawn layout passes DRC and LVS, and the crossing runs on its extraction are in doc/crossings.md. The chopped detector's block testbench (schematic, commit 439163d) passes its level cases at every sign-off corner and crossing with nor3_2 (first-stage gain 4.63 to 6.84, crossing delays 1.59 to 2.63 ns). Its level cases hold the inputs inside the switches' range, where the old drivers also passed, so they did not show the fault.
+
+## First transfer after reset beyond 80 ns at two crossings
+
+The transfer bench on the extraction of the layout of commit 439163d, run outside CI at the crossings (doc/crossings.md), finishes every transfer, but the first one after the 8-cycle reset takes 86.9 ns at fs_cold and 84.6 ns at ss_cold_rc_low, and the second 80.2 ns at fs_cold, against the 80 ns that the transfer row holds at tt, ss_cold and ff_hot (78.6 ns at ss_cold in the CI run of 2b0e2db). The long part is the first transfer's fine ramp, 41.3 and 37.1 ns against 20 to 30 ns later. The cause is not traced and nothing is changed; the case stands in signoff/pending as crossing_transfer_fs_cold.
