@@ -90,7 +90,7 @@ The CPU minutes of each bench in the CI run, read from the processes every 15 s:
 | startup | 6 | 0.2 to 1.5 | |
 | switches, noise | 3 each | under 0.5 | |
 
-The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same machine took 590 CPU-minutes and 94 minutes for the same benches and cycle counts; the circuit changed only in two detector drivers, so most of the difference is the machine's load, which these readings do not separate. The benches that judge the bitstream run with bypass and a 1 ns step ceiling, at 8 to 9.6 CPU-seconds a cycle with eight simulations sharing the 8 cores, against 3.9 s for a slice of the dc deck alone on the machine. The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time).
+The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same machine took 590 CPU-minutes and 94 minutes for the same benches and cycle counts; the circuit changed only in two detector drivers, so most of the difference is the machine's load, which these readings do not separate. The benches that judge the bitstream run with bypass and a 1 ns step ceiling, at 8 to 9.6 CPU-seconds a cycle with eight simulations sharing the 8 cores, against 3.9 s for a 20-cycle slice of the dc deck at tt alone on the machine (an older extraction, commit 5549d2a; doc/failures.md). The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time).
 
 ## Repository
 

@@ -30,7 +30,7 @@ The table below holds the main figures of the run made on the schematics of this
 | ff_hot_rc_high | cbsc_det_chop | The first-stage gain is 3.88, under the 4 that the detector's noise budget assumes. A longer load (10 um) gave 3.01, so the gain is lost to headroom: the high poly's drop pushes the input pair out of saturation. | Mended: the loads are 8.5 um instead of 9.5 um. The first-stage gain is then 4.63 to 6.84 over the seven crossings and the sign-off corners (4.96 at ff_hot_rc_high, 4.63 at ff_low_hot; chopped detector testbench, schematic), and the noise row gives 39.5, 38.6 and 41.4 uVrms at tt, ss_cold and ff_hot at 125 C (`signoff sim signoff/rhizodelta.toml noise --corner CORNER --at temp=125`, schematic). |
 | ss_hot | bias_gen | The start-up time from the operating point gave no figure, because the current never left its 2% band. | Mended: the testbench now gives 0 us for a current that stays inside its band from the start (rerun at ss_hot: 0 and 0.22 us, 5.71 uA). |
 | ff_low_hot, ff_cold, ff_hot_rc_high | sa_quant | The decision delay read -194 or +196 ns, because it took the first rising edge of VB after the run started. | Mended: the delay is taken from the second clock edge to the next edge of VB (rerun at ff_cold: 196 ns, since VB rose only one cycle later, the numerical error above; 0.87 ns with the 10 ps step). |
-| sf_cold | cbsc_det | The enable time with +50 mV held gave no figure for the detector at 0.45 V input common mode: its output sat at 1.40 V while disabled, so no rising edge followed the enable. The disable PMOS on Y (W=0.42) lost to M10, which carries up to 3/4 of the tail, and Y sat at 0.51 V. | Mended: the disable PMOS on Y is W=1, which holds Y at 1.43 V and the output at 0 V while disabled at sf_cold. Rerun of the detector's block testbench alone at every crossing (schematic): the enable time with +50 mV held is 0.32 to 0.48 ns at all three input common modes, and the crossing delays moved by under 30 ps (sf_cold: coarse rise 1.08 to 1.26 ns, fine fall 2.05 to 2.13 ns). |
+| sf_cold | cbsc_det | The enable time with +50 mV held gave no figure for the detector at 0.45 V input common mode: its output sat at 1.40 V while disabled, so no rising edge followed the enable. The disable PMOS on Y (W=0.42) lost to M10, which carries up to 3/4 of the tail, and Y sat at 0.51 V. | Mended: the disable PMOS on Y is W=1, which holds Y at 1.43 V and the output at 0 V while disabled at sf_cold. Rerun of the detector's block testbench alone at every crossing (schematic, commit fcc3878): the enable time with +50 mV held is 0.32 to 0.48 ns at all three input common modes, and the crossing delays moved by under 30 ps (sf_cold: coarse rise 1.08 to 1.26 ns, fine fall 2.05 to 2.13 ns). |
 
 ## The first stage's transfer bench on the extraction at the crossings
 
