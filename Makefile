@@ -2,16 +2,29 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 KIT := $(PDK_ROOT)/$(PDK)
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-PYTHON ?= python3
+
+# pytest and numpy live in a virtual environment under build/, because a distribution's python3 refuses
+# pip into the system; every target that runs python or a post-processing script puts it first on PATH
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+WITH_VENV := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 CELLS := cbsc_det cbsc_det_chop cbsc_ramp cbsc_preset cbsc_cmr cbsc_seq int1_sc int2_sc sa_quant clkgen bias_gen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit kitcells sim check test signoff blocks crossings layout plot clean
+.PHONY: all venv netlists kit kitcells sim check test signoff blocks crossings layout plot clean
 
 all: netlists kit kitcells
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	touch $@
 
 # kit logic cells extracted from their layouts, with junction areas and wiring; their sizes come from the kit
 KIT_CELLS := a21oi_1 a31oi_1 and2_1 buf_2 buf_4 dfrbp_1 inv_1 inv_2 inv_4 nand2_1 nand2_2 nand3_1 nand4_1 \
@@ -64,11 +77,11 @@ build/kit/%.spice:
 
 # whole modulator at typical, the dc run and the sine run side by side, with a line a minute while they run
 SIM_BENCHES := dc agree
-sim: netlists kitcells layout
+sim: venv netlists kitcells layout
 	@mkdir -p build/sim
 	@echo "running $(SIM_BENCHES) at tt side by side, logs in build/sim/"
 	@for bench in $(SIM_BENCHES); do \
-	  signoff sim signoff/rhizodelta.toml $$bench --corner tt --samples 0 > build/sim/$$bench.log 2>&1 & \
+	  $(WITH_VENV) signoff sim signoff/rhizodelta.toml $$bench --corner tt --samples 0 > build/sim/$$bench.log 2>&1 & \
 	  echo $$! > build/sim/$$bench.pid; \
 	done; \
 	minutes=0; \
@@ -81,13 +94,18 @@ sim: netlists kitcells layout
 	done; \
 	exit $$status
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
-# both configurations, the drawn first integrator first
-signoff: netlists kitcells layout
-	signoff run signoff/cbsc_int1.toml
-	signoff run signoff/rhizodelta.toml
+# both configurations side by side; the drawn first integrator's short run is logged and printed after the
+# modulator's, and either verdict of FAIL or ERROR fails the target
+signoff: venv netlists kitcells layout
+	@mkdir -p build/logs
+	@$(WITH_VENV) signoff run signoff/cbsc_int1.toml > build/logs/cbsc_int1.log 2>&1 & first=$$!; \
+	$(WITH_VENV) signoff run signoff/rhizodelta.toml; status=$$?; \
+	wait $$first || status=1; \
+	cat build/logs/cbsc_int1.log; \
+	exit $$status
 
 check: netlists test signoff
 
@@ -110,7 +128,7 @@ blocks-%: netlists build/kit/%.spice
 	done
 
 # every block testbench once at each crossing of the corners, outside ci (make -j4 crossings)
-crossings: $(CROSSINGS:%=blocks-%)
+crossings: venv $(CROSSINGS:%=blocks-%)
 	$(PYTHON) -m tools.crossings $(CROSSINGS:%=build/blocks/%/results.txt) > build/blocks/crossings.md
 	@cat build/blocks/crossings.md
 

@@ -1,6 +1,5 @@
 rhizodelta first-integrator common-mode restore, step response at a short and a long coarse ramp
 .include $ROOT/spice/cbsc_int1.spice
-.include $ROOT/spice/cbsc_int2.spice
 
 .param period=195.3125n reset_cycles=12 cycles=35
 .param tstop={(reset_cycles+cycles)*period+2n}
@@ -88,15 +87,21 @@ vinj inj_src 0 pwl(0 0 3759.7656n 0 3760.2656n {vdd} 7275.3906n {vdd} 7275.8906n
 rinj inj_src INJ 50
 cinj INJ xint1.VCMFB 20f
 
-* first stage with its clocks and bias, loaded by the second stage
+* first stage with its clocks and bias
 xclk VDD 0 CLK PH1 PH1B PH1D PH2 PH2B PH2D QCLK clkgen
 xbias VDD 0 CLK VREFP VREFN VCMI VBP VBPC VBN VBNC VBNREF IDET1 IDET2 bias_gen
 xint1 VDD 0 INP INN VREFP VREFN VCMI PH1 PH1D PH2 PH2B PH2D V VB RST_N
 + VBP VBPC VBN VBNC VBNREF IDET1 Y1P Y1N S1 S1B cbsc_int1
-xint2 VDD 0 Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1B PH1D PH2 PH2D V VB RST_N
-+ VBP VBPC VBN VBNC VBNREF IDET2 Y2P Y2N S2 S2B cbsc_int2
-cquant1 Y2P 0 10f
-cquant2 Y2N 0 10f
+
+* its load: the second stage's sampling network with its bottom plates, held in reset so that its core is
+* left out; the restore's gain per cycle depends on the first stage and this load, not on the second stage's
+* own transfers, and the core's kit cells would double the run time
+xload VDD 0 Y1P Y1N VREFP VREFN VCMI S1 PH1 PH1D PH2 PH2D V VB 0 VG2P VG2N Y2P Y2N
++ BOTAP BOTAN BOTBP BOTBN int2_sc
+cbotap BOTAP 0 15f
+cbotan BOTAN 0 15f
+cbotbp BOTBP 0 4f
+cbotbn BOTBN 0 4f
 
 .save v(Y1P) v(Y1N) v(xint1.VCMFB) v(xint1.E1) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
