@@ -1,4 +1,4 @@
-rhizodelta sine conversion at -6 dBFS, 20 kHz, for the tracking figure and the model comparison
+rhizodelta sine conversion at -6 dBFS, 20 kHz, for the tracking figure
 .include $ROOT/spice/cbsc_int1.spice
 .include $ROOT/spice/cbsc_int2.spice
 .include $ROOT/spice/rhizodelta.spice
