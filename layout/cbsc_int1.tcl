@@ -43,7 +43,7 @@ set size {
     seq.arm_c          8
     seq.equaliser_r    {res_high_po_0p35 15 2}
     seq.equaliser_c    8
-    seq.limit_c        14
+    seq.limit_c        13.1
     seq.limit_reset    {nfet_01v8 1 0.15}
     det.pair           {pfet_01v8_lvt 15 0.5 1 -15}
     det.pair_units     10

@@ -218,10 +218,10 @@ C {lab_pin.sym} 380 2600 0 0 {name=l218 sig_type=std_logic lab=VBPC}
 C {lab_pin.sym} 420 2630 0 1 {name=l219 sig_type=std_logic lab=lim_rc}
 C {lab_pin.sym} 420 2600 0 1 {name=l220 sig_type=std_logic lab=VDD}
 T {its cascode unit; it always carries the current, into M1 while the limit is held} 340 2660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2340 0 0 {name=C4 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 2340 0 0 {name=C4 model=cap_mim_m3_1 W=13.1 L=13.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 2310 0 1 {name=l205 sig_type=std_logic lab=lim_rc}
 C {lab_pin.sym} 820 2370 0 1 {name=l206 sig_type=std_logic lab=VSS}
-T {14 um square: the limit falls 61 ns after the preset at tt, 47 to 73 ns at the crossings} 760 2400 0 0 0.2 0.2 {}
+T {13.1 um square: the limit falls 52 ns after the preset at tt, 41 to 63 ns at the crossings, 4.9 ns or more past the longest coarse ramp} 760 2400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 2340 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

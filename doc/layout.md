@@ -52,7 +52,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 
 **Ramp units.** The 8 coarse units and the fine unit form one common-centroid row each for the PMOS sources, PMOS cascodes, NMOS cascodes and NMOS sinks, with the fine unit in the middle. The two source rows end in a dummy unit at each side. The PMOS steering switches are L = 0.25 um (W = 24 um coarse, W = 2 um fine).
 
-**Sequencer.** The kit cells stand in one row, with a tap cell at each end and no more than 10 um of cells between taps. The coarse-ramp limit and the three RC delays lie in a band under the row. At the band's start the limit's ramp unit (the ramp's source and cascode PMOS, W = 4 um at L = 1 um and 0.5 um) stands in its own well with an n tap to VDD, followed by the NMOS that empties the limit capacitor between phases and by the 14 um MIM capacitor, whose bottom plate is VSS. The unit's gates take VBP and VBPC from a short channel under the unit, whose tracks leave the sequencer's left edge. In the top cell the ramp's own VBP and VBPC tracks are stretched to its right edge and brought down beside the ramp on metal4 to those tracks. The drops stand 2.4 um clear of the ramp's OUTN riser. A first placement 0.8 um from it gave 3.0 fF between OUTN and VBP on the extraction, against 1.4 fF now. In each RC delay (arm, preset and equaliser) the res_high_po_0p35 stands upright under its MIM capacitor. The delays start 33 um into the band, where they stood before the limit was changed, so that their resistors' stubs clear those that come down from the row.
+**Sequencer.** The kit cells stand in one row, with a tap cell at each end and no more than 10 um of cells between taps. The coarse-ramp limit and the three RC delays lie in a band under the row. At the band's start the limit's ramp unit (the ramp's source and cascode PMOS, W = 4 um at L = 1 um and 0.5 um) stands in its own well with an n tap to VDD, followed by the NMOS that empties the limit capacitor between phases and by the 13.1 um MIM capacitor, whose bottom plate is VSS. The unit's gates take VBP and VBPC from a short channel under the unit, whose tracks leave the sequencer's left edge. In the top cell the ramp's own VBP and VBPC tracks are stretched to its right edge and brought down beside the ramp on metal4 to those tracks. The drops stand 2.4 um clear of the ramp's OUTN riser. A first placement 0.8 um from it gave 3.0 fF between OUTN and VBP on the extraction, against 1.4 fF now. In each RC delay (arm, preset and equaliser) the res_high_po_0p35 stands upright under its MIM capacitor. The delays start 33 um into the band, where they stood before the limit was changed, so that their resistors' stubs clear those that come down from the row.
 
 ## Verification
 
