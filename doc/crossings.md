@@ -2,7 +2,7 @@
 
 `make -j2 crossings` runs every block testbench under benches/blocks/ once at each crossing of the corners (build/blocks/CORNER/results.txt) and tools/crossings.py collects the figures into build/blocks/crossings.md, which is not committed. The crossings are ss at 1.62 V and 125 C (ss_hot), ff at 1.62 V and 125 C (ff_low_hot), ff at 1.98 V and -40 C (ff_cold), sf and fs at 1.62 V and -40 C, and ss_cold and ff_hot with their passives at the opposite corner (ss_cold_rc_low, ff_hot_rc_high). The sign-off corners tt, ss_cold and ff_hot are run by `signoff run` and by `make blocks CORNER=...`.
 
-The table below holds the main figures of the run made on the schematics of this release, with the kit cells from the kit's netlist as the block testbenches use them. The bias generator and quantizer testbenches were mended after that run (see below) and rerun at the crossings named there. Since then the sequencer's coarse-ramp limit, the chopped detector's loads and the quantizer testbench's step have changed. The limit and the quantizer rows were rerun at every crossing, and the detector's gain at the crossings is given in its disposition below; the other rows are those of the earlier run.
+The table below holds the main figures of the run made on the schematics of this release, with the kit cells from the kit's netlist as the block testbenches use them. The bias generator and quantizer testbenches were mended after that run (see below) and rerun at the crossings named there. Since then the sequencer's coarse-ramp limit, the chopped detector's loads and the quantizer testbench's step have changed. The limit and the quantizer rows were rerun at every crossing (the limit twice, with its 14 um and with its 13.1 um capacitor), and the detector's gain at the crossings is given in its disposition below; the other rows are those of the earlier run.
 
 | Figure | ss_hot | ff_low_hot | ff_cold | sf_cold | fs_cold | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|
@@ -14,12 +14,33 @@ The table below holds the main figures of the run made on the schematics of this
 | Preset width (ns) | 6.87 | 4.25 | 3.30 | 4.85 | 5.79 | 4.48 | 6.29 |
 | Equaliser release before the preset ends (ns) | 4.27 | 2.70 | 2.13 | 2.95 | 3.58 | 2.64 | 4.05 |
 | Coarse-ramp limit after the preset (ns), RC timer of the earlier release | 72.54 | 47.19 | 37.10 | 43.80 | 58.07 | 40.11 | 73.09 |
-| Coarse-ramp limit after the preset (ns), unit-current timer | 54.55 | 56.44 | 64.42 | 47.22 | 59.12 | 55.43 | 72.90 |
+| Coarse-ramp limit after the preset (ns), unit-current timer, 14 um capacitor | 54.55 | 56.44 | 64.42 | 47.22 | 59.12 | 55.43 | 72.90 |
+| Coarse-ramp limit after the preset (ns), unit-current timer, 13.1 um capacitor | 47.27 | 49.11 | 56.22 | 41.19 | 51.50 | 48.53 | 63.40 |
 | Chopped detector, first-stage gain | 5.84 | 4.82 | 6.48 | 7.26 | 6.09 | 5.99 | 3.88 |
 | Sequencer testbench cases, RC timer | pass | pass | fails never_trips | pass | pass | fails never_trips | pass |
-| Sequencer testbench cases, unit-current timer | pass | pass | pass | pass | pass | pass | pass |
+| Sequencer testbench cases, unit-current timer, 14 um capacitor | pass | pass | pass | pass | pass | pass | pass |
+| Sequencer testbench cases, unit-current timer, 13.1 um capacitor | pass | pass | pass | pass | pass | pass | pass |
 | Chopped detector level test | pass | pass | pass | pass | pass | pass | pass |
 | Quantizer decisions at ±1 mV | pass | fail, pass at 10 ps | fail, pass at 10 ps | pass | pass | pass | fail, pass at 10 ps |
+
+## Coarse-ramp limit against the longest coarse ramp
+
+The limit must end a coarse ramp that finds no crossing at least 4 ns after the longest legitimate coarse ramp, and early enough that a crossing just before it leaves the fine ramp the rest of the phase. The table compares the limit of the 13.1 um capacitor in the sequencer testbench (schematic, commit 31d26e0) with the longest coarse ramp of the first stage's transfer bench on the extraction (next section). Each testbench run fed the bias reference (`.param ibias`) the bias generator's unit current of its corner: 5.14, 5.55 and 4.68 uA at tt, ss_cold and ff_hot and the ramp unit current of the table above at the crossings. The deck was the one that `make blocks` writes, run alone with ngspice in the PDK's compatible mode.
+
+| Corner | Unit current (uA) | Preset (ns) | Limit after the preset (ns) | Longest coarse ramp, extracted (ns) | Margin (ns) |
+|---|---|---|---|---|---|
+| tt | 5.14 | 4.67 | 51.60 | 36.7 | 14.9 |
+| ss_cold | 5.55 | 6.88 | 48.31 | 37.6 | 10.7 |
+| ff_hot | 4.68 | 3.76 | 57.30 | | |
+| ss_hot | 5.71 | 6.80 | 47.27 | 36.5 | 10.8 |
+| ff_low_hot | 4.62 | 4.21 | 49.11 | 36.8 | 12.3 |
+| ff_cold | 4.54 | 3.26 | 56.22 | 38.6 | 17.6 |
+| sf_cold | 5.08 | 4.82 | 41.19 | 36.3 | 4.9 |
+| fs_cold | 5.11 | 5.70 | 51.50 | 38.1 | 13.4 |
+| ss_cold_rc_low | 4.52 | 4.43 | 48.53 | 39.3 | 9.2 |
+| ff_hot_rc_high | 5.26 | 6.24 | 63.40 | 41.2 | 22.2 |
+
+The transfer bench was not run on the extraction at ff_hot, so that margin is not given. sf_cold sets the capacitor's lower bound: a 13 um square gave 40.53 ns there and failed the testbench's never-trips case, whose window holds E1 high until 46.4 ns into the phase. Every case passes at every corner with 13.1 um.
 
 ## Cases that fail or stopped
 

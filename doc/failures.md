@@ -213,7 +213,27 @@ The quantizer's block testbench alternates ±1 mV at its input. At ff_hot, and a
 
 In the CI run the overload bench at ss_cold counted 34 coarse ramps that reached the phase edge, against none at tt and ff_hot and none at ss_cold on the schematic. On the extraction the preset lasts 13.3 ns at ss_cold instead of 10.5 ns, and the coarse-ramp limit, an RC timer that starts when the preset ends and expires 64 ns later in the sequencer's block testbench, then ends within a few ns of the phase edge, so the bench reads those ramps as reaching it. The timer's spread over the corners (37 to 73 ns at the crossings) leaves no resistor length that suits both ends, so the limit was redesigned.
 
-The limit is now one ramp unit charging a 14 um MIM capacitor from the start of the phase, so it tracks the ramps' own full-scale time (47 to 73 ns after the preset over the crossings, sequencer testbench). The overload run at ss_cold on the extraction (`signoff sim signoff/rhizodelta.toml overload --corner ss_cold --samples 0`) counts one ramp at the phase edge instead of 34. Through the overload the limit ends E1 57 ns after it starts, and no coarse ramp reaches the edge. Three cycles after the step back to -0.5 FS the coarse crossing came 54 ns into E1, with y1 at 1.1 V, and the fine ramp, which takes up to 30 ns at ss_cold on the extraction, was still running at the edge. A shorter limit would leave too little margin over legitimate coarse ramps, which reach 37 ns for y1 = +0.6 V at tt and ss_cold (the sequencer testbench holds E1 for 40.8 ns), because the limit is already down to 47 ns at sf_cold. A limit that also cut the fine ramp would cut the fine ramps of full-scale transfers at ss_cold on the extraction, which end 77 ns into the phase. With the earlier benches' 0.5 ns step ceiling and the 9.5 um detector loads the same run counted 3, in cycles 11 and 12 on the way into overload and in cycle 43, each after a coarse crossing 51.8 to 55.8 ns into E1. The row stays listed in signoff/pending with its figure of 1. The window that a shorter limit must hit was read from the transfer bench on the extraction at the crossings (doc/crossings.md) and the limit of the sequencer testbench (schematic): legitimate coarse ramps last up to 36.3 ns at sf_cold, 37.6 ns at ss_cold, 39.3 ns at ss_cold_rc_low and 41.2 ns at ff_hot_rc_high, against limits of 47.2, 55.4, 55.4 and 72.9 ns there. In the overload run at ss_cold the crossing 48.8 ns into E1 (cycle 44) left the fine ramp room to finish and the one at 54.2 ns did not, so the limit at ss_cold must end near 49 ns. A limit capacitor 13% smaller than the 14 by 14 um one would give about 49.8 ns at ss_cold and 41.1 ns at sf_cold, 4.8 ns above the longest legitimate coarse ramp there. That is the third attempt, not yet built or run; it needs the layout, the sequencer testbench at every crossing and the overload run at ss_cold on the extraction.
+The limit is now one ramp unit charging a 14 um MIM capacitor from the start of the phase, so it tracks the ramps' own full-scale time (47 to 73 ns after the preset over the crossings, sequencer testbench). The overload run at ss_cold on the extraction (`signoff sim signoff/rhizodelta.toml overload --corner ss_cold --samples 0`) counts one ramp at the phase edge instead of 34. Through the overload the limit ends E1 57 ns after it starts, and no coarse ramp reaches the edge. Three cycles after the step back to -0.5 FS the coarse crossing came 54 ns into E1, with y1 at 1.1 V, and the fine ramp, which takes up to 30 ns at ss_cold on the extraction, was still running at the edge. A shorter limit would leave too little margin over legitimate coarse ramps, which reach 37 ns for y1 = +0.6 V at tt and ss_cold (the sequencer testbench holds E1 for 40.8 ns), because the limit is already down to 47 ns at sf_cold. A limit that also cut the fine ramp would cut the fine ramps of full-scale transfers at ss_cold on the extraction, which end 77 ns into the phase. With the earlier benches' 0.5 ns step ceiling and the 9.5 um detector loads the same run counted 3, in cycles 11 and 12 on the way into overload and in cycle 43, each after a coarse crossing 51.8 to 55.8 ns into E1. The row stays listed in signoff/pending with its figure of 1. The window that a shorter limit must hit was read from the transfer bench on the extraction at the crossings (doc/crossings.md) and the limit of the sequencer testbench (schematic): legitimate coarse ramps last up to 36.3 ns at sf_cold, 37.6 ns at ss_cold, 39.3 ns at ss_cold_rc_low and 41.2 ns at ff_hot_rc_high, against limits of 47.2, 55.4, 55.4 and 72.9 ns there. In the overload run at ss_cold the crossing 48.8 ns into E1 (cycle 44) left the fine ramp room to finish and the one at 54.2 ns did not, so the limit at ss_cold must end near 49 ns. A limit capacitor 13% smaller than the 14 by 14 um one would give about 49.8 ns at ss_cold and 41.1 ns at sf_cold, 4.8 ns above the longest legitimate coarse ramp there. That third attempt is described in the next note.
+
+## Smaller limit capacitor for the overload edge
+
+The third attempt at row overload_ramps_at_edge draws the limit capacitor C4 13.1 um square instead of 14 um, 12.4% less area, in the schematic and in the layout (commit 31d26e0). A 13 um square was tried first in the sequencer testbench. It gave 40.53 ns after the preset at sf_cold and failed the never-trips case there, because E1 fell before the 46.4 ns into the phase that the case holds. The limit counts from the start of the phase, so the time after the preset shrinks by more than the capacitor's share.
+
+With 13.1 um every case of the sequencer testbench passes at tt, ss_cold, ff_hot and the seven crossings, with the bias reference fed each corner's unit current. The limit after the preset is 51.6, 48.3 and 57.3 ns at tt, ss_cold and ff_hot and 41.2 to 63.4 ns at the crossings, at least 4.9 ns past the longest legitimate coarse ramp of the transfer bench on the extraction (doc/crossings.md, schematic). The redrawn cbsc_int1 passes DRC, LVS and its planted layout fault, and the transfer row gives 78.7 ns at ss_cold on its extraction (`signoff run -j 2 signoff/cbsc_int1.toml`, SIGNOFF PASS). The block's area stays 58,322 um².
+
+The overload bench was run on the extraction at each sign-off corner (`signoff sim signoff/rhizodelta.toml overload --corner CORNER --samples 0`, commit 31d26e0):
+
+| Corner | Limit in the overload, E1 start to end (ns) | recovery_cycles | err_fs (FS) | ramps_at_edge |
+|---|---|---|---|---|
+| tt | 50.2 to 51.3 | 15 | 0.016 | 0 |
+| ss_cold | 48.4 to 50.3 | 14 | 0.031 | 1 |
+| ff_hot | 56.4 to 58.7 | 16 | 0.016 | 0 |
+
+The first stage no longer reaches the phase edge at ss_cold. Its coarse ramps through the overload end at the limit 48.4 to 50.3 ns after they start, against 57 ns with the 14 um capacitor, and the latest crossing of the recovery comes 47.4 ns into E1 (cycle 43), after which the fine ramp finishes inside the phase.
+
+The ramp left at ss_cold is a fine ramp of the second stage in cycle 37 of the overload, in a transfer that should have been held at the preset. Its detector had crossed before the preset ended, as in every held transfer of the run, and DET stayed high throughout. A rerun of the same deck up to that cycle with the sequencer's nodes saved (run folder outside the repository) shows the cause. A single time step of 0.71 ns spans the end of the preset, the window opening and the setting of the crossing latch, and in that step the latch that records a coarse ramp (ran) was set although E1B stayed at the supply and E1 never rose. With cross and ran both set and done still clear, E2 rose and ran to the phase edge, driving y2 to -1.60 V. Nothing ends it, because the limit stands aside once a crossing has come, and the detector never crosses back. In the same held transfer one cycle earlier the steps were 0.2 to 0.25 ns long, and ran stayed clear. The same deck with breakpoints every 0.1 ns across that preset end (a PWL source on a dummy resistor, so the run is unchanged up to there, with y2 of the four cycles before it equal to the bench's) held the transfer normally, with ran clear and E2 low. The event is therefore a numerical one of the bench's step control (1 ns ceiling with bypass), of the same kind as the done latch that changed state in one step at ff_hot (see the note on coarse ramps that ran to the phase edge at ff_hot). The row is met at tt and ff_hot and missed at ss_cold, so it stays listed in signoff/pending.
+
+A fourth attempt would have to make the held case independent of the ramp latches' states when P ends, for example by setting the done latch directly when DET is high as act_d rises, so that a held transfer can never start E2. The other option would be a bench step control that resolves the end of the preset, weighed against the run-time budget. Neither is built or run. Shortening the limit further would not help, because it does not act once a crossing has come.
 
 ## Undershoot levels that miss the end of the swing
 
