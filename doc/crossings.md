@@ -50,3 +50,14 @@ On the extraction of the layout of commit fcc3878, with the chopper's switch gat
 | ff_hot_rc_high | 9.7 | 41.2 | 21.3 | 72.8 | 0 |
 
 Two crossings exceed the 80 ns of the transfer row, which is judged at tt, ss_cold and ff_hot: at fs_cold the first transfer after reset takes 86.9 ns and the second (to +0.63 V) 80.2 ns; at ss_cold_rc_low the first takes 84.6 ns and the rest 78.1 ns at most. In both, the first transfer's fine ramp is the long part (41.3 and 37.1 ns against 20 to 30 ns in the later ones). Its cause is not traced; it stands in signoff/pending as crossing_transfer_fs_cold. At ss_cold, the sign-off corner, the same bench gives 78.6 ns on the redrawn layout (`signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0`, and the CI run of 2b0e2db) and 77.2 ns on the layout of commit fcc3878.
+
+The cause of the long first transfer is traced (design failures, first transfer after reset slowed by the virtual-ground common mode). Reset leaves Cf1 without its steady common-mode charge, so the virtual grounds start about 0.25 V high and the chopper's NMOS input switches conduct poorly until they settle over about ten transfers. A reset of the outputs to the preset centre, tried on copies of the extracted netlist of commit 439163d's layout with the same decks (a switched divider of two res_high_po_0p35 between VREFP and VREFN, lvt transmission gates to the outputs and virtual-ground reset switches of W=2, not drawn and not committed), gives:
+
+| Crossing | Longest transfer, as drawn (ns) | Longest transfer, with the reset to the preset centre (ns) | First transfer with it (ns) |
+|---|---|---|---|
+| ss_cold | 78.6 | 76.1 | 69.4 |
+| fs_cold | 86.9 | 68.8 | 61.9 |
+| ss_cold_rc_low | 84.6 | 71.1 | 66.0 |
+| sf_cold | 70.4 | 70.5 | 64.9 |
+
+The other crossings were not rerun with it. The layout is unchanged, so the table above it still holds for the block as drawn and crossing_transfer_fs_cold stays pending.

@@ -243,3 +243,29 @@ The transfer bench on the extraction of cbsc_int1 (layout of commit fcc3878, nor
 ## First transfer after reset beyond 80 ns at two crossings
 
 The transfer bench on the extraction of the layout of commit 439163d, run outside CI at the crossings (doc/crossings.md), finishes every transfer, but the first one after the 8-cycle reset takes 86.9 ns at fs_cold and 84.6 ns at ss_cold_rc_low, and the second 80.2 ns at fs_cold, against the 80 ns that the transfer row holds at tt, ss_cold and ff_hot (78.6 ns at ss_cold in the CI run of 2b0e2db). The long part is the first transfer's fine ramp, 41.3 and 37.1 ns against 20 to 30 ns later. The cause is not traced and nothing is changed; the case stands in signoff/pending as crossing_transfer_fs_cold.
+
+## First transfer after reset slowed by the virtual-ground common mode
+
+The first transfer after reset is the longest of the transfer bench on the extraction because the virtual grounds start it about 0.25 V above their steady common mode. Reset ties both plates of Cf1 to VCMI, so Cf1 leaves reset with no common-mode charge. The preset and the restore then hold the outputs near the preset centre (0.9 V), and the virtual grounds follow by Cf1/(Cs1 + Cf1 + Cp), about 0.8 of that step. Only the Cs1 top plates, sampled on VCMI each cycle, pull them back, by a factor of about 0.77 a cycle. At the virtual-ground level reached in the first transfers the chopper's NMOS input switches (gates at the 1.62 V supply) barely conduct, so the detector's gates lag the virtual grounds during the coarse ramp and the crossing is seen late. Each nanosecond of coarse delay costs several nanoseconds of fine ramp.
+
+The figures come from a copy of the deck that `signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0` wrote at commit 8a88f08 (extraction of the layout of commit 439163d), with more nodes saved. Its samples are those of the bench (78.65 ns). The lag is GA - GB against VGP - VGN at the moment the virtual grounds cross.
+
+| Transfer | Virtual-ground common mode at the end of P (V) | Common mode at the crossing (V) | Gate lag at the crossing (mV) | Coarse delay (ns) | Fine ramp (ns) | Transfer (ns) |
+|---|---|---|---|---|---|---|
+| 0 (first after reset) | 0.813 | 0.837 | 86 | 5.34 | 30.5 | 78.6 |
+| 1 | 0.763 | 0.783 | 33 | 4.29 | 23.5 | 76.0 |
+| 2 | 0.730 | 0.749 | 16 | 3.73 | 18.4 | 58.1 |
+| 3 | 0.697 | | | 3.48 | 18.2 | 48.0 |
+| 4 | 0.677 | | | 3.35 | 21.0 | 41.6 |
+| 5 | 0.656 | | | 3.42 | 21.5 | 43.0 |
+
+The bias lines are settled when reset ends (VBP, VBPC, VBN, VBNC, IDET1 and the restore's VCMFB move by under 5 mV between the first and the sixth transfer). VCMI is not. Its buffer in bias_gen slews into its 10 pF decoupling capacitor from the 0.12 V of the operating point, reaches 0.48 V when the 8-cycle reset ends and about 0.60 V two cycles later. It moves the reset level of the virtual grounds and the outputs together, so it changes the virtual-ground common mode of the first transfer by little, but it is a second node that is still settling from reset. The reset switches (nfet_01v8, W=0.5) also leave 39 mV between VGP and VGN at the end of reset, against the charge that Cs1 brings to the virtual grounds in each PH2 of the reset, and y1 starts from -26 mV.
+
+Five experiments were run on copies of that extracted netlist and deck (not committed):
+- An ideal 0.9 V source on both outputs through 2 kohm during reset (diagnostic only). The reset switches of the virtual grounds could then no longer hold them: VGN rose to 1.03 V, where their NMOS does not conduct, and y1 started at +0.39 V. A reset of the outputs to the preset centre needs stronger virtual-ground reset switches with it.
+- Output reset switches to VREFN (nfet_01v8, W=0.5, L=1) with a pfet_01v8 (W=1.5, L=1) from each output to VREFP, and virtual-ground reset switches of W=2. The outputs reached only 0.55 V in reset. DC operating points of such a pair of lvt devices between the references (tt, ss_cold, ff_hot and five crossings) put the middle within 0.1 V of one rail or the other, 0.51 to 0.62 V or 0.86 to 1.28 V depending on the sizes, because one device always saturates. A reset level from two MOS devices is therefore not usable.
+- The outputs reset to the middle of two res_high_po_0p35 of 20 um between VREFP and VREFN, switched at both ends by RST and RST_N, through lvt transmission gates (nfet W=1, pfet W=2, L=0.35), and virtual-ground reset switches of W=2. The virtual-ground common mode of the first transfer falls from 0.81 to 0.44 V, the coarse delays are 3.14 to 3.31 ns in every transfer, and the first transfer takes 69.4 ns instead of 78.6 ns. The longest transfer is then the second (to +0.58 V), 76.1 ns against 76.0 ns before, because the fine ramps of the later transfers grow by 2 to 4 ns at the lower common mode. The row would give 76.1 ns, not the 75 ns aimed at.
+- The preset resistor shortened from 46 to 32 um and the equaliser's from 15 to 10 um. The preset then lasted 11.4 ns and the row gave 76.0 ns, but on the sequencer testbench at ff_hot (schematic) the equaliser was released only 1.78 ns before the preset ended, under the 2 ns of the level test. With 36 and 11 um the margin was 2.00 ns at ff_hot. Both windows are RC delays from act, so their margin shrinks with the preset.
+- The step-control comparison at tt, on the transfer bench deck at tt cut to 8 reset cycles and 3 transfers. Against the reference (50 ps ceiling, reltol 1e-4, chgtol 1e-16), the first transfer's y1 lands within 0.1 mV at 0.2 ns with chgtol 1e-16, and 7.2 mV above it with the bitstream benches' control (1 ns ceiling, bypass). With the second reset above (the MOS pair) the first y1 agrees within 0.1 mV at every control without bypass (1 ns with reltol 1e-4: +0.056 mV, 0.2 ns with chgtol 1e-16: -0.016 mV, the bench's own 0.2 ns: -0.095 mV), with bypass and reltol 1e-4 (+0.079 mV), and is 2.6 mV above it with the bitstream control, whose later steps are 1 to 3 mV off in both netlists. The three values 30 mV apart that the agree deck gave do not appear in the first stage alone. The whole modulator was not run.
+
+Nothing is changed in the circuit. The fix that the trace points to is a reset that leaves Cf1 with its steady common-mode charge, as in the third experiment. It changes int1_sc and its layout, where the resistors need the flattening that the sequencer and the detector already have, so it was not drawn, checked or rerun in this change. With it the transfer row still needs a shorter preset, which needs the equaliser's release timed apart from the preset's own RC. The case stays in the pending list.

@@ -137,5 +137,5 @@ The detector's block testbench (benches/blocks/cbsc_det_chop_tb.sp at ss_cold, r
 - transfer_time is met on the extraction with 2.9 ns of margin at ss_cold. The detector's fine-crossing delay is still one to two nanoseconds above its schematic's.
 - The fine ramp of the slowest step moves by about half a nanosecond with the timing of act_d in the sequencer, for a cause not yet traced.
 - VBP and VBPC come down beside the ramp's OUTN riser, which couples 1.4 fF onto them. A route down the ramp's left edge and under it brings that under 0.1 fF (OUTP then couples 0.8 fF to the two together) and gave the same transfer_time; it is not in this release.
-- The preset pulse is 2.6 to 2.7 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 25 and 26 fF. The share of each was not measured.
+- The preset pulse is 2.6 to 2.7 ns longer than on the schematic and was not shortened. The preset delay's res_high_po is drawn as four upright segments, each with a head resistance of its own, its RC node carries 14 fF of wiring beside the 8 by 8 um MIM capacitor, and act, act_d and act_n carry 49, 25 and 26 fF. In the transfer bench at ss_cold on the extraction (commit 8a88f08, the deck that signoff sim wrote, with more nodes saved) the edges come at these times after PH2 rises: PH2D 2.4 ns, act 3.7 ns, P rising 4.0 ns, EQ falling 7.5 ns, the gate-to-VCMI switches off 8.1 ns, the chopper switch gates GS or GX up 9.2 to 9.9 ns, act_d 12.5 ns, P falling 13.1 ns and E1 rising 14.9 ns. The RC of the preset delay takes 7.2 ns from act to its threshold and its reading inverters 1.6 ns more, and E1 rises 1.8 ns after P falls. Shortening both windows' resistors moves the equaliser's release towards the end of the preset at ff_hot (design failures, first transfer after reset slowed by the virtual-ground common mode), so the preset can only be brought near its budget once the two windows no longer scale together.
 - CHOP and CHOPB carry 37 and 38 fF, above the 20 fF aimed at, because the phase gates stay at the detector's foot. They change only at the start of PH1, outside the transfer.
