@@ -59,5 +59,9 @@ The cause of the long first transfer is traced (design failures, first transfer 
 | fs_cold | 86.9 | 68.8 | 61.9 |
 | ss_cold_rc_low | 84.6 | 71.1 | 66.0 |
 | sf_cold | 70.4 | 70.5 | 64.9 |
+| ss_hot | 73.0 | 69.7 | 64.6 |
+| ff_hot_rc_high | 72.8 | 71.6 | 62.5 |
+| tt | 65.7 | 65.4 | 59.3 |
+| ff_hot | | 64.3 | 56.9 |
 
-The other crossings were not rerun with it. The layout is unchanged, so the table above it still holds for the block as drawn and crossing_transfer_fs_cold stays pending.
+ff_low_hot and ff_cold were not rerun with it, and ff_hot was not run as drawn with this deck. The tt row as drawn comes from `signoff sim signoff/cbsc_int1.toml transfer --corner tt --samples 0`. The layout is unchanged, so the table above it still holds for the block as drawn and crossing_transfer_fs_cold stays pending.

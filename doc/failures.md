@@ -266,6 +266,14 @@ Five experiments were run on copies of that extracted netlist and deck (not comm
 - Output reset switches to VREFN (nfet_01v8, W=0.5, L=1) with a pfet_01v8 (W=1.5, L=1) from each output to VREFP, and virtual-ground reset switches of W=2. The outputs reached only 0.55 V in reset. DC operating points of such a pair of lvt devices between the references (tt, ss_cold, ff_hot and five crossings) put the middle within 0.1 V of one rail or the other, 0.51 to 0.62 V or 0.86 to 1.28 V depending on the sizes, because one device always saturates. A reset level from two MOS devices is therefore not usable.
 - The outputs reset to the middle of two res_high_po_0p35 of 20 um between VREFP and VREFN, switched at both ends by RST and RST_N, through lvt transmission gates (nfet W=1, pfet W=2, L=0.35), and virtual-ground reset switches of W=2. The virtual-ground common mode of the first transfer falls from 0.81 to 0.44 V, the coarse delays are 3.14 to 3.31 ns in every transfer, and the first transfer takes 69.4 ns instead of 78.6 ns. The longest transfer is then the second (to +0.58 V), 76.1 ns against 76.0 ns before, because the fine ramps of the later transfers grow by 2 to 4 ns at the lower common mode. The row would give 76.1 ns, not the 75 ns aimed at.
 - The preset resistor shortened from 46 to 32 um and the equaliser's from 15 to 10 um. The preset then lasted 11.4 ns and the row gave 76.0 ns, but on the sequencer testbench at ff_hot (schematic) the equaliser was released only 1.78 ns before the preset ended, under the 2 ns of the level test. With 36 and 11 um the margin was 2.00 ns at ff_hot. Both windows are RC delays from act, so their margin shrinks with the preset.
-- The step-control comparison at tt, on the transfer bench deck at tt cut to 8 reset cycles and 3 transfers. Against the reference (50 ps ceiling, reltol 1e-4, chgtol 1e-16), the first transfer's y1 lands within 0.1 mV at 0.2 ns with chgtol 1e-16, and 7.2 mV above it with the bitstream benches' control (1 ns ceiling, bypass). With the second reset above (the MOS pair) the first y1 agrees within 0.1 mV at every control without bypass (1 ns with reltol 1e-4: +0.056 mV, 0.2 ns with chgtol 1e-16: -0.016 mV, the bench's own 0.2 ns: -0.095 mV), with bypass and reltol 1e-4 (+0.079 mV), and is 2.6 mV above it with the bitstream control, whose later steps are 1 to 3 mV off in both netlists. The three values 30 mV apart that the agree deck gave do not appear in the first stage alone. The whole modulator was not run.
+- The step-control comparison at tt, on the transfer bench deck at tt cut to 8 reset cycles and 3 transfers. Against the reference (50 ps ceiling, reltol 1e-4, chgtol 1e-16):
+
+| Netlist | First y1, reference (V) | 0.2 ns, chgtol 1e-16 (mV) | 1 ns, reltol 1e-4 (mV) | 1 ns, bypass, reltol 1e-4 (mV) | 1 ns, bypass (mV) |
+|---|---|---|---|---|---|
+| as drawn | 0.394122 | -0.043 | | | +7.17 |
+| outputs reset through the MOS pair (second experiment) | 0.393512 | -0.016 | +0.056 | +0.079 | +2.57 |
+| outputs reset to the divider (third experiment) | 0.390655 | -0.101 | | | +4.58 |
+
+The bench's own control (0.2 ns ceiling, default tolerances, over its 14 cycles) gives +0.089 mV on the divider netlist. The bitstream control (1 ns, bypass, reltol 1e-3) is off by 1 to 3 mV in the later steps too, as the agree deck showed. The three values 30 mV apart that the agree deck gave on its first transfer do not appear in the first stage alone, with or without the reset change, so they need the whole modulator, which was not run. Blank cells were not run.
 
 Nothing is changed in the circuit. The fix that the trace points to is a reset that leaves Cf1 with its steady common-mode charge, as in the third experiment. It changes int1_sc and its layout, where the resistors need the flattening that the sequencer and the detector already have, so it was not drawn, checked or rerun in this change. With it the transfer row still needs a shorter preset, which needs the equaliser's release timed apart from the preset's own RC. The case stays in the pending list.
