@@ -61,7 +61,9 @@ The cause of the long first transfer is traced (design failures, first transfer 
 | sf_cold | 70.4 | 70.5 | 64.9 |
 | ss_hot | 73.0 | 69.7 | 64.6 |
 | ff_hot_rc_high | 72.8 | 71.6 | 62.5 |
+| ff_low_hot | 66.4 | 65.4 | 58.0 |
+| ff_cold | 62.1 | 61.7 | 55.4 |
 | tt | 65.7 | 65.4 | 59.3 |
 | ff_hot | | 64.3 | 56.9 |
 
-ff_low_hot and ff_cold were not rerun with it, and ff_hot was not run as drawn with this deck. The tt row as drawn comes from `signoff sim signoff/cbsc_int1.toml transfer --corner tt --samples 0`. The layout is unchanged, so the table above it still holds for the block as drawn and crossing_transfer_fs_cold stays pending.
+ff_hot was not run as drawn with this deck. Every transfer finishes at every corner with the reset change, and only ss_cold stays above 75 ns. The tt row as drawn comes from `signoff sim signoff/cbsc_int1.toml transfer --corner tt --samples 0`. The layout is unchanged, so the table above it still holds for the block as drawn and crossing_transfer_fs_cold stays pending.

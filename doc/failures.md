@@ -264,7 +264,7 @@ The bias lines are settled when reset ends (VBP, VBPC, VBN, VBNC, IDET1 and the 
 Five experiments were run on copies of that extracted netlist and deck (not committed):
 - An ideal 0.9 V source on both outputs through 2 kohm during reset (diagnostic only). The reset switches of the virtual grounds could then no longer hold them: VGN rose to 1.03 V, where their NMOS does not conduct, and y1 started at +0.39 V. A reset of the outputs to the preset centre needs stronger virtual-ground reset switches with it.
 - Output reset switches to VREFN (nfet_01v8, W=0.5, L=1) with a pfet_01v8 (W=1.5, L=1) from each output to VREFP, and virtual-ground reset switches of W=2. The outputs reached only 0.55 V in reset. DC operating points of such a pair of lvt devices between the references (tt, ss_cold, ff_hot and five crossings) put the middle within 0.1 V of one rail or the other, 0.51 to 0.62 V or 0.86 to 1.28 V depending on the sizes, because one device always saturates. A reset level from two MOS devices is therefore not usable.
-- The outputs reset to the middle of two res_high_po_0p35 of 20 um between VREFP and VREFN, switched at both ends by RST and RST_N, through lvt transmission gates (nfet W=1, pfet W=2, L=0.35), and virtual-ground reset switches of W=2. The virtual-ground common mode of the first transfer falls from 0.81 to 0.44 V, the coarse delays are 3.14 to 3.31 ns in every transfer, and the first transfer takes 69.4 ns instead of 78.6 ns. The longest transfer is then the second (to +0.58 V), 76.1 ns against 76.0 ns before, because the fine ramps of the later transfers grow by 2 to 4 ns at the lower common mode. The row would give 76.1 ns, not the 75 ns aimed at.
+- The outputs reset to the middle of two res_high_po_0p35 of 20 um between VREFP and VREFN, switched at both ends by RST and RST_N, through lvt transmission gates (nfet W=1, pfet W=2, L=0.35), and virtual-ground reset switches of W=2. The virtual-ground common mode of the first transfer falls from 0.81 to 0.44 V (below its steady level, because VCMI is still low at the end of reset), the coarse delays are 3.14 to 3.31 ns in every transfer, and the first transfer takes 69.4 ns instead of 78.6 ns. The longest transfer is then the second (to +0.58 V), 76.1 ns against 76.0 ns before, because the fine ramps of the later transfers grow by 0.3 to 3.8 ns at the lower common mode, although their coarse delays are shorter; that was not traced further. The row would give 76.1 ns, not the 75 ns aimed at.
 - The preset resistor shortened from 46 to 32 um and the equaliser's from 15 to 10 um. The preset then lasted 11.4 ns and the row gave 76.0 ns, but on the sequencer testbench at ff_hot (schematic) the equaliser was released only 1.78 ns before the preset ended, under the 2 ns of the level test. With 36 and 11 um the margin was 2.00 ns at ff_hot. Both windows are RC delays from act, so their margin shrinks with the preset.
 - The step-control comparison at tt, on the transfer bench deck at tt cut to 8 reset cycles and 3 transfers. Against the reference (50 ps ceiling, reltol 1e-4, chgtol 1e-16):
 
