@@ -9,7 +9,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all netlists kit kitcells sim check test signoff blocks crossings layout plot clean
+.PHONY: all netlists kit kitcells sim check test signoff blocks crossings layout plot steps clean
 
 all: netlists kit kitcells
 
@@ -131,6 +131,20 @@ plot: doc/cbsc_int1_layout.png
 
 doc/cbsc_int1_layout.png: build/layout/cbsc_int1.gds layout/plot_layout.py
 	$(PYTHON_EXE) layout/plot_layout.py $< $@
+
+# step-control comparison on forced bits at one corner, outside ci (make steps CORNER=ss_cold); the bits are
+# recorded once from a short whole-modulator run, then every control runs the same forced-bits deck
+STEP_CONTROLS ?= reference bitstream tol4_1n millivolt tol4_2n tol3e4_1n
+steps: netlists kitcells layout build/kit/$(CORNER).spice build/extracted/cbsc_int1.spice
+	@test -s build/steps/$(CORNER)/record/bits.csv || $(PYTHON) -m tools.steps record $(CORNER)
+	$(PYTHON) -m tools.steps forced $(CORNER) $(STEP_CONTROLS)
+	@for control in $(filter-out reference,$(STEP_CONTROLS)); do \
+	  echo "$(CORNER) $$control, $$(cat build/steps/$(CORNER)/$$control/cpu.txt) CPU-s"; \
+	  $(PYTHON) -m tools.step_error build/steps/$(CORNER)/reference/samples.csv build/steps/$(CORNER)/$$control/samples.csv || exit 1; \
+	done
+
+build/extracted/cbsc_int1.spice: build/layout/cbsc_int1.gds
+	signoff extract signoff/rhizodelta.toml cbsc_int1
 
 clean:
 	rm -rf build
