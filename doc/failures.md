@@ -243,3 +243,7 @@ The transfer bench on the extraction of cbsc_int1 (layout of commit fcc3878, nor
 ## First transfer after reset beyond 80 ns at two crossings
 
 The transfer bench on the extraction of the layout of commit 439163d, run outside CI at the crossings (doc/crossings.md), finishes every transfer, but the first one after the 8-cycle reset takes 86.9 ns at fs_cold and 84.6 ns at ss_cold_rc_low, and the second 80.2 ns at fs_cold, against the 80 ns that the transfer row holds at tt, ss_cold and ff_hot (78.6 ns at ss_cold in the CI run of 2b0e2db). The long part is the first transfer's fine ramp, 41.3 and 37.1 ns against 20 to 30 ns later. The cause is not traced and nothing is changed; the case stands in signoff/pending as crossing_transfer_fs_cold.
+
+## Step error of the bitstream control on forced bits
+
+With the quantizer's bits forced from a recorded bitstream (doc/step_control.md), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control. ff_hot is not run yet.
