@@ -99,11 +99,11 @@ The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same 
 | xschem/ | the eleven leaf cells: cbsc_det, cbsc_det_chop, cbsc_ramp, cbsc_preset, cbsc_cmr, cbsc_seq, int1_sc, int2_sc, sa_quant, clkgen, bias_gen |
 | spice/ | the two CBSC stages and the top level; the second stage and the top level carry estimated wire loads and MIM bottom-plate parasitics |
 | layout/ | the Magic script that draws cbsc_int1, and the script that plots it |
-| benches/ | the sign-off benches and the block testbenches under benches/blocks/ |
-| tools/ | the figures the benches print (measure.py) and the crossings table (crossings.py) |
+| benches/ | the sign-off benches, the block testbenches under benches/blocks/ and the step-control comparison under benches/steps/ (`make steps CORNER=...`, outside CI) |
+| tools/ | the figures the benches print (measure.py), the crossings table (crossings.py), and the step-control runs and their step error (steps.py, step_error.py) |
 | tests/ | unit tests of the measurements, and the planted faults under tests/faults/ |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | the design review, the design failures, the detector's noise, the layout and the crossings |
+| doc/ | the design review, the design failures, the detector's noise, the layout, the crossings and the step control |
 
 ## Quick start
 
