@@ -27,6 +27,7 @@ tools/steps.py writes each run folder under build/steps/CORNER/ (header, bit sou
 | bitstream | klu, bypass | 1 ns | dc, agree, overload, powerup |
 | tol4_1n | klu, reltol 1e-4 | 1 ns | |
 | tol4_2n | klu, reltol 1e-4 | 2 ns | |
+| tol3e4_1n | klu, reltol 3e-4 | 1 ns | |
 | millivolt | klu, chgtol 1e-16 | 0.2 ns | undershoot, cmstep (transfer and offset use klu alone) |
 
 Controls without bypass set bypass=0 explicitly. reltol is 1e-3 where none is given.
@@ -41,6 +42,7 @@ The runs were made at commit f60fdfc on the extraction of cbsc_int1 drawn by lay
 | tt | bitstream | 309 | 1 | 9.16 | +43.9 (16) | +3.5 |
 | tt | tol4_1n | 965 | 3.1 | 0.046 | +0.094 (37) | +0.016 |
 | tt | tol4_2n | 862 | 2.8 | 0.071 | +0.151 (13) | -0.001 |
+| tt | tol3e4_1n | 642 | 2.1 | 0.199 | -0.380 (14) | -0.112 |
 | ss_cold | reference | 4103 | 13.7 | | | (y1 = +99.6 mV) |
 | ss_cold | bitstream | 300 | 1 | 4.04 | +9.6 (13) | +3.8 |
 | ss_cold | tol4_1n | 1032 | 3.4 | 0.074 | +0.145 (25) | -0.012 |
@@ -51,11 +53,11 @@ The first transfer after reset lands within 0.02 mV of the reference at reltol 1
 
 ## Choice
 
-reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt and ss_cold (0.046 and 0.074 mVrms). It costs 3.1 to 3.4 times the bitstream control. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (doc/failures.md, missed crossings at a 2 ns time step), so it is not chosen. The choice is not confirmed at ff_hot, where no reference or candidate was run.
+reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt and ss_cold (0.046 and 0.074 mVrms). It costs 3.1 to 3.4 times the bitstream control. reltol 3e-4 at 1 ns stays inside the share at tt (0.199 mVrms, worst 0.38 mV) at two thirds of tol4_1n's cost, but it ran after the references had ended, on a less loaded machine, so its ratio is the least certain, and its margin is only 2.5 times, so it needs ss_cold and ff_hot before it can replace tol4_1n. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (doc/failures.md, missed crossings at a 2 ns time step), so it is not chosen. The choice is not confirmed at ff_hot, where no reference or candidate was run.
 
 ## Not run
 
 - ff_hot: the bitstream was recorded (321 CPU-s) and the deck is ready, but neither the reference nor a candidate ran in the time available.
-- The millivolt control (0.2 ns, chgtol 1e-16) and reltol 3e-4 at 1 ns were not compared at any corner, and tol4_2n only at tt.
+- The millivolt control (0.2 ns, chgtol 1e-16) was not compared at any corner, and tol4_2n and tol3e4_1n only at tt.
 - The millivolt benches (undershoot, cmstep, transfer, offset) were not judged against a 50 ps reference, and none of their decks is changed. The previous comparison on the agree deck (architecture, Run time, "The transistor run's own error") is the only evidence for moving them to tol4_1n.
 - No whole-run counts (e1_missed, ramps at the edge) were taken at tol4_1n or tol4_2n, which a bitstream bench's control also needs.
