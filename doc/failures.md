@@ -246,4 +246,4 @@ The transfer bench on the extraction of the layout of commit 439163d, run outsid
 
 ## Step error of the bitstream control on forced bits
 
-With the quantizer's bits forced from a recorded bitstream (doc/step_control.md), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control. ff_hot is not run yet.
+With the quantizer's bits forced from a recorded bitstream (Step control of the benches), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control. ff_hot is not run yet.

@@ -53,7 +53,7 @@ The first transfer after reset lands within 0.02 mV of the reference at reltol 1
 
 ## Choice
 
-reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt and ss_cold (0.046 and 0.074 mVrms). It costs 3.1 to 3.4 times the bitstream control. reltol 3e-4 at 1 ns stays inside the share at tt (0.199 mVrms, worst 0.38 mV) at two thirds of tol4_1n's cost, but it ran after the references had ended, on a less loaded machine, so its ratio is the least certain, and its margin is only 2.5 times, so it needs ss_cold and ff_hot before it can replace tol4_1n. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (doc/failures.md, missed crossings at a 2 ns time step), so it is not chosen. The choice is not confirmed at ff_hot, where no reference or candidate was run.
+reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt and ss_cold (0.046 and 0.074 mVrms). It costs 3.1 to 3.4 times the bitstream control. reltol 3e-4 at 1 ns stays inside the share at tt (0.199 mVrms, worst 0.38 mV) at two thirds of tol4_1n's cost, but it ran after the references had ended, on a less loaded machine, so its ratio is the least certain, and its margin is only 2.5 times, so it needs ss_cold and ff_hot before it can replace tol4_1n. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (design failures, "Missed crossings at a 2 ns time step"), so it is not chosen. The choice is not confirmed at ff_hot, where no reference or candidate was run.
 
 ## Not run
 
