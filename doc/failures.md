@@ -297,3 +297,7 @@ Five experiments were run on copies of that extracted netlist and deck (not comm
 The bench's own control (0.2 ns ceiling, default tolerances, over its 14 cycles) gives +0.089 mV on the divider netlist. The bitstream control (1 ns, bypass, reltol 1e-3) is off by 1 to 3 mV in the later steps too, as the agree deck showed. The three values 30 mV apart that the agree deck gave on its first transfer do not appear in the first stage alone, with or without the reset change, so they need the whole modulator, which was not run. Blank cells were not run.
 
 Nothing is changed in the circuit. The fix that the trace points to is a reset that leaves Cf1 with its steady common-mode charge, as in the third experiment. It changes int1_sc and its layout, where the resistors need the flattening that the sequencer and the detector already have, so it was not drawn, checked or rerun in this change. With it the transfer row still needs a shorter preset, which needs the equaliser's release timed apart from the preset's own RC. The case stays in the pending list.
+
+## Step error of the bitstream control on forced bits
+
+With the quantizer's bits forced from a recorded bitstream (Step control of the benches), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control. ff_hot is not run yet.
