@@ -153,7 +153,7 @@ doc/cbsc_int1_layout.png: build/layout/cbsc_int1.gds layout/plot_layout.py
 # step-control comparison on forced bits at one corner, outside ci (make steps CORNER=ss_cold); the bits are
 # recorded once from a short whole-modulator run, then every control runs the same forced-bits deck
 STEP_CONTROLS ?= reference bitstream tol4_1n millivolt tol4_2n tol3e4_1n
-steps: netlists kitcells layout build/kit/$(CORNER).spice build/extracted/cbsc_int1.spice
+steps: venv netlists kitcells layout build/kit/$(CORNER).spice build/extracted/cbsc_int1.spice
 	@test -s build/steps/$(CORNER)/record/bits.csv || $(PYTHON) -m tools.steps record $(CORNER)
 	$(PYTHON) -m tools.steps forced $(CORNER) $(STEP_CONTROLS)
 	@for control in $(filter-out reference,$(STEP_CONTROLS)); do \

@@ -38,9 +38,9 @@ xdut VDD 0 INP INN VREFP VREFN CLK RST_N BS rhizodelta
 cbs BS 0 20f
 
 .save v(BS) v(xdut.Y1P) v(xdut.Y1N) v(INP) v(INN) v(supply) v(refp) v(refn)
-* reltol 1e-4 without bypass holds each transfer's step to a few tens of microvolts of a 50 ps run, where the
-* bitstream benches' bypass and reltol 1e-3 leave millivolts (doc/step_control.md)
-.options klu reltol=1e-4
+* reltol 1e-4 without bypass holds each transfer's step within 0.15 mV of a 50 ps run, where the bitstream
+* benches' bypass and reltol 1e-3 leave 4 to 9 mVrms (doc/step_control.md)
+.options klu reltol=1e-4 bypass=0
 .tran 1n {tstop}
 
 .control
