@@ -107,9 +107,9 @@ The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same 
 
 ## Quick start
 
-The project needs ngspice, xschem, Magic, KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with pytest and NumPy, and `signoff`, the project's sign-off tool. On a fresh machine:
+The project needs ngspice, xschem, Magic, KLayout, the sky130A PDK under $PDK_ROOT, Python 3 with its venv module, and `signoff`, the project's sign-off tool. On a fresh machine:
 
-    make sim      # netlists, draws cbsc_int1, and runs the dc and sine benches at tt side by side
-    make check    # unit tests, then signoff run on signoff/cbsc_int1.toml and on signoff/rhizodelta.toml
+    make sim      # virtual environment, netlists, draws cbsc_int1, and runs the dc and agree benches at tt side by side
+    make check    # unit tests, then signoff run on signoff/cbsc_int1.toml and signoff/rhizodelta.toml side by side
 
-`make sim` prints a line a minute while its two benches run and then their figures. `make blocks CORNER=ss_cold` runs the block testbenches at one corner, `make crossings` at the corner crossings, and `make layout` and `make plot` draw the first integrator and its picture. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN for signoff/rhizodelta.toml, because the rows in signoff/pending are not met yet.
+Both make the virtual environment build/venv (pytest and NumPy from PyPI) on first use, and every target that runs Python or a bench's post-processing puts it first on PATH. `.ci/run` installs make and the venv module where the machine lacks them and calls `make check`. `make sim` prints a line a minute while its two benches run and then their figures. `make blocks CORNER=ss_cold` runs the block testbenches at one corner, `make crossings` at the corner crossings, and `make layout` and `make plot` draw the first integrator and its picture. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. This release ends SIGNOFF OPEN for signoff/rhizodelta.toml, because the rows in signoff/pending are not met yet.
