@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot, and R5-1 to R5-4 from the block testbenches at the corner crossings (doc/crossings.md) and the overload run on the extraction. The figures quoted here come from the whole sign-off run that the README's results table names (`.ci/run` on a clean clone, the first integrator from its extraction and the rest from the schematics), except those given with a block testbench, which come from `make blocks` on the schematics at the corner named, and those marked as schematic runs.
+The plan was reviewed before design work by working concrete cases through it at the worst corner. The table keeps each finding with its failing case, severity, fix and the test or run that covers it. Findings DR-1 to DR-11 come from the first review. R2-1 to R2-4 come from a second review of the plan, and each was checked against the circuit as built. R3-1 to R3-7 come from reading the first whole sign-off run on the schematics bench by bench, and R3-8 to R3-12 from a review of revision 2 of the plan, in which cases were worked through by hand at the worst corner. R4-1 to R4-10 come from a reading of the revision 2 schematics, benches and layout against the requirements, with cases run at ss_cold and ff_hot, and R5-1 to R5-4 from the block testbenches at the corner crossings (doc/crossings.md) and the overload run on the extraction. R6-1 to R6-10 come from reading the CI run of dce9307 and a review of the run-time plan (revision 3), with R6-2's magnitude and R6-10 from runs of the agree deck at tt at different step controls. The figures quoted here come from the whole sign-off run that the README's results table names (`.ci/run` on a clean clone, the first integrator from its extraction and the rest from the schematics), except those given with a block testbench, which come from `make blocks` on the schematics at the corner named, and those marked as schematic runs.
 
 .. list-table::
    :header-rows: 1
@@ -217,3 +217,53 @@ The plan was reviewed before design work by working concrete cases through it at
      - moderate
      - The whole-modulator benches that judge the bitstream run with bypass and a 1 ns ceiling (0.9 to 2.7 mV off the same reference, 40% less CPU); the benches that read single transfers keep 0.2 ns.
      - doc/failures.md (whole-modulator run time). The 2 mVrms model-agreement row will need the transistor run's own error to be known.
+   * - R6-1
+     - CI stops a run at 120 minutes. The same benches took 105 minutes and 745 CPU-minutes in the run of 2b0e2db and 73.8 minutes and 522 CPU-minutes on a quiet machine (run of dce9307), before the model bench, the agree bench's block runs and model half, a planted fault that reruns its row, and the decimator's benches and flow are added.
+     - serious
+     - A run-time budget of 500 CPU-minutes with the model and the decimator, bench by bench (architecture, Run time), reached by levers measured as ratios; no limit, corner, seed, window or row changes.
+     - `make check` runs both configurations side by side (wall time only). The restore-step bench on the first stage and the second stage's sampling network: 0.43 of its CPU at tt (doc/run_time.md). agree split into a long sine run at tt and a short accurate run at every corner. CPU-minutes of each bench from the CI run in the README. Still open: the run time against the budget (signoff/pending, ci_run_time).
+   * - R6-2
+     - The bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) puts each transfer's step of the agree deck 1.8 to 4.0 mV off a 50 ps reference at tt, against a model-agreement row of 2 mVrms for every error source.
+     - serious
+     - err_mvrms will come from a short transistor run at an accurate control (benches/agree_short.sp: 8 reset, 4 settling and 40 cycles at a 1 ns ceiling, reltol 1e-4, no bypass, at every corner); the long sine run stays at tt, where sine_typical judges it.
+     - The comparison on forced bits (doc/step_control.md): the bitstream control leaves 9.16 mVrms at tt and 4.04 at ss_cold; reltol 1e-4 at 1 ns leaves 0.046 and 0.074 mVrms, at 2 ns 0.071 at tt, reltol 3e-4 at 1 ns 0.199 at tt. err_mvrms itself waits on the model (signoff/pending, model_agreement).
+   * - R6-3
+     - On the extraction at ss_cold the transfer takes 78.6 ns against 80 ns: the preset lasts 13.1 ns against a budget of 6 and the crossing delays 3.3 to 6.9 ns against 2; the first transfer after reset is the longest, and at fs_cold and ss_cold_rc_low it takes 86.9 and 84.6 ns.
+     - moderate
+     - Two changes tried on copies of the extracted netlist, neither drawn: a shorter preset and equaliser RC (76.0 ns, but the equaliser released only 1.78 ns before the preset ends at ff_hot, under the level test's 2 ns), and a reset of the outputs to a resistive divider between the references (first transfer 69.4 ns, the longest then the second at 76.1 ns).
+     - Not met: transfer_time 78.7 ns at ss_cold on the extraction of the layout with the 13.1 um limit capacitor (`signoff run -j 2 signoff/cbsc_int1.toml`), against the 75 ns aimed at; the crossings stay listed (signoff/pending, crossing_transfer_fs_cold). doc/failures.md, "First transfer after reset slowed by the virtual-ground common mode".
+   * - R6-4
+     - In the overload run at ss_cold on the extraction one ramp reached the phase edge after a coarse crossing 54 ns into a 57 ns limit.
+     - moderate
+     - Third attempt built: the limit capacitor C4 13.1 um square instead of 14 um (commit 31d26e0), in the schematic and the layout.
+     - Sequencer testbench: every case passes at the three sign-off corners and the seven crossings. Overload run on the extraction: 0 ramps at the edge at tt and ff_hot, 1 at ss_cold, now a second-stage fine ramp in a held transfer started by one 0.71 ns time step across the end of the preset. A fourth attempt is analysed and not built. The row stays in signoff/pending with three recorded attempts and its figure of 1 (doc/failures.md, "Smaller limit capacitor for the overload edge").
+   * - R6-5
+     - dc, agree, overload and powerup run 3,761 whole-modulator cycles a CI run, and only fewer devices per cycle is left as a lever for them.
+     - serious
+     - Those benches stand at their measured cost until a dc slice before and after a device change gives its ratio.
+     - Not tried: no sequencer with fewer kit cells is designed, so no dc slice ratio exists (doc/run_time.md). The CI run's CPU per bench is in the README.
+   * - R6-6
+     - The model's characterisation (undershoot against level, offset, delay, ramp currents, noise, supply sensitivity) would cost 180 to 360 CPU-minutes if the model bench, the agree bench and a planted fault each paid for the whole set.
+     - serious
+     - One characterisation script for both command benches, agree's set without noise and supply runs, undershoot against level from the smallest circuit that shows it, the model fault at its most sensitive corner.
+     - Not built: the model waits on its own release (signoff/pending, model, sndr, model_agreement, fault_model).
+   * - R6-7
+     - agree's runs started 22nd to 24th in the lock's order and were the longest single runs, so CI ended near its limit.
+     - serious
+     - The lock lists the agree rows first (copied again from the locked rows); agree's long sine run runs at tt only, and its short run at every corner takes the accurate control chosen in R6-8.
+     - agree's start and end in the CI run (README).
+   * - R6-8
+     - Comparing y1 levels over the first transfers mixes one early error into every later sample and covers only the reset transient; err_fs cannot judge a step control.
+     - serious
+     - Per-transfer steps y1[n] - y1[n-1] against a 50 ps, reltol 1e-4 reference, both with the quantizer bits forced from a recorded bitstream (V and VB through 50 ohm), over 36 transfers that reach the sine's peak (benches/steps/, tools/step_error.py).
+     - doc/step_control.md at tt, ss_cold and ff_hot; the choice for the short agree run is reltol 1e-4 at a 1 ns ceiling without bypass. Whole-run counts (e1_missed, ramps at the edge) at that control were not taken, and no bitstream bench's control changed.
+   * - R6-9
+     - A sinc3-weighted DC mean would hide a slow recovery, and an undershoot run on the first stage alone gave 0.8 mV where the whole circuit gave 5.2 mV at ss_cold on the schematic.
+     - serious
+     - Both levers withdrawn: the DC rows keep their plain 128-cycle means and the undershoot bench keeps the second stage. The restore-step bench keeps its ratios on the first stage with the second stage's sampling network (0.7690 and 0.8814 against 0.7725 and 0.8818 with the whole second stage, tt, extraction).
+     - overload_error, powerup_dc and undershoot_var as they stand in the CI run.
+   * - R6-10
+     - The agree deck's first transfer after reset landed on one of three values about 30 mV apart depending on the step control.
+     - moderate
+     - Traced: reset leaves Cf1 without its common-mode charge, so the virtual grounds start the first transfer at 0.81 V against 0.66 V in steady state, where the chopper's NMOS input switches conduct poorly and the crossing is seen late. The fix the trace points to, an output reset to a divider between the references, was tried on a copy of the extracted netlist and not drawn.
+     - With forced bits the first transfer lands within 0.02 mV of the reference at reltol 1e-4 and 3.5 to 3.8 mV off at the bitstream control (doc/step_control.md); on the first stage alone (transfer deck at tt) a 0.2 ns ceiling with chgtol 1e-16 lands within 0.05 mV and the bitstream control 7.2 mV off. The 30 mV spread was not reproduced in the first stage alone, and the cause is not removed (doc/failures.md, "First transfer after reset slowed by the virtual-ground common mode").
