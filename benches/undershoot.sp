@@ -122,10 +122,10 @@ cquant2 Y2N 0 10f
 
 .save v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* chgtol 1e-16 keeps steps short across the sequencer latches, whose nodes hold a few fC, so that the
-* fine ramp's end is timed to a few ps
-.options klu chgtol=1e-16
-.tran 0.2n {tstop}
+* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.15 mV of a 50 ps reference
+* with reltol 1e-4 and chgtol 1e-16 at tt and ss_cold (doc/step_control.md), a tenth of the 1 mV row
+.options klu bypass=0 reltol=1e-4
+.tran 1n {tstop}
 
 .control
 set num_threads=1
