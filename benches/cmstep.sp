@@ -105,10 +105,10 @@ cbotbn BOTBN 0 4f
 
 .save v(Y1P) v(Y1N) v(xint1.VCMFB) v(xint1.E1) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* chgtol 1e-16 keeps steps short across the sequencer latches, whose nodes hold a few fC, so that the
-* fine ramp's end is timed to a few ps
-.options klu chgtol=1e-16
-.tran 0.2n {tstop}
+* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.15 mV of a 50 ps reference
+* with reltol 1e-4 and chgtol 1e-16 at tt and ss_cold (doc/step_control.md)
+.options klu bypass=0 reltol=1e-4
+.tran 1n {tstop}
 
 .control
 set num_threads=1
