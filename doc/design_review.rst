@@ -226,7 +226,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - The bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) puts each transfer's step of the agree deck 1.8 to 4.0 mV off a 50 ps reference at tt, against a model-agreement row of 2 mVrms for every error source.
      - serious
      - err_mvrms will come from a short transistor run at an accurate control (benches/agree_short.sp: 8 reset, 4 settling and 40 cycles at a 1 ns ceiling, reltol 1e-4, no bypass, at every corner); the long sine run stays at tt, where sine_typical judges it.
-     - The comparison on forced bits (doc/step_control.md): the bitstream control leaves 9.16 mVrms at tt and 4.04 at ss_cold; reltol 1e-4 at 1 ns leaves 0.046 and 0.074 mVrms, at 2 ns 0.071 at tt, reltol 3e-4 at 1 ns 0.199 at tt. err_mvrms itself waits on the model (signoff/pending, model_agreement).
+     - The comparison on forced bits (doc/step_control.md): the bitstream control leaves 9.16, 4.04 and 1.66 mVrms at tt, ss_cold and ff_hot; reltol 1e-4 at 1 ns leaves 0.046, 0.061 to 0.074 and 0.033 mVrms; reltol 3e-4 at 1 ns 0.199 and 0.301 at tt and ss_cold but 10.5 at ff_hot, so it is not used. err_mvrms itself waits on the model (signoff/pending, model_agreement).
    * - R6-3
      - On the extraction at ss_cold the transfer takes 78.6 ns against 80 ns: the preset lasts 13.1 ns against a budget of 6 and the crossing delays 3.3 to 6.9 ns against 2; the first transfer after reset is the longest, and at fs_cold and ss_cold_rc_low it takes 86.9 and 84.6 ns.
      - moderate
@@ -256,7 +256,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - Comparing y1 levels over the first transfers mixes one early error into every later sample and covers only the reset transient; err_fs cannot judge a step control.
      - serious
      - Per-transfer steps y1[n] - y1[n-1] against a 50 ps, reltol 1e-4 reference, both with the quantizer bits forced from a recorded bitstream (V and VB through 50 ohm), over 36 transfers that reach the sine's peak (benches/steps/, tools/step_error.py).
-     - doc/step_control.md at tt, ss_cold and ff_hot; the choice for the short agree run is reltol 1e-4 at a 1 ns ceiling without bypass. Whole-run counts (e1_missed, ramps at the edge) at that control were not taken, and no bitstream bench's control changed.
+     - doc/step_control.md at tt, ss_cold and ff_hot; the choice for the short agree run is reltol 1e-4 at a 1 ns ceiling without bypass, which also runs the undershoot and restore-step benches (0.78 and 0.62 of their CPU at ss_cold, doc/run_time.md). Whole-run counts (e1_missed, ramps at the edge) at that control were not taken, and no bitstream bench's control changed.
    * - R6-9
      - A sinc3-weighted DC mean would hide a slow recovery, and an undershoot run on the first stage alone gave 0.8 mV where the whole circuit gave 5.2 mV at ss_cold on the schematic.
      - serious

@@ -300,4 +300,8 @@ Nothing is changed in the circuit. The fix that the trace points to is a reset t
 
 ## Step error of the bitstream control on forced bits
 
-With the quantizer's bits forced from a recorded bitstream (Step control of the benches), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control. ff_hot is not run yet.
+With the quantizer's bits forced from a recorded bitstream (Step control of the benches), the bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) leaves 9.2 mVrms of per-transfer step error at tt and 4.0 mVrms at ss_cold against a 50 ps reference, with one pair of transfers at tt off by +43.9 and -31.3 mV. reltol 1e-4 at a 1 ns ceiling without bypass leaves 0.046 and 0.074 mVrms at 3.1 to 3.4 times the CPU. At ff_hot (commit 53358a1) the bitstream control leaves 1.66 mVrms and tol4_1n 0.033 mVrms, and at ss_cold in the same set tol4_1n leaves 0.061 mVrms. The bitstream benches keep their control, since their rows count bits. A run that feeds the model comparison needs the accurate control, and the agree bench's short run has it.
+
+## Looser tolerance parting one transfer at ff_hot
+
+reltol 3e-4 at a 1 ns ceiling, two thirds of the accurate control's cost, held the per-transfer step within 0.2 and 0.3 mVrms at tt and ss_cold on forced bits, and was a candidate for the agree bench's short run. At ff_hot (commit 53358a1) transfers 22 and 23 landed +49.8 and -37.4 mV off the reference, 10.5 mVrms over the window, on a -313 mV step. The cause is the tolerance: the same deck at reltol 1e-4 holds every step within 0.073 mV at ff_hot. The candidate is not used, and the control is judged at all three corners before it is chosen (Step control of the benches).

@@ -34,30 +34,48 @@ Controls without bypass set bypass=0 explicitly. reltol is 1e-3 where none is gi
 
 ## Results
 
-The runs were made at commit f60fdfc on the extraction of cbsc_int1 drawn by layout/cbsc_int1.tcl at that commit (the steps of `make steps`, run one by one: `python3 -m tools.steps record CORNER`, then `python3 -m tools.steps forced CORNER CONTROL`). CPU seconds were read while three of these runs shared the machine with four to five other simulations, so the CPU-s compare as ratios within one corner and only roughly across corners. The recording runs took 355 CPU-s at tt, 363 at ss_cold and 321 at ff_hot.
+Two sets of runs, both made with the steps of `make steps` run one by one (`python3 -m tools.steps record CORNER`, then `python3 -m tools.steps forced CORNER CONTROL`):
 
-| Corner | Control | CPU-s | Ratio to bitstream | Step error rms (mV) | Worst (mV, transfer) | First y1 against the reference (mV) |
-|---|---|---|---|---|---|---|
-| tt | reference | 4021 | 13.0 | | | (y1 = -290.9 mV) |
-| tt | bitstream | 309 | 1 | 9.16 | +43.9 (16) | +3.5 |
-| tt | tol4_1n | 965 | 3.1 | 0.046 | +0.094 (37) | +0.016 |
-| tt | tol4_2n | 862 | 2.8 | 0.071 | +0.151 (13) | -0.001 |
-| tt | tol3e4_1n | 642 | 2.1 | 0.199 | -0.380 (14) | -0.112 |
-| ss_cold | reference | 4103 | 13.7 | | | (y1 = +99.6 mV) |
-| ss_cold | bitstream | 300 | 1 | 4.04 | +9.6 (13) | +3.8 |
-| ss_cold | tol4_1n | 1032 | 3.4 | 0.074 | +0.145 (25) | -0.012 |
+- Commit f60fdfc, tt and ss_cold, on the extraction of cbsc_int1 drawn at that commit. Three of these runs shared the machine with four to five other simulations. The recording runs took 355 CPU-s at tt and 363 at ss_cold.
+- Commit 53358a1, ff_hot and ss_cold, on the extraction drawn at that commit. Its only circuit change since f60fdfc is the limit capacitor C4 of the first sequencer (13.1 um instead of 14 um), which acts only past the longest coarse ramp, not in this window. ss_cold was recorded again, so its bits and reference differ from the first set. Eight forced runs started together on the 8 cores, and for the first 40 minutes two to four sign-off bench runs shared the machine with them. The recording runs took 252 CPU-s at ff_hot and 284 at ss_cold.
 
-At tt the bitstream control's steps are 1 to 4 mV off in most transfers, and transfers 16 and 17 are off by +43.9 and -31.3 mV, so one transfer's error is taken back at the next. At ss_cold its error is spread over every transfer (up to 9.6 mV). reltol 1e-4 without bypass holds every step within 0.15 mV at 1 ns and at 2 ns, more than three times inside the 0.5 mVrms share.
+CPU-s compare as ratios within one set and one corner, and only roughly across them. The ratio is to the bitstream control of the same set and corner; ss_cold of the second set has no bitstream run, and its ratio is to tol4_1n.
 
-The first transfer after reset lands within 0.02 mV of the reference at reltol 1e-4 (1 ns and 2 ns) and 3.5 to 3.8 mV off at the bitstream control, with the bits forced. In the closed-loop recording runs at the bitstream control, whose circuit differs from the forced deck only in the quantizer and in the edges of V and VB, the first y1 is 33.3 mV above the forced reference at tt and 8.7 mV above at ss_cold. The first transfer is therefore sensitive to small differences in the circuit and the numerics, as R6-10 found, and the later steps are not.
+| Commit | Corner | Control | CPU-s | Ratio | Step error rms (mV) | Worst (mV, transfer) | First y1 against the reference (mV) |
+|---|---|---|---|---|---|---|---|
+| f60fdfc | tt | reference | 4021 | 13.0 | | | (y1 = -290.9 mV) |
+| f60fdfc | tt | bitstream | 309 | 1 | 9.16 | +43.9 (16) | +3.5 |
+| f60fdfc | tt | tol4_1n | 965 | 3.1 | 0.046 | +0.094 (37) | +0.016 |
+| f60fdfc | tt | tol4_2n | 862 | 2.8 | 0.071 | +0.151 (13) | -0.001 |
+| f60fdfc | tt | tol3e4_1n | 642 | 2.1 | 0.199 | -0.380 (14) | -0.112 |
+| f60fdfc | ss_cold | reference | 4103 | 13.7 | | | (y1 = +99.6 mV) |
+| f60fdfc | ss_cold | bitstream | 300 | 1 | 4.04 | +9.6 (13) | +3.8 |
+| f60fdfc | ss_cold | tol4_1n | 1032 | 3.4 | 0.074 | +0.145 (25) | -0.012 |
+| 53358a1 | ff_hot | reference | 4003 | 13.6 | | | (y1 = -287.1 mV) |
+| 53358a1 | ff_hot | bitstream | 294 | 1 | 1.66 | +4.28 (4) | +1.5 |
+| 53358a1 | ff_hot | tol4_1n | 1043 | 3.5 | 0.033 | -0.073 (10) | -0.018 |
+| 53358a1 | ff_hot | tol3e4_1n | 668 | 2.3 | 10.50 | +49.8 (22) | +3.4 |
+| 53358a1 | ss_cold | reference | 4249 | 3.6 (to tol4_1n) | | | (y1 = -307.3 mV) |
+| 53358a1 | ss_cold | tol4_1n | 1180 | 1 (to tol4_1n) | 0.061 | +0.116 (13) | -0.005 |
+| 53358a1 | ss_cold | tol3e4_1n | 838 | 0.71 (to tol4_1n) | 0.301 | -0.730 (15) | -0.320 |
+| 53358a1 | ss_cold | millivolt | 1524 | 1.29 (to tol4_1n) | 0.043 | +0.086 (16) | -0.045 |
+
+At tt the bitstream control's steps are 1 to 4 mV off in most transfers, and transfers 16 and 17 are off by +43.9 and -31.3 mV, so one transfer's error is taken back at the next. At ss_cold its error is spread over every transfer (up to 9.6 mV), and at ff_hot it is smaller (1.66 mVrms, up to 4.3 mV) but still over three times the 0.5 mVrms share. reltol 1e-4 without bypass at a 1 ns ceiling holds every step within 0.15 mV at all three corners, and at 2 ns at tt.
+
+reltol 3e-4 at 1 ns holds 0.199 mVrms at tt and 0.301 mVrms at ss_cold, but at ff_hot transfers 22 and 23 are off by +49.8 and -37.4 mV, the same kind of taken-back pair that the bitstream control shows at tt. Transfer 22 is a step of -313 mV, from y1 = +61 mV to -252 mV. Away from that pair its steps are within 4.1 mV. A looser tolerance therefore does not only scale the error down: it lets single transfers land on a different outcome, at a corner that the runs at tt and ss_cold did not predict.
+
+The millivolt benches' control (0.2 ns ceiling, chgtol 1e-16, reltol 1e-3) holds 0.043 mVrms at ss_cold, as accurate as tol4_1n, at 1.29 times its CPU.
+
+The first transfer after reset lands within 0.02 mV of the reference at reltol 1e-4 (1 ns and 2 ns, every corner run) and 1.5 to 3.8 mV off at the bitstream control, with the bits forced. In the closed-loop recording runs of the first set, whose circuit differs from the forced deck only in the quantizer and in the edges of V and VB, the first y1 is 33.3 mV above the forced reference at tt and 8.7 mV above at ss_cold. The first transfer is therefore sensitive to small differences in the circuit and the numerics, as R6-10 found, and the later steps are not.
 
 ## Choice
 
-reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt and ss_cold (0.046 and 0.074 mVrms). It costs 3.1 to 3.4 times the bitstream control. reltol 3e-4 at 1 ns stays inside the share at tt (0.199 mVrms, worst 0.38 mV) at two thirds of tol4_1n's cost, but it ran after the references had ended, on a less loaded machine, so its ratio is the least certain, and its margin is only 2.5 times, so it needs ss_cold and ff_hot before it can replace tol4_1n. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (design failures, "Missed crossings at a 2 ns time step"), so it is not chosen. The choice is not confirmed at ff_hot, where no reference or candidate was run.
+reltol 1e-4 at a 1 ns ceiling without bypass (tol4_1n) is the cheapest control measured that holds the per-transfer step within 0.5 mVrms of the reference at tt, ss_cold and ff_hot (0.046, 0.061 to 0.074, and 0.033 mVrms; worst step 0.145 mV). It costs 3.1 to 3.5 times the bitstream control. The agree bench's short run (benches/agree_short.sp) runs at it. reltol 3e-4 at 1 ns, two thirds of its cost, fails the share at ff_hot (10.5 mVrms), so it is not chosen. The 2 ns ceiling at reltol 1e-4 is also accurate at tt (0.071 mVrms) and was 11% cheaper in that run, but it was not run at ss_cold or ff_hot, and a 2 ns ceiling ran coarse ramps to the phase edge in earlier runs at looser tolerances (design failures, "Missed crossings at a 2 ns time step"), so it is not chosen.
+
+The same control runs the undershoot and restore-step benches, which read single transfers in millivolts; their before-and-after pairs are in the run-time note (0.78 and 0.62 of the CPU at ss_cold, with their figures within 0.006 mV and 0.0004). The offset and transfer benches were slower at it and keep a 0.2 ns ceiling with reltol 1e-3.
 
 ## Not run
 
-- ff_hot: the bitstream was recorded (321 CPU-s) and the deck is ready, but neither the reference nor a candidate ran in the time available.
-- The millivolt control (0.2 ns, chgtol 1e-16) was not compared at any corner, and tol4_2n and tol3e4_1n only at tt.
-- The millivolt benches (undershoot, cmstep, transfer, offset) were not judged against a 50 ps reference, and none of their decks is changed. The previous comparison on the agree deck (architecture, Run time, "The transistor run's own error") is the only evidence for moving them to tol4_1n.
-- No whole-run counts (e1_missed, ramps at the edge) were taken at tol4_1n or tol4_2n, which a bitstream bench's control also needs.
+- tol4_2n at ss_cold and ff_hot; the bitstream control at ss_cold in the second set (its figure at ss_cold is the first set's, against that set's reference).
+- The millivolt control at tt and ff_hot.
+- No whole-run counts (e1_missed, ramps at the edge) were taken at tol4_1n or tol4_2n, which a bitstream bench's control also needs; no bitstream bench's control changed.
