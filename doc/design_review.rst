@@ -221,7 +221,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - CI stops a run at 120 minutes. The same benches took 105 minutes and 745 CPU-minutes in the run of 2b0e2db and 73.8 minutes and 522 CPU-minutes on a quiet machine (run of dce9307), before the model bench, the agree bench's block runs and model half, a planted fault that reruns its row, and the decimator's benches and flow are added.
      - serious
      - A run-time budget of 500 CPU-minutes with the model and the decimator, bench by bench (architecture, Run time), reached by levers measured as ratios; no limit, corner, seed, window or row changes.
-     - `make check` runs both configurations side by side (wall time only). The restore-step bench on the first stage and the second stage's sampling network: 0.43 of its CPU at tt (doc/run_time.md). agree split into a long sine run at tt and a short accurate run at every corner. CPU-minutes of each bench from the CI run in the README. Still open: the run time against the budget (signoff/pending, ci_run_time).
+     - `make check` runs both configurations side by side (wall time only). The restore-step bench on the first stage and the second stage's sampling network: 0.43 of its CPU at tt (doc/run_time.md). agree split into a long sine run at tt and a short accurate run at every corner. CPU-minutes of each bench from the CI run of 24155f5 in the README: 79.4 minutes and 585 CPU-minutes, against 70 and 450. Still open: the run time against the budget (signoff/pending, ci_run_time).
    * - R6-2
      - The bitstream benches' control (1 ns ceiling, bypass, reltol 1e-3) puts each transfer's step of the agree deck 1.8 to 4.0 mV off a 50 ps reference at tt, against a model-agreement row of 2 mVrms for every error source.
      - serious
@@ -241,7 +241,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - dc, agree, overload and powerup run 3,761 whole-modulator cycles a CI run, and only fewer devices per cycle is left as a lever for them.
      - serious
      - Those benches stand at their measured cost until a dc slice before and after a device change gives its ratio.
-     - Not tried: no sequencer with fewer kit cells is designed, so no dc slice ratio exists (doc/run_time.md). The CI run's CPU per bench is in the README.
+     - Not tried: no sequencer with fewer kit cells is designed, so no dc slice ratio exists (doc/run_time.md). The CI run's CPU per bench is in the README (dc 15.1 to 24.8, agree 89.1 in all, overload 24.8 to 32.8, powerup 21.7 to 25.6 CPU-minutes a run, CI run of 24155f5).
    * - R6-6
      - The model's characterisation (undershoot against level, offset, delay, ramp currents, noise, supply sensitivity) would cost 180 to 360 CPU-minutes if the model bench, the agree bench and a planted fault each paid for the whole set.
      - serious
@@ -251,7 +251,7 @@ The plan was reviewed before design work by working concrete cases through it at
      - agree's runs started 22nd to 24th in the lock's order and were the longest single runs, so CI ended near its limit.
      - serious
      - The lock lists the agree rows first (copied again from the locked rows); agree's long sine run runs at tt only, and its short run at every corner takes the accurate control chosen in R6-8.
-     - agree's start and end in the CI run (README).
+     - CI run of 24155f5 (README): agree's three short runs and its sine run start first; the sine run ends 29 minutes in and the short run at tt, which follows it in the same command, 55 minutes in, before overload and powerup, which end the run at 78 minutes.
    * - R6-8
      - Comparing y1 levels over the first transfers mixes one early error into every later sample and covers only the reset transient; err_fs cannot judge a step control.
      - serious

@@ -39,22 +39,22 @@ Each transfer starts with a preset pulse P (4.7 ns at tt in the sequencer's bloc
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2b0e2db with an empty HOME and the distribution's python3 first on PATH (the CI run). The first integrator is simulated from the extraction of its layout in every bench that instantiates it. The switch, noise and offset benches use its leaf schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt.
+The figures below come from `.ci/run` on a clean clone of commit 24155f5 with an empty HOME and the distribution's python3 first on PATH (the CI run). The first integrator is simulated from the extraction of its layout in every bench that instantiates it. The switch, noise and offset benches use its leaf schematics, and everything else is simulated from the schematics. No figure comes from the model, which is not written. Mismatch figures are the eight fixed-seed samples of the dc run at tt. Figures in parentheses are printed by a bench at a corner that its row does not judge.
 
-That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF OPEN for signoff/rhizodelta.toml, where only the rows in signoff/pending failed, and `.ci/run` exited 0. It took 105 minutes of wall time on 8 cores (10:38 to 12:23 UTC on 2026-12-24).
+That run ended SIGNOFF PASS for signoff/cbsc_int1.toml and SIGNOFF OPEN for signoff/rhizodelta.toml, where only the rows in signoff/pending failed, and `.ci/run` exited 0. It took 79.4 minutes of wall time on 8 cores (02:00 to 03:20 UTC on 2026-12-25), with no other simulation on the machine.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| dc_accuracy (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
-| dc_accuracy_mismatch | at most 0.05 FS | 0.031 in six samples, 0.016 in two | | | met |
+| dc_accuracy (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.016 | met |
+| dc_accuracy_mismatch | at most 0.05 FS | 0.031 in two samples, 0.016 in six | | | met |
 | power (p_mw) | at most 1.1 mW | 0.75 | (0.51) | (1.22) | met at tt, the only corner of the row |
-| sine_typical (track_fs) | at most 0.002 FS | 0.00085 | (0.0010) | (0.00047) | met at tt, the only corner of the row |
-| cm_restore (cm_err_mv) | at most 50 mV | 19.3 | 22.7 | 15.1 | met |
+| sine_typical (track_fs) | at most 0.002 FS | 0.00071 | | | met at tt, the only corner of the row and of the sine run |
+| cm_restore (cm_err_mv) | at most 50 mV | 14.2 | 24.9 | 18.9 | met |
 | bias_startup (t_us), 1 us and 100 us ramps | at most 10 us | 1.90, 4.92 | 2.39, 8.04 | 1.28, 2.94 | met |
 | noise (vn_inband_uv) at 125 C, .noise estimate | at most 60 uVrms | 39.5 | 38.6 | 41.4 | met |
-| transfer_time (t_ns), extracted | at most 80 ns | | 78.6 | | met, in both configurations |
-| undershoot_var (var_mv), extracted | at most 1 mV | 0.19 | 0.81 | 0.49 | met |
-| model_agreement, sndr, supply_spur | | | | | pending, the model is not written |
+| transfer_time (t_ns), extracted | at most 80 ns | | 78.7 | | met, in both configurations |
+| undershoot_var (var_mv), extracted | at most 1 mV | 0.16 | 0.79 | 0.45 | met |
+| model_agreement, sndr, supply_spur | | | | | pending, the model is not written; agree prints the short run's cycles (40) and peak input (0.50 FS) at each corner |
 | dec_bench, dec_reset, dec_route, dec_setup_slack, dec_hold_slack | | | | | pending, the decimator is not written |
 
 The project's own rows hold the design-review checks that no locked row covers.
@@ -63,34 +63,37 @@ The project's own rows hold the design-review checks that no locked row covers.
 |---|---|---|---|---|---|
 | switch_resistance (r_max_kohm) | at most 5 kohm | 1.40 | 3.57 | 1.10 | met |
 | chopper_switch_resistance (r_chop_kohm) | at most 1 kohm | 0.43 | 0.85 | 0.37 | met |
-| chopped_offset (residue_ratio) | at most 0.1 | 0.0066 | 0.013 | 0.0088 | met |
+| chopped_offset (residue_ratio) | at most 0.1 | 0.0059 | 0.00036 | 0.0096 | met |
 | coarse_ramp_runs (e1_missed) | at most 0 | 0 | 0 | 0 | met |
 | bit_steady_in_ph1 (v_changes_in_ph1) | at most 0 | 0 | 0 | 0 | met |
-| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.032 | 0.055 | 0.043 | met |
-| overload_recovery (cycles) | at most 32 | 17 | 15 | 18 | met |
-| overload_error (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
-| overload_ramps_at_edge | at most 0 | 0 | 1 | 0 | pending (doc/failures.md) |
-| powerup_dc (err_fs) | at most 0.05 FS | 0.031 | 0.031 | 0.031 | met |
+| virtual_ground_floor (vg_min_v) | at least -0.1 V | 0.032 | 0.054 | 0.044 | met |
+| overload_recovery (cycles) | at most 32 | 15 | 14 | 16 | met |
+| overload_error (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.016 | met |
+| overload_ramps_at_edge | at most 0 | 0 | 1 | 0 | pending, three attempts (doc/failures.md) |
+| powerup_dc (err_fs) | at most 0.05 FS | 0.016 | 0.031 | 0.031 | met |
 | cm_restore_ratio_low, cm_restore_ratio_high | at least 0, at most 0.98 | 0.77, 0.88 | 0.76, 0.88 | 0.79, 0.89 | met |
 
-The one ramp at the phase edge at ss_cold is a fine ramp three cycles after the step back from overload, which followed a coarse crossing 54 ns into E1, 3 ns before the coarse-ramp limit. The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
+The one ramp at the phase edge at ss_cold is a fine ramp of the second stage in a transfer that should have been held at the preset, started when one 0.71 ns time step spanned the end of the preset (doc/failures.md, smaller limit capacitor for the overload edge). The noise figure is the .noise estimate in doc/detector_noise.md: the kT/C of the sampling network, the detector's white noise per decision referred by 1 + 2Cg/Cs1 and divided by the OSR, what the chopper leaves of its flicker noise, and the charge of the detector's gate cuts. The ramp sources and the second stage are not included.
 
-The CPU minutes of each bench in the CI run, read from the processes every 15 s:
+The CPU-minutes of each bench in the CI run, read from the ngspice processes every 15 s, with the minutes into the run at which each bench's first run started and its last ended:
 
-| Bench | Runs | CPU-minutes per run | Cycles |
-|---|---|---|---|
-| agree | 3 | 38 to 44 | 280 |
-| dc | 11 | 21 to 25 | 157 |
-| overload | 3 | 29 to 32 | 213 |
-| powerup | 3 | 25 to 29 | 185 |
-| undershoot | 3 | 33 to 35 | 64 |
-| cmstep | 3 | 23 to 26 | 47 |
-| offset | 3 | 2.6 to 3.4 | 17 |
-| transfer (each configuration) | 1 | about 4 | 14 |
-| startup | 6 | 0.2 to 1.5 | |
-| switches, noise | 3 each | under 0.5 | |
+| Bench | Runs | CPU-minutes per run | Cycles | Step control | Start to end (min) | Budget a run (architecture, Run time) |
+|---|---|---|---|---|---|---|
+| agree, sine run | 1 (tt) | 28.7 | 280 | 1 ns, bypass | 0 to 29 | 52 at tt, 25 elsewhere, with the short run, block runs and the model |
+| agree, short run | 3 | 25.9 at tt, 19.2 at ss_cold, 15.3 at ff_hot | 52 | 1 ns, reltol 1e-4 | 0 to 55 | (in the line above) |
+| dc | 11 | 15.1 to 24.8 | 157 | 1 ns, bypass | 0 to 61 | 13 |
+| overload | 3 | 24.8 to 32.8 | 213 | 1 ns, bypass | 41 to 76 | 20 |
+| powerup | 3 | 21.7 to 25.6 | 185 | 1 ns, bypass | 52 to 78 | 18 |
+| undershoot | 3 | 16.5 to 19.2 | 64 | 1 ns, reltol 1e-4 | 0 to 20 | 16 |
+| cmstep | 3 | 10.6 to 11.3 | 47 | 1 ns, reltol 1e-4 | 40 to 52 | 6 |
+| offset | 3 | 2.4 to 3.0 | 17 | 0.2 ns | 60 to 65 | (20 in all for these five) |
+| transfer (each configuration) | 1 | 4.5 and 3.3 | 14 | 0.2 ns | | |
+| startup | 6 | 0.2 to 1.8 | | | 37 to 41 | |
+| switches | 3 | 0.4 to 0.6 | | | 64 to 65 | |
+| noise | 3 | under 0.25 (not caught by the sampling) | | | | |
+| planted faults | 3 | 0.4 to 0.6 | | | 78 to 79 | 10 in all |
 
-The whole run took about 745 CPU-minutes. The run of commit 26e7781 on the same machine took 590 CPU-minutes and 94 minutes for the same benches and cycle counts; the circuit changed only in two detector drivers, so most of the difference is the machine's load, which these readings do not separate. The benches that judge the bitstream run with bypass and a 1 ns step ceiling, at 8 to 9.6 CPU-seconds a cycle with eight simulations sharing the 8 cores, against 3.9 s for a 20-cycle slice of the dc deck at tt alone on the machine (an older extraction, commit 5549d2a; doc/failures.md). The 2.5 s per cycle and the 60-minute CI are not reached (doc/failures.md, whole-modulator run time).
+The ngspice processes took 578 CPU-minutes, and `/usr/bin/time` on `.ci/run` gives 585 CPU-minutes for everything, against 450 for this release's benches and 500 with the model and the decimator. The run is 9.4 minutes over the 70 minutes of the plan: overload and powerup, the longest runs after agree, start 41 and 52 minutes in and set its end. The same decks took less in the run of dce9307 (73.8 minutes, 522 CPU-minutes: dc 14 to 16, overload 21 to 23, powerup 19 to 20), and in this run the dc deck took 15.1 CPU-minutes in the first runs and 19.5 to 24.8 in the later ones, with the same 8 simulations sharing the cores throughout, so the machine's speed moved during the run by more than the levers of this release, which these readings do not separate. The levers are therefore given as ratios of side-by-side runs in doc/run_time.md: the restore's gain measured on the first stage and its real load (0.43), and the 1 ns ceiling with reltol 1e-4 for undershoot (0.78) and cmstep (0.62). signoff/pending keeps ci_run_time open.
 
 ## Repository
 

@@ -80,6 +80,8 @@ The first whole-modulator slice ran at about 5 s of CPU per cycle with a 2 ns st
 
 Three later attempts on the step control used a 36-cycle slice of the dc deck at tt, with the first integrator extracted from the layout of commit 5549d2a (RC limit, 9.5 um detector loads), four runs side by side on the machine. The 0.5 ns step ceiling took 492 s, bypass alone 397 s, bypass with a 1 ns ceiling 289 s and bypass with a 2 ns ceiling 260 s. Whole dc runs at tt without bypass, three side by side, took 29.2 minutes at 0.5 ns, 24.0 at 1 ns and 22.6 at 2 ns, with the same err_fs. A run of the first four cycles after reset at a 50 ps ceiling and reltol 1e-4 served as the reference. Its first four y1 samples differ from those at 0.5 ns by 8.9 to 10.4 mV, from bypass alone by 14 to 16 mV, and from bypass with the 1 ns ceiling by 0.9 to 2.7 mV. The whole-modulator benches that judge the bitstream (dc, agree, overload and powerup) now run with bypass and a 1 ns ceiling. Those that read millivolts of single transfers (transfer, undershoot, cmstep and offset) keep their 0.2 ns step. The loop's sampled outputs therefore carry a numerical error of a few millivolts, which matters for the 2 mVrms model-agreement row. With about 70% of the devices in kit logic cells, no solver option left halves the time again, and a CI under 60 minutes needs fewer devices in the sequencers and the clock generator. A profile of a 20-cycle slice of the dc deck at tt (the netlist of the step-control slices above, with cbsc_int1 extracted from the layout of commit 5549d2a), alone on the machine with `rusage all` (bypass, 1 ns ceiling), took 3.9 CPU-s a cycle: 300 time points a cycle, 14% of them rejected, 4.6 Newton iterations each, and 67% of the time in device evaluation against 17% in factoring; the circuit has 5,269 equations, most of them internal nodes of the kit's MOSFET models, which use a body-resistor network (rbodymod = 1). Leaving out nrd and nrs, which the kit's 1 ohm per square turns into under an ohm, changed neither the equations nor the time. In the CI run, with eight simulations sharing the cores, the same work cost 6 to 7.5 CPU-s a cycle.
 
+The CI run of 24155f5, with the agree bench split into a sine run at tt and a short accurate run at every corner, the restore-step bench on the first stage with its real load, and undershoot and cmstep at a 1 ns ceiling with reltol 1e-4, took 79.4 minutes and 585 CPU-minutes against the 70 minutes and 450 CPU-minutes of the plan (README). The levers each measured as a ratio side by side (0.43, 0.78 and 0.62, doc/run_time.md), but the benches that did not change ran slower than in the run of dce9307 (dc 15 to 25 CPU-minutes against 14 to 16, overload 25 to 33 against 21 to 23), and the dc runs that started later in the run took up to 1.6 times as long as the first, so the machine's speed, not the decks, set most of the total. The run ends with overload and powerup, which start 41 and 52 minutes in. Fewer devices in the sequencers, the lever that the dc, agree, overload and powerup lines need, is not designed yet, and ci_run_time stays in signoff/pending.
+
 ## Transfer time near the preset level
 
 At ss_cold, a first-stage target within about 0.2 V of the preset level (y1 near -0.6 to -0.8 V) is crossed while the detector is still recovering from the preset's overdrive, so the coarse ramp overshoots and the fine ramp does not finish inside the phase (transfer bench, ss_cold). This is the first recorded attempt at the transfer row. A detector with faster overdrive recovery, or a longer preset before the coarse ramp starts, are the next steps. The second attempt equalises the chopped detector through the early part of a longer preset, so that it never sees the preset's overdrive. Every target of the transfer bench now finishes at ss_cold, 0.1 V from the preset level included, in 70.75 ns at worst (schematic, `signoff sim signoff/rhizodelta.toml transfer --corner ss_cold`).

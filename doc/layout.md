@@ -63,7 +63,7 @@ The top plates face the virtual grounds (TOPP and TOPN for Cs1, VGP and VGN for 
 | DRC, the PDK's KLayout deck and Magic's full rules | `signoff run signoff/cbsc_int1.toml` | pass |
 | LVS against spice/cbsc_int1.spice and the leaf schematics | same | match |
 | Extraction (capacitance only) | same | written |
-| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.6 ns against 80 ns, met (77.1 ns before the chopper drivers became nor3_2; CI run of 2b0e2db) |
+| transfer_time at ss_cold, extracted cbsc_int1 | same | 78.7 ns against 80 ns, met (CI run of 24155f5, with the 13.1 um limit capacitor; 78.6 ns in the CI run of 2b0e2db, 77.1 ns before the chopper drivers became nor3_2) |
 | Planted fault: one Cf1 unit typed as the other side's | same | caught by LVS |
 
 Each leaf was also drawn alone (`make layout LAYOUT_TOP=leaf`) and matched its own schematic with `signoff extract` while the block was being drawn. Antenna and density rules are not run.
