@@ -12,6 +12,7 @@ CI runs both configurations of the project with `signoff run`, side by side, on 
 | The same control | cmstep | 11.8 min | 7.3 min | 0.62 | the same for cmstep at ss_cold, after the restore's gain lever |
 | The same control, tried and not taken | offset | 2.9 min | 3.3 min | 1.16 | the same for offset at ss_cold |
 | The same control, tried and not taken | transfer | 4.3 min | 4.6 min | 1.06 | `signoff sim signoff/cbsc_int1.toml transfer --corner ss_cold --samples 0`, side by side |
+| The project's own rows longest first: overload and powerup before cmstep | all | powerup started 52 minutes in (CI run of 24155f5) | not yet measured in a CI run | wall time only | |
 | The long sine run at tt alone, a short accurate run at every corner | agree | 27 to 33 min a corner, 81 to 99 in all (CI run of dce9307) | 28.7 for the sine run at tt; 25.9, 19.2 and 15.3 for the short runs at tt, ss_cold and ff_hot; 89.1 in all | about 1.0 in all, not side by side | CI runs of dce9307 and 24155f5 (README); the two runs are on different days, so the ratio is rough |
 
 The restore-step bench (cmstep) now loads the first stage with the second stage's sampling network alone (int2_sc with its MIM bottom plates), held in reset so that the second stage's detector, ramps, preset, restore and sequencer are left out. The sampling network is what the first stage drives and what sets its output common mode against the restore's sink bias, so both ratios stay where they were: 0.7690 and 0.8814 for the long and the short coarse ramp against 0.7725 and 0.8818 with the whole second stage (tt, extraction). The undershoot bench keeps the whole second stage, because at ss_cold on the schematic the second stage's transfers moved the first stage's undershoot sixfold through a shared node.
