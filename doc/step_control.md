@@ -25,10 +25,10 @@ tools/steps.py writes each run folder under build/steps/CORNER/ (header, bit sou
 |---|---|---|---|
 | reference | klu, reltol 1e-4, chgtol 1e-16 | 50 ps | |
 | bitstream | klu, bypass | 1 ns | dc, agree, overload, powerup |
-| tol4_1n | klu, reltol 1e-4 | 1 ns | |
+| tol4_1n | klu, reltol 1e-4 | 1 ns | agree's short run, undershoot, cmstep |
 | tol4_2n | klu, reltol 1e-4 | 2 ns | |
 | tol3e4_1n | klu, reltol 3e-4 | 1 ns | |
-| millivolt | klu, chgtol 1e-16 | 0.2 ns | undershoot, cmstep (transfer and offset use klu alone) |
+| millivolt | klu, chgtol 1e-16 | 0.2 ns | undershoot and cmstep before this comparison (transfer and offset use klu alone at 0.2 ns) |
 
 Controls without bypass set bypass=0 explicitly. reltol is 1e-3 where none is given.
 
