@@ -105,8 +105,9 @@ cbotbn BOTBN 0 4f
 
 .save v(Y1P) v(Y1N) v(xint1.VCMFB) v(xint1.E1) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.15 mV of a 50 ps reference
-* with reltol 1e-4 and chgtol 1e-16 at tt and ss_cold (doc/step_control.md)
+* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.033 to 0.074 mVrms (worst
+* 0.145 mV) of a 50 ps reference with reltol 1e-4 and chgtol 1e-16 at tt, ss_cold and ff_hot on forced bits
+* (doc/step_control.md); against the 0.2 ns ceiling it moved the ratios by 0.0004 at ss_cold (doc/run_time.md)
 .options klu bypass=0 reltol=1e-4
 .tran 1n {tstop}
 

@@ -122,8 +122,9 @@ cquant2 Y2N 0 10f
 
 .save v(xint1.VGP) v(xint1.VGN) v(Y1P) v(Y1N) v(supply)
 * klu factors this matrix about a fifth faster than sparse 1.3
-* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.15 mV of a 50 ps reference
-* with reltol 1e-4 and chgtol 1e-16 at tt and ss_cold (doc/step_control.md), a tenth of the 1 mV row
+* reltol 1e-4 without bypass at a 1 ns ceiling holds each transfer's step within 0.033 to 0.074 mVrms (worst
+* 0.145 mV) of a 50 ps reference with reltol 1e-4 and chgtol 1e-16 at tt, ss_cold and ff_hot on forced bits
+* (doc/step_control.md); against the 0.2 ns ceiling it moved var_mv by 0.006 mV at ss_cold (doc/run_time.md)
 .options klu bypass=0 reltol=1e-4
 .tran 1n {tstop}
 

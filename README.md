@@ -91,9 +91,9 @@ The CPU-minutes of each bench in the CI run, read from the ngspice processes eve
 | startup | 6 | 0.2 to 1.8 | | | 37 to 41 | |
 | switches | 3 | 0.4 to 0.6 | | | 64 to 65 | |
 | noise | 3 | under 0.25 (not caught by the sampling) | | | | |
-| planted faults | 3 | 0.4 to 0.6 | | | 78 to 79 | 10 in all |
+| the modulator's planted fault (the switches bench rerun with the patch) | 3 | 0.4 to 0.6 | | | 78 to 79 | 10 in all |
 
-The ngspice processes took 578 CPU-minutes, and `/usr/bin/time` on `.ci/run` gives 585 CPU-minutes for everything, against 450 for this release's benches and 500 with the model and the decimator. The run is 9.4 minutes over the 70 minutes of the plan: overload and powerup, the longest runs after agree, start 41 and 52 minutes in and set its end. After this run the project's own rows in signoff/rhizodelta.toml were reordered so that overload and powerup come before cmstep, whose runs are now less than half as long; it is a reorder only (the same lines), checked with `signoff validate`, and its effect on the wall time is not measured in a CI run. The same decks took less in the run of dce9307 (73.8 minutes, 522 CPU-minutes: dc 14 to 16, overload 21 to 23, powerup 19 to 20), and in this run the dc deck took 15.1 CPU-minutes in the first runs and 19.5 to 24.8 in the later ones, with the same 8 simulations sharing the cores throughout, so the machine's speed moved during the run by more than the levers of this release, which these readings do not separate. The levers are therefore given as ratios of side-by-side runs in doc/run_time.md: the restore's gain measured on the first stage and its real load (0.43), and the 1 ns ceiling with reltol 1e-4 for undershoot (0.78) and cmstep (0.62). signoff/pending keeps ci_run_time open.
+The ngspice processes took 578 CPU-minutes, and `/usr/bin/time` on `.ci/run` gives 585 CPU-minutes for everything, against 450 for this release's benches and 500 with the model and the decimator. The run is 9.4 minutes over the 70 minutes of the plan: overload and powerup, the longest runs after agree, start 41 and 52 minutes in and set its end. After this run the project's own rows in signoff/rhizodelta.toml were reordered so that overload and powerup come before cmstep, whose runs are now less than half as long; it is a reorder only (the same lines), checked with `signoff validate`, and its effect on the wall time is not measured in a CI run. The same decks took less in the run of dce9307 (73.8 minutes, 522 CPU-minutes: dc 14 to 16, overload 21 to 23, powerup 19 to 20), and in this run the dc deck took 15.1 CPU-minutes in the first runs and 19.5 to 24.8 in the later ones, with eight simulations sharing the cores through most of the run, so the machine's speed moved during the run by more than the levers of this release, which these readings do not separate. The levers are therefore given as ratios of side-by-side runs in doc/run_time.md: the restore's gain measured on the first stage and its real load (0.43), and the 1 ns ceiling with reltol 1e-4 for undershoot (0.78) and cmstep (0.62). signoff/pending keeps ci_run_time open.
 
 ## Repository
 
