@@ -19,6 +19,6 @@ The restore-step bench (cmstep) now loads the first stage with the second stage'
 
 The split buys the short run's accuracy (doc/step_control.md) at about the cost of the three sine runs it replaces, not a saving. The agree bench is a command bench (tools/agree.py) that runs two decks on the netlist that signoff configures for the corner. The sine run (benches/agree.sp, 8 reset, 16 settling and 256 cycles at the bitstream control) runs at tt, the only corner of the sine_typical row. The short run (benches/agree_short.sp, 8 reset, 4 settling and 40 cycles at a 1 ns ceiling with reltol 1e-4 and no bypass) runs at every corner, with the sine shifted so that its 40 cycles reach the peak. The model-agreement row will take its figure from the short run, whose own error per transfer is in doc/step_control.md.
 
-The millivolt benches' control was chosen by the per-transfer step error on forced bits (doc/step_control.md): reltol 1e-4 at a 1 ns ceiling without bypass holds the step error within 0.033 to 0.074 mVrms of the 50 ps reference at tt, ss_cold and ff_hot, inside a tenth of the undershoot row's 1 mV, with its worst single step 0.145 mV, which is not. The bench's own figure is what the tenth is judged on, and it moved by 0.006 mV in the pair below. The pairs above were run at ss_cold with four to eight simulations sharing the 8 cores, so the CPU-minutes carry that load, and the ratio is the figure to read. The figures of each pair agree: var_mv 0.786 and 0.792 mV, undershoot_mean_mv 19.81 and 19.78 mV, vg_min_v 0.0537 and 0.0537 V; ratio_min 0.7590 and 0.7588, ratio_max 0.8844 and 0.8848. The offset and transfer benches were slower at the 1 ns ceiling, whose reltol 1e-4 costs more time points than the 0.2 ns ceiling saves on their short runs, and they keep their control (klu, 0.2 ns ceiling): residue_ratio read 0.00036 before and 0.0060 after against 0.1, and t_ns 78.69 before and 78.22 after against 80.
+The millivolt benches' control was chosen by the per-transfer step error on forced bits (doc/step_control.md): reltol 1e-4 at a 1 ns ceiling without bypass holds the step error within 0.033 to 0.074 mVrms of the 50 ps reference at tt, ss_cold and ff_hot, inside a tenth of the undershoot row's 1 mV, with its worst single step 0.145 mV, which is not. The bench's own figure is what the tenth is judged on, and it moved by 0.006 mV in the pair above. The pairs above were run at ss_cold with four to eight simulations sharing the 8 cores, so the CPU-minutes carry that load, and the ratio is the figure to read. The figures of each pair agree: var_mv 0.786 and 0.792 mV, undershoot_mean_mv 19.81 and 19.78 mV, vg_min_v 0.0537 and 0.0537 V; ratio_min 0.7590 and 0.7588, ratio_max 0.8844 and 0.8848. The offset and transfer benches were slower at the 1 ns ceiling, whose reltol 1e-4 costs more time points than the 0.2 ns ceiling saves on their short runs, and they keep their control (klu, 0.2 ns ceiling): residue_ratio read 0.00036 before and 0.0060 after against 0.1, and t_ns 78.69 before and 78.22 after against 80.
 
 Fewer devices in each whole-modulator cycle, the lever that the dc, agree, overload and powerup budgets need, was not tried in this release: no sequencer with fewer kit cells is designed, so no dc slice ratio exists for it.
